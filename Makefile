@@ -1,0 +1,50 @@
+# enna-column build
+
+PDK_ROOT ?= /opt/pdk
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS := $(HD)/spice/sky130_fd_sc_hd.spice
+CELL_MODELS := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+BUILD := build
+PYTHON ?= python3
+
+# abc writes its scratch files under TMPDIR
+export TMPDIR := /tmp
+
+.PHONY: logic logic-sim clean
+.DELETE_ON_ERROR:
+
+logic: $(BUILD)/trim_logic.spice
+
+$(BUILD)/trim_logic.json: rtl/trim_logic.sv | $(BUILD)
+	yosys -q -l $(BUILD)/trim_logic.yosys.log -p "\
+	  read_liberty -lib $(LIBERTY); \
+	  read_slang $<; \
+	  synth -flatten -top trim_logic; \
+	  abc -liberty $(LIBERTY) -dont_use *lpflow*; \
+	  opt_clean -purge; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+	  opt_clean -purge; \
+	  check -assert; \
+	  tee -o $(BUILD)/trim_logic.stat stat -liberty $(LIBERTY); \
+	  write_verilog -noattr $(BUILD)/trim_logic.gl.v; \
+	  write_json $@"
+
+$(BUILD)/trim_logic.spice: $(BUILD)/trim_logic.json rtl/spice_netlist.py
+	$(PYTHON) rtl/spice_netlist.py $< $(CELLS) --top trim_logic -o $@
+
+# The same testbench runs on the RTL and on the mapped netlist.
+logic-sim: $(BUILD)/trim_logic.json
+	iverilog -g2012 -o $(BUILD)/tb_trim_logic rtl/trim_logic.sv rtl/tb_trim_logic.sv
+	vvp -n $(BUILD)/tb_trim_logic
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(BUILD)/tb_trim_logic_gl \
+	  $(CELL_MODELS) $(BUILD)/trim_logic.gl.v rtl/tb_trim_logic.sv
+	vvp -n $(BUILD)/tb_trim_logic_gl
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,67 @@
+enna-column noise: .noise in the reset, amplify and hold states, input-referred estimate
+.include column_bench.spice
+.include ../cells/enna_column.spice
+
+Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out vo vo sn enna_column_core
+
+* Bench element, not part of the column: it closes the loop from vo to sn at DC only, because sn has
+* no DC path once rst opens. It is noiseless and open above 1 Hz.
+Ldc vo sn 1e12
+* The floating diffusion is held at its reset level the same way, so the pixel's reset noise, which
+* correlated double sampling removes, does not enter.
+Lfd vrd fd 1e12
+
+* static states, reset first
+Vrst_in rst_in 0 {vdd}
+Vamp_in amp_in 0 0
+Vhold_in hold_in 0 0
+Vprst_in prst_in 0 0
+Vtx ptx_in 0 0
+Vrd vrd_in 0 {vdd-0.1}
+Vcode0 code_in0 0 0
+Vcode1 code_in1 0 0
+Vcode2 code_in2 0 0
+Vcode3 code_in3 0 0
+Vcode4 code_in4 0 {vdd}
+
+.control
+set num_threads=1
+op
+set supply = "$&v(vdd)"
+alter @vcm[acmag] = 1
+echo "reset_sn_v = $&v(sn)"
+echo "reset_vo_v = $&v(vo)"
+
+* reset: column against summing node, with rst closed
+noise v(col,sn) vcm dec 20 1k 1G
+set reset_raw = "$&onoise_total"
+
+* amplify: rst open, DAC steered
+alter vrst_in dc = 0
+alter vamp_in dc = $supply
+op
+echo "amplify_sn_v = $&v(sn)"
+echo "amplify_vo_v = $&v(vo)"
+ac lin 1 1k 1k
+let gain_noise = mag(v(vo))
+set noise_gain = "$&gain_noise"
+noise v(vo) vcm dec 20 1k 1G
+set amplify_raw = "$&onoise_total"
+
+* hold: switch closed onto the hold capacitor and the next stage
+alter vhold_in dc = $supply
+noise v(out) vcm dec 20 1k 1G
+set hold_raw = "$&onoise_total"
+
+* input-referred terms, uV rms
+let reset_uv = 1e6*$reset_raw*($noise_gain - 1)/4
+let amplify_uv = 1e6*$amplify_raw/4
+let hold_uv = 1e6*$hold_raw/4
+let input_uv = sqrt(reset_uv^2 + amplify_uv^2 + hold_uv^2)
+echo "noise_gain = $noise_gain"
+echo "reset_uv = $&reset_uv"
+echo "amplify_uv = $&amplify_uv"
+echo "hold_uv = $&hold_uv"
+echo "input_uv = $&input_uv"
+.endc
+.end

@@ -1,0 +1,52 @@
+enna-column read: six rows of 0, 100 and 200 mV at two reset levels, trim code 16
+.include column_bench.spice
+.include read_clocks.spice
+.include ../cells/enna_column.spice
+
+Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column
+
+* code 16
+Vcode0 code_in0 0 0
+Vcode1 code_in1 0 0
+Vcode2 code_in2 0 0
+Vcode3 code_in3 0 0
+Vcode4 code_in4 0 {vdd}
+
+* reset level, vdd - 0.1 V for rows 0 to 2 and vdd - 0.4 V after
+Vrd vrd_in 0 pulse({vdd-0.1} {vdd-0.4} 11.9u 10n 10n 1 0)
+
+* pixel transfer, one source a row, 1.25 V at ptx for each volt on the column
+.param tx_gain = 1.25
+Vtx0 ptx_in tx1 pulse(0 0 1.1u 0.3u 0.3u 2.7u 0)
+Vtx1 tx1 tx2 pulse(0 {-tx_gain*0.1} 5.1u 0.3u 0.3u 2.7u 0)
+Vtx2 tx2 tx3 pulse(0 {-tx_gain*0.2} 9.1u 0.3u 0.3u 2.7u 0)
+Vtx3 tx3 tx4 pulse(0 0 13.1u 0.3u 0.3u 2.7u 0)
+Vtx4 tx4 tx5 pulse(0 {-tx_gain*0.1} 17.1u 0.3u 0.3u 2.7u 0)
+Vtx5 tx5 0 pulse(0 {-tx_gain*0.2} 21.1u 0.3u 0.3u 2.7u 0)
+
+.control
+set num_threads=1
+save col out vcm vdd#branch vpix#branch
+tran 2n 24u
+let nreads = 6
+.include read_measure.spice
+
+* worst input-referred error against vcm + 4 (Vrst - Vsig)
+let error = abs(vout - vref - 4*(vrst - vsig))/4
+let error_mv = 1e3*vecmax(error)
+let k = 0
+while k < nreads
+  let row_swing = 1e3*(vrst[k] - vsig[k])
+  let row_error = 1e3*error[k]
+  echo "row $&k swing $&row_swing mV error $&row_error mV"
+  let k = k + 1
+end
+echo "error_mv = $&error_mv"
+
+meas tran col_min_v min v(col) from=0.9u to=24u
+meas tran ivdd avg i(vdd) from=20u to=24u
+meas tran ivpix avg i(vpix) from=20u to=24u
+let supply_ua = -1e6*(ivdd + ivpix)
+echo "supply_ua = $&supply_ua"
+.endc
+.end

@@ -1,0 +1,121 @@
+* trim_dac: 31 steered unit sinks and a half unit in the op-amp first-stage load
+
+* unit sink, three long devices in series (W=1, L=60 in all)
+.subckt trim_dac_sink d g s vss
+XM1 d g n1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=60 in all keeps 45 nA in strong inversion (gm/Id about 10), so 3.4 mV um of Vt matching gives 0.6 % in current
+XM2 n1 g n2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 20 um segment, the longest model bin
+XM3 n2 g s vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W=1 avoids the narrow-width mismatch penalty below 1 um
+Cw_n1 n1 vss 0.5f
+Cw_n2 n2 vss 0.5f
+.ends trim_dac_sink
+
+* unit with its switch pair, u high steers the current to d2
+* The switch pair is also the unit's cascode. ub lags u by one inverter delay, so on a falling u
+* both switches are nearly off for about 0.2 ns, in which 45 nA moves the tail node by a few mV.
+.subckt trim_dac_unit d1 d2 vbu u vdd vss
+Xsink tail vbu vss vss trim_dac_sink
+XMs1 d1 ub tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, least gate charge kicked into d1
+XMs2 d2 u tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1
+XMn ub u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local inverter, drives one switch gate only
+XMp ub u vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XMn for a balanced edge
+Cw_tail tail vss 1f $ estimated wiring
+Cw_ub ub vss 1f $ estimated wiring
+.ends trim_dac_unit
+
+* half unit, two sinks in series halve the current with the unit geometry
+.subckt trim_dac_half d1 d2 vbu u vdd vss
+Xsink1 tail vbu mid vss trim_dac_sink
+Xsink2 mid vbu vss vss trim_dac_sink
+XMs1 d1 ub tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as in the full unit
+XMs2 d2 u tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as in the full unit
+XMn ub u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as in the full unit
+XMp ub u vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in the full unit
+Cw_tail tail vss 1f $ estimated wiring
+Cw_mid mid vss 0.5f $ estimated wiring
+Cw_ub ub vss 1f $ estimated wiring
+.ends trim_dac_half
+
+.subckt trim_dac d1 d2 vbn u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 vdd vss
+
+* bias copy from vbn
+XMb1 pgate vbn nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn unit device, seven in series give about 0.6 uA and follow the tail over corners
+XMb2 nb1 vbn nb2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
+XMb3 nb2 vbn nb3 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
+XMb4 nb3 vbn nb4 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
+XMb5 nb4 vbn nb5 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
+XMb6 nb5 vbn nb6 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
+XMb7 nb6 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
+
+* PMOS mirror into the local diode
+* The unit sits below the 54 nA of the budget because the op-amp's gm1 is about 110 uS at 27 C
+* and the noise gain with the summing-node parasitic is 5.3. 44.7 nA gives a 1.08 mV step at the column.
+XMpd1 pgate pgate pmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=40 in two segments, gm/Id near 4 keeps the mirror error near 0.4 %
+XMpd2 pmid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so |Vgs| stays near 1 V and the vbn stack keeps its headroom at 1.7 V
+XMpo1 vbu pgate pout vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=20 ad=1.10 as=1.10 pd=8.18 ps=8.18 $ 3.8/4 of XMpd1 sets the unit to 44.7 nA, unit current follows this width
+XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=20 ad=1.10 as=1.10 pd=8.18 ps=8.18 $ as XMpo1
+
+* local bias diode, thirteen unit sinks, so each unit takes 1/13 of the copy
+* vbu needs no filter capacitor. The 45 long sink gates hold about 13 pF, which puts the
+* bias noise pole near 80 kHz and keeps switching kicks on vbu to some 10 uV.
+Xdiode1 vbu vbu vss vss trim_dac_sink
+Xdiode2 vbu vbu vss vss trim_dac_sink
+Xdiode3 vbu vbu vss vss trim_dac_sink
+Xdiode4 vbu vbu vss vss trim_dac_sink
+Xdiode5 vbu vbu vss vss trim_dac_sink
+Xdiode6 vbu vbu vss vss trim_dac_sink
+Xdiode7 vbu vbu vss vss trim_dac_sink
+Xdiode8 vbu vbu vss vss trim_dac_sink
+Xdiode9 vbu vbu vss vss trim_dac_sink
+Xdiode10 vbu vbu vss vss trim_dac_sink
+Xdiode11 vbu vbu vss vss trim_dac_sink
+Xdiode12 vbu vbu vss vss trim_dac_sink
+Xdiode13 vbu vbu vss vss trim_dac_sink
+
+* steered units
+Xu0 d1 d2 vbu u0 vdd vss trim_dac_unit
+Xu1 d1 d2 vbu u1 vdd vss trim_dac_unit
+Xu2 d1 d2 vbu u2 vdd vss trim_dac_unit
+Xu3 d1 d2 vbu u3 vdd vss trim_dac_unit
+Xu4 d1 d2 vbu u4 vdd vss trim_dac_unit
+Xu5 d1 d2 vbu u5 vdd vss trim_dac_unit
+Xu6 d1 d2 vbu u6 vdd vss trim_dac_unit
+Xu7 d1 d2 vbu u7 vdd vss trim_dac_unit
+Xu8 d1 d2 vbu u8 vdd vss trim_dac_unit
+Xu9 d1 d2 vbu u9 vdd vss trim_dac_unit
+Xu10 d1 d2 vbu u10 vdd vss trim_dac_unit
+Xu11 d1 d2 vbu u11 vdd vss trim_dac_unit
+Xu12 d1 d2 vbu u12 vdd vss trim_dac_unit
+Xu13 d1 d2 vbu u13 vdd vss trim_dac_unit
+Xu14 d1 d2 vbu u14 vdd vss trim_dac_unit
+Xu15 d1 d2 vbu u15 vdd vss trim_dac_unit
+Xu16 d1 d2 vbu u16 vdd vss trim_dac_unit
+Xu17 d1 d2 vbu u17 vdd vss trim_dac_unit
+Xu18 d1 d2 vbu u18 vdd vss trim_dac_unit
+Xu19 d1 d2 vbu u19 vdd vss trim_dac_unit
+Xu20 d1 d2 vbu u20 vdd vss trim_dac_unit
+Xu21 d1 d2 vbu u21 vdd vss trim_dac_unit
+Xu22 d1 d2 vbu u22 vdd vss trim_dac_unit
+Xu23 d1 d2 vbu u23 vdd vss trim_dac_unit
+Xu24 d1 d2 vbu u24 vdd vss trim_dac_unit
+Xu25 d1 d2 vbu u25 vdd vss trim_dac_unit
+Xu26 d1 d2 vbu u26 vdd vss trim_dac_unit
+Xu27 d1 d2 vbu u27 vdd vss trim_dac_unit
+Xu28 d1 d2 vbu u28 vdd vss trim_dac_unit
+Xu29 d1 d2 vbu u29 vdd vss trim_dac_unit
+Xu30 d1 d2 vbu u30 vdd vss trim_dac_unit
+Xu31 d1 d2 vbu u31 vdd vss trim_dac_half
+
+* estimated wiring
+Cw_d1 d1 vss 20f $ runs past all 32 switch pairs
+Cw_d2 d2 vss 20f $ runs past all 32 switch pairs
+Cw_vbu vbu vss 20f $ gate line along every sink
+Cw_pgate pgate vss 3f
+Cw_pmid pmid vss 1f
+Cw_pout pout vss 1f
+Cw_nb1 nb1 vss 0.5f
+Cw_nb2 nb2 vss 0.5f
+Cw_nb3 nb3 vss 0.5f
+Cw_nb4 nb4 vss 0.5f
+Cw_nb5 nb5 vss 0.5f
+Cw_nb6 nb6 vss 0.5f
+.ends trim_dac

@@ -1,0 +1,1 @@
+"""Trim search and measurement code for enna-column."""

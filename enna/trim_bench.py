@@ -1,0 +1,262 @@
+"""Trim bench: one transient walks the DAC codes, then the trim search runs on its levels."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from enna import staircase
+from enna.trim import TrimError, search
+
+COLUMN = Path("cells/enna_column.spice")
+BENCH = Path("benches/column_bench.spice")
+
+RESET_END_US = 1.0
+AMP_RISE_US = 1.5
+FIRST_CODE_US = 1.0
+CODE_US = 0.5
+EDGE_US = 0.001
+READ_BEFORE_US = 0.01
+HOLD_CLOSE_AFTER_US = 0.02
+HOLD_OPEN_BEFORE_US = 0.1
+FRAME_NOISE_MV = 0.5
+NOMINAL_SEED = 1
+
+KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CELL_PREFIX = "sky130_fd_sc_hd__"
+
+DECK_NAME = "trim.sp"
+BENCH_CELLS_NAME = "bench_cells.spice"
+LOG_NAME = "trim.log"
+SEARCH_NAME = "trim_search.txt"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Code 0 gets a longer window because amp rising moves the output by the
+# whole down span (about 67 mV), where later codes move it by one step.
+def code_start_us(code):
+    if code == 0:
+        return AMP_RISE_US
+    return AMP_RISE_US + FIRST_CODE_US + CODE_US * (code - 1)
+
+
+def code_end_us(code):
+    return AMP_RISE_US + FIRST_CODE_US + CODE_US * code
+
+
+def read_time_us(code):
+    """End of the code's window, just ahead of the next code edge."""
+    return code_end_us(code) - READ_BEFORE_US
+
+
+def reset_read_time_us():
+    return AMP_RISE_US - READ_BEFORE_US
+
+
+def step_pwl(edges, initial):
+    """PWL points for a logic level that flips at each (time, level) edge."""
+    points = [(0.0, initial)]
+    level = initial
+    for time_us, new_level in edges:
+        if new_level == level:
+            continue
+        points.append((time_us, level))
+        points.append((time_us + EDGE_US, new_level))
+        level = new_level
+    return points
+
+
+def code_bit_pwl(bit):
+    edges = [(code_start_us(code), (code >> bit) & 1) for code in range(1, staircase.CODES)]
+    return step_pwl(edges, 0)
+
+
+# The hold switch closes in every window and opens ahead of its read, so each
+# level carries the switch's pedestal as a held read does.
+def hold_pwl():
+    windows = [(RESET_END_US, AMP_RISE_US)] + [(code_start_us(code), code_end_us(code)) for code in range(staircase.CODES)]
+    edges = []
+    for start_us, end_us in windows:
+        edges.append((start_us + HOLD_CLOSE_AFTER_US, 1))
+        edges.append((end_us - HOLD_OPEN_BEFORE_US, 0))
+    return step_pwl(edges, 0)
+
+
+def pwl_text(points):
+    values = " ".join(f"{time_us:g}u {'{vdd}' if level else '0'}" for time_us, level in points)
+    return f"PWL({values})"
+
+
+def subckt_names(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def standard_cells_needed(netlist_text, bench_texts):
+    """Kit standard cells that the bench instantiates and the netlist leaves out."""
+    used = set()
+    for text in bench_texts:
+        used |= {name.lower() for name in re.findall(rf"\b{CELL_PREFIX}\w+", text, re.IGNORECASE)}
+    return sorted(used - subckt_names(netlist_text))
+
+
+def standard_cell_text(library_text, names):
+    """The kit's own subcircuits for `names`, in that order."""
+    blocks = {}
+    current = None
+    for line in library_text.splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            current = match.group(1).lower()
+            blocks[current] = []
+        if current is not None:
+            blocks[current].append(line)
+            if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+                current = None
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise BenchError("standard cells not in the kit: " + ", ".join(missing))
+    return "\n".join("\n".join(blocks[name]) for name in names) + "\n"
+
+
+def deck_text(header, netlist, column, bench, bench_cells=None):
+    stop_us = code_end_us(staircase.CODES - 1)
+    lines = [
+        "enna-column trim bench: reset at code 16, then the DAC walked from code 0 to 31",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{column}"',
+        f'.include "{bench}"',
+    ]
+    # The netlist carries only the standard cells of the listed blocks, so the
+    # bench's own clock buffers come in from the kit.
+    if bench_cells:
+        lines.append(f'.include "{bench_cells}"')
+    lines += [
+        "",
+        "Xcolumn vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column",
+        "",
+        "* clocks: one reset, then amp high for the whole walk and hold closed in each window",
+        f"Vrst rst_in 0 {pwl_text(step_pwl([(RESET_END_US, 0)], 1))}",
+        f"Vamp amp_in 0 {pwl_text(step_pwl([(AMP_RISE_US, 1)], 0))}",
+        f"Vhold hold_in 0 {pwl_text(hold_pwl())}",
+        "",
+        "* dark pixel held in reset through the whole run, so the column input never moves",
+        "Vprst prst_in 0 {vdd+0.7}",
+        "Vptx ptx_in 0 0",
+        "Vvrd vrd_in 0 {vdd-0.1}",
+        "",
+        "* code pins",
+    ]
+    for bit in range(5):
+        lines.append(f"Vcode{bit} code_in{bit} 0 {pwl_text(code_bit_pwl(bit))}")
+
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save out vcm",
+        f"tran 10n {stop_us:g}u",
+        "let shift = v(out) - v(vcm)",
+        f"meas tran {staircase.RESET_NAME} find shift at={reset_read_time_us():g}u",
+    ]
+    for code in range(staircase.CODES):
+        lines.append(f"meas tran {staircase.level_name(code)} find shift at={read_time_us(code):g}u")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def required_environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def existing_file(path):
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    return path
+
+
+def run_ngspice(run_dir, deck):
+    (run_dir / DECK_NAME).write_text(deck)
+    log = run_dir / LOG_NAME
+    completed = subprocess.run(
+        ["ngspice", "-b", DECK_NAME, "-o", LOG_NAME],
+        cwd=run_dir, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    )
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if completed.returncode != 0:
+        raise BenchError(f"ngspice exited with {completed.returncode}: {completed.stdout.strip()[-400:]}")
+    if not text:
+        raise BenchError("ngspice wrote no log")
+    staircase.check_log(text)
+    return text
+
+
+def search_report(result, seed, reset_mv, levels_mv):
+    lines = [f"frame noise {FRAME_NOISE_MV} mV rms, seed {seed}", f"reset state {reset_mv:+.4f} mV"]
+    lines += [f"code {code:2d} {level:+.4f} mV" for code, level in enumerate(levels_mv)]
+    for decision in result.decisions:
+        readings = ", ".join(f"code {code} {mean:+.4f} mV" for code, mean in zip(decision.codes, decision.means_mv))
+        lines.append(f"decision: {readings} -> code {decision.code}")
+    lines.append(f"chosen code {result.code}, searched offset {result.offset_mv:+.4f} mV")
+    return "\n".join(lines) + "\n"
+
+
+def run():
+    header = existing_file(required_environment("SIGNOFF_HEADER"))
+    netlist = existing_file(required_environment("SIGNOFF_NETLIST"))
+    run_dir = Path(required_environment("SIGNOFF_DIR")).resolve()
+    # A nominal run has no mismatch sample and leaves SIGNOFF_SEED empty, so its
+    # frame noise takes a fixed seed instead.
+    seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_SEED)
+    column = existing_file(COLUMN)
+    bench = existing_file(BENCH)
+
+    needed = standard_cells_needed(netlist.read_text(), [column.read_text(), bench.read_text()])
+    bench_cells = None
+    if needed:
+        kit = existing_file(Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT_CELLS)
+        bench_cells = run_dir / BENCH_CELLS_NAME
+        bench_cells.write_text(standard_cell_text(kit.read_text(), needed))
+
+    text = run_ngspice(run_dir, deck_text(header, netlist, column, bench, bench_cells))
+    measures = staircase.parse_measures(text, staircase.measure_names())
+    reset_mv, levels_mv = staircase.staircase(measures)
+    figures = staircase.dac_figures(reset_mv, levels_mv)
+
+    # Each frame is the code's level plus the specification's 500 uV rms of
+    # input-referred noise, because devices are silent in transient.
+    generator = np.random.default_rng(seed)
+
+    def read_frame(code):
+        return levels_mv[code] + generator.normal(0.0, FRAME_NOISE_MV)
+
+    result = search(read_frame)
+    figures["offset_mv"] = staircase.trimmed_offset_mv(levels_mv, result.code)
+    (run_dir / SEARCH_NAME).write_text(search_report(result, seed, reset_mv, levels_mv))
+
+    for name in ("offset_before_mv", "offset_mv", "dac_down_mv", "dac_up_mv", "dac_step_max_mv", "dac_step_min_mv"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"code = {result.code}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, staircase.LevelError, TrimError, ValueError, OSError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

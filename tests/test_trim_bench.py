@@ -1,0 +1,373 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from enna import staircase, trim_bench
+from enna.staircase import LevelError
+from enna.trim import search
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case_text(name):
+    return (CASES / name).read_text()
+
+
+def case_levels(text=None):
+    measures = staircase.parse_measures(text or case_text("trim_levels.log"), staircase.measure_names())
+    return staircase.staircase(measures)
+
+
+def linear_staircase(reset_mv, down_mv, steps_mv):
+    levels = [reset_mv - down_mv]
+    for step in steps_mv:
+        levels.append(levels[-1] + step)
+    return levels
+
+
+# Known staircase
+# trim_levels.log: reset state -3.2 mV, code 0 at 16.20 mV below it, steps of
+# 1.08 mV except 1.15 mV from code 5 to 6 and 1.01 mV from code 22 to 23. So
+# code 31 sits 16.20 - 33.48 = 17.28 mV above the reset state, and code 18 at
+# -19.40 + 17 * 1.08 + 1.15 = +0.11 mV, code 17 at -0.97 mV.
+
+def test_case_staircase_figures():
+    reset_mv, levels_mv = case_levels()
+    figures = staircase.dac_figures(reset_mv, levels_mv)
+
+    assert reset_mv == pytest.approx(-3.2)
+    assert figures["offset_before_mv"] == pytest.approx(3.2)
+    assert figures["dac_down_mv"] == pytest.approx(16.20)
+    assert figures["dac_up_mv"] == pytest.approx(17.28)
+    assert figures["dac_step_max_mv"] == pytest.approx(1.15)
+    assert figures["dac_step_min_mv"] == pytest.approx(1.01)
+
+
+def test_case_staircase_trims_to_code_18():
+    _, levels_mv = case_levels()
+    result = search(lambda code: levels_mv[code])
+
+    assert result.code == 18
+    assert staircase.trimmed_offset_mv(levels_mv, 18) == pytest.approx(0.11)
+    assert staircase.trimmed_offset_mv(levels_mv, 17) == pytest.approx(0.97)
+
+
+def test_output_shift_is_divided_by_the_cds_gain():
+    assert staircase.input_referred_mv(0.008) == pytest.approx(2.0)
+    assert staircase.input_referred_mv(-0.0128) == pytest.approx(-3.2)
+
+
+def test_steps_run_from_each_code_to_the_next():
+    assert staircase.dac_steps([0.0, 1.0, 3.0, 2.5]) == [1.0, 2.0, -0.5]
+
+
+# Worst step in both orders
+
+@pytest.mark.parametrize("large_at, small_at", [(2, 27), (27, 2)])
+def test_largest_and_smallest_step_wherever_they_are(large_at, small_at):
+    steps = [1.08] * 31
+    steps[large_at] = 1.19
+    steps[small_at] = 0.97
+    figures = staircase.dac_figures(-1.0, linear_staircase(-1.0, 16.74, steps))
+
+    assert figures["dac_step_max_mv"] == pytest.approx(1.19)
+    assert figures["dac_step_min_mv"] == pytest.approx(0.97)
+
+
+def test_negative_step_is_kept_signed():
+    steps = [1.08] * 31
+    steps[12] = -0.25
+    figures = staircase.dac_figures(0.0, linear_staircase(0.0, 16.74, steps))
+
+    assert figures["dac_step_min_mv"] == pytest.approx(-0.25)
+
+
+def test_reversed_dac_gives_negative_up_span():
+    steps = [-1.08] * 31
+    figures = staircase.dac_figures(2.0, linear_staircase(2.0, -16.74, steps))
+
+    assert figures["dac_down_mv"] == pytest.approx(16.74)
+    assert figures["dac_up_mv"] == pytest.approx(-16.74)
+    assert figures["dac_step_max_mv"] == pytest.approx(-1.08)
+
+
+def test_spans_use_the_end_codes():
+    # Distinct end steps, so code 1 or code 30 in place of an end gives another figure
+    steps = [1.08] * 31
+    steps[0] = 1.12
+    steps[30] = 1.04
+    figures = staircase.dac_figures(0.5, linear_staircase(0.5, 16.0, steps))
+
+    assert figures["dac_down_mv"] == pytest.approx(16.0)
+    assert figures["dac_up_mv"] == pytest.approx(-16.0 + 29 * 1.08 + 1.12 + 1.04)
+
+
+# Missing or garbled levels
+
+def replace_line(text, name, new_line):
+    pattern = re.compile(rf"^{name}\s*=.*$", re.MULTILINE)
+    assert pattern.search(text)
+    return pattern.sub(new_line, text)
+
+
+@pytest.mark.parametrize(
+    "new_line",
+    [
+        "",
+        "level_17            =  -3.88000e-0x",
+        "level_17            =  nan",
+        "level_17            =",
+        "level_17            =  -3.880000e-03\nlevel_17            =  -3.880000e-03",
+    ],
+    ids=["missing", "garbled", "nan", "empty", "twice"],
+)
+def test_bad_level_line_fails(new_line):
+    text = replace_line(case_text("trim_levels.log"), "level_17", new_line)
+    with pytest.raises(LevelError):
+        case_levels(text)
+
+
+def test_missing_reset_level_fails():
+    text = replace_line(case_text("trim_levels.log"), "level_reset", "")
+    with pytest.raises(LevelError):
+        case_levels(text)
+
+
+def test_aborted_run_fails_on_its_log():
+    text = case_text("trim_failed.log")
+    with pytest.raises(LevelError):
+        staircase.check_log(text)
+    with pytest.raises(LevelError, match="level_16"):
+        staircase.parse_measures(text, staircase.measure_names())
+
+
+def test_clean_log_passes_the_check():
+    staircase.check_log(case_text("trim_levels.log"))
+
+
+@pytest.mark.parametrize("count", [31, 33])
+def test_wrong_number_of_levels_fails(count):
+    with pytest.raises(LevelError):
+        staircase.dac_figures(0.0, [float(code) for code in range(count)])
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, math.inf])
+def test_non_finite_level_fails(bad):
+    levels = [float(code) for code in range(32)]
+    levels[9] = bad
+    with pytest.raises(LevelError):
+        staircase.dac_figures(0.0, levels)
+    with pytest.raises(LevelError):
+        staircase.trimmed_offset_mv(levels, 9)
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_outside_the_staircase_fails(code):
+    with pytest.raises(LevelError):
+        staircase.trimmed_offset_mv([0.0] * 32, code)
+
+
+# Deck timing
+
+def pwl_points(source_line):
+    body = re.search(r"PWL\((.*)\)", source_line).group(1).split()
+    times = [float(token.rstrip("u")) for token in body[0::2]]
+    levels = [1.0 if token == "{vdd}" else float(token) for token in body[1::2]]
+    return times, levels
+
+
+def deck_lines():
+    text = trim_bench.deck_text("header.spice", "netlist.spice", "column.spice", "bench.spice")
+    return text.splitlines()
+
+
+def source(lines, name):
+    matches = [line for line in lines if line.startswith(name + " ")]
+    assert len(matches) == 1
+    return matches[0]
+
+
+def level_at(lines, name, time_us):
+    times, levels = pwl_points(source(lines, name))
+    return float(np.interp(time_us, times, levels))
+
+
+def test_each_read_sees_its_own_code_settled():
+    lines = deck_lines()
+    for code in range(32):
+        read_us = trim_bench.read_time_us(code)
+        pins = sum(round(level_at(lines, f"Vcode{bit}", read_us)) << bit for bit in range(5))
+        assert pins == code
+        assert read_us - trim_bench.code_start_us(code) >= 0.45
+        assert level_at(lines, "Vamp", read_us) == 1.0
+
+
+def test_every_read_is_a_held_level():
+    lines = deck_lines()
+    reads = [(trim_bench.RESET_END_US, trim_bench.reset_read_time_us())]
+    reads += [(trim_bench.code_start_us(code), trim_bench.read_time_us(code)) for code in range(32)]
+    for start_us, read_us in reads:
+        assert level_at(lines, "Vhold", read_us) == 0.0
+        assert level_at(lines, "Vhold", read_us - 0.05) == 0.0
+        tracking = [start_us + 0.05 + 0.01 * step for step in range(25)]
+        assert all(level_at(lines, "Vhold", time_us) == 1.0 for time_us in tracking)
+
+
+def test_reset_read_after_rst_falls_and_before_amp_rises():
+    lines = deck_lines()
+    read_us = trim_bench.reset_read_time_us()
+
+    assert level_at(lines, "Vrst", 0.5) == 1.0
+    assert level_at(lines, "Vrst", read_us) == 0.0
+    assert level_at(lines, "Vamp", read_us) == 0.0
+    assert read_us - trim_bench.RESET_END_US >= 0.45
+
+
+def test_deck_measures_and_saves():
+    lines = deck_lines()
+    text = "\n".join(lines)
+    measures = re.findall(r"^meas tran (\w+) find shift at=([\d.]+)u$", text, re.MULTILINE)
+
+    assert [name for name, _ in measures] == staircase.measure_names()
+    assert float(measures[-1][1]) == pytest.approx(trim_bench.read_time_us(31))
+    assert "set num_threads=1" in lines
+    assert "save out vcm" in lines
+    assert [line for line in lines if line.startswith(".include")] == [
+        '.include "header.spice"', '.include "netlist.spice"',
+        '.include "column.spice"', '.include "bench.spice"',
+    ]
+    stop_us = float(re.search(r"^tran \S+ ([\d.]+)u$", text, re.MULTILINE).group(1))
+    assert stop_us > trim_bench.read_time_us(31)
+
+
+# Command
+
+def bench_environment(monkeypatch, tmp_path):
+    for name in ("header.spice", "netlist.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / trim_bench.COLUMN).write_text("* stand-in\n")
+    (tmp_path / trim_bench.BENCH).write_text("* stand-in\n")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
+    monkeypatch.setenv("SIGNOFF_SEED", "5")
+    return run_dir
+
+
+def test_command_prints_figures(monkeypatch, tmp_path, capsys):
+    run_dir = bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: case_text("trim_levels.log"))
+
+    assert trim_bench.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    assert float(printed["offset_before_mv"]) == pytest.approx(3.2)
+    assert float(printed["dac_down_mv"]) == pytest.approx(16.2)
+    assert float(printed["dac_up_mv"]) == pytest.approx(17.28)
+    assert float(printed["dac_step_max_mv"]) == pytest.approx(1.15)
+    assert float(printed["dac_step_min_mv"]) == pytest.approx(1.01)
+    # 125 uV of averaged noise against 0.11 and 0.97 mV keeps code 18
+    assert printed["code"] == "18"
+    assert float(printed["offset_mv"]) == pytest.approx(0.11)
+    assert (run_dir / trim_bench.SEARCH_NAME).is_file()
+
+
+def test_command_fails_on_an_aborted_run(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+
+    def aborted(directory, deck):
+        text = case_text("trim_failed.log")
+        staircase.check_log(text)
+        return text
+
+    monkeypatch.setattr(trim_bench, "run_ngspice", aborted)
+
+    assert trim_bench.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_command_fails_without_its_environment(monkeypatch, tmp_path, capsys, name):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv(name)
+
+    assert trim_bench.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_command_fails_on_a_garbled_seed(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_SEED", "five")
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: case_text("trim_levels.log"))
+
+    assert trim_bench.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("empty", [True, False])
+def test_nominal_run_uses_the_fixed_seed(monkeypatch, tmp_path, capsys, empty):
+    run_dir = bench_environment(monkeypatch, tmp_path)
+    if empty:
+        monkeypatch.setenv("SIGNOFF_SEED", "")
+    else:
+        monkeypatch.delenv("SIGNOFF_SEED")
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: case_text("trim_levels.log"))
+
+    assert trim_bench.main() == 0
+    assert "code = 18" in capsys.readouterr().out.splitlines()
+    assert f"seed {trim_bench.NOMINAL_SEED}" in (run_dir / trim_bench.SEARCH_NAME).read_text()
+
+
+def test_command_fails_when_ngspice_fails(monkeypatch, tmp_path, capsys):
+    # The stand-in includes define nothing, so ngspice meets an unknown subcircuit
+    bench_environment(monkeypatch, tmp_path)
+
+    assert trim_bench.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+# Standard cells of the bench
+
+LIBRARY = """\
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 X a VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X
+X0 X a VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 X a VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+def test_only_cells_missing_from_the_netlist_are_added():
+    netlist = ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"
+    bench = "Xa a 0 0 v v b sky130_fd_sc_hd__buf_4\nXb a 0 0 v v c sky130_fd_sc_hd__buf_2\n"
+
+    assert trim_bench.standard_cells_needed(netlist, [bench]) == ["sky130_fd_sc_hd__buf_4"]
+    assert trim_bench.standard_cells_needed(netlist + LIBRARY, [bench]) == []
+
+
+def test_standard_cell_is_copied_whole():
+    text = trim_bench.standard_cell_text(LIBRARY, ["sky130_fd_sc_hd__buf_4"])
+
+    assert text.splitlines() == LIBRARY.splitlines()[3:7]
+
+
+def test_unknown_standard_cell_fails():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.standard_cell_text(LIBRARY, ["sky130_fd_sc_hd__buf_8"])
+
+
+def test_bench_cells_are_included_after_the_bench():
+    text = trim_bench.deck_text("header.spice", "netlist.spice", "column.spice", "bench.spice", "cells.spice")
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+
+    assert includes[-2:] == ['.include "bench.spice"', '.include "cells.spice"']
