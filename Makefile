@@ -12,7 +12,7 @@ PYTHON ?= python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic logic-sim clean
+.PHONY: logic logic-sim test read signoff plots clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
@@ -42,6 +42,20 @@ logic-sim: $(BUILD)/trim_logic.json
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(BUILD)/tb_trim_logic_gl \
 	  $(CELL_MODELS) $(BUILD)/trim_logic.gl.v rtl/tb_trim_logic.sv
 	vvp -n $(BUILD)/tb_trim_logic_gl
+
+test: logic-sim
+	$(PYTHON) -m pytest -q tests
+
+# one read of six rows at typical, with the hold-node level of each row
+read: logic
+	signoff sim signoff/enna_column.toml read --corner tt
+	@grep '^row' $(BUILD)/signoff/enna_column.sim.read/spec/read/tt/run.log
+
+signoff: logic
+	signoff run signoff/enna_column.toml
+
+plots: logic
+	$(PYTHON) doc/plots.py
 
 $(BUILD):
 	mkdir -p $@

@@ -38,10 +38,23 @@ let k = 0
 while k < nreads
   let row_swing = 1e3*(vrst[k] - vsig[k])
   let row_error = 1e3*error[k]
-  echo "row $&k swing $&row_swing mV error $&row_error mV"
+  let row_out = vout[k]
+  echo "row $&k swing $&row_swing mV hold node $&row_out V error $&row_error mV"
   let k = k + 1
 end
 echo "error_mv = $&error_mv"
+
+* hold-switch pedestal, input-referred: held level against the tracked level just before hold falls
+let pedestal = vector(nreads)
+let k = 0
+while k < nreads
+  let t_track = 4e-6*k + 3.59e-6
+  meas tran level_track find v(out) at=$&t_track
+  let pedestal[k] = abs(vout[k] - level_track)/4
+  let k = k + 1
+end
+let pedestal_mv = 1e3*vecmax(pedestal)
+echo "pedestal_mv = $&pedestal_mv"
 
 meas tran col_min_v min v(col) from=0.9u to=24u
 meas tran ivdd avg i(vdd) from=20u to=24u

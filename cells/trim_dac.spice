@@ -48,11 +48,12 @@ XMb7 nb6 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 
 * PMOS mirror into the local diode
 * The unit sits below the 54 nA of the budget because the op-amp's gm1 is about 110 uS at 27 C
-* and the noise gain with the summing-node parasitic is 5.3. 44.7 nA gives a 1.08 mV step at the column.
+* and the noise gain with the summing-node parasitic is 5.3. 45.9 nA gives a 1.11 mV step at the column,
+* the middle of the 1.032 to 1.2 mV window that the spans and the largest step allow.
 XMpd1 pgate pgate pmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=40 in two segments, gm/Id near 4 keeps the mirror error near 0.4 %
 XMpd2 pmid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so |Vgs| stays near 1 V and the vbn stack keeps its headroom at 1.7 V
-XMpo1 vbu pgate pout vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=20 ad=1.10 as=1.10 pd=8.18 ps=8.18 $ 3.8/4 of XMpd1 sets the unit to 44.7 nA, unit current follows this width
-XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=20 ad=1.10 as=1.10 pd=8.18 ps=8.18 $ as XMpo1
+XMpo1 vbu pgate pout vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=20 ad=1.13 as=1.13 pd=8.38 ps=8.38 $ 3.9/4 of XMpd1 sets the unit to 45.9 nA, unit current follows this width
+XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=20 ad=1.13 as=1.13 pd=8.38 ps=8.38 $ as XMpo1
 
 * local bias diode, thirteen unit sinks, so each unit takes 1/13 of the copy
 * vbu needs no filter capacitor. The 45 long sink gates hold about 13 pF, which puts the

@@ -78,3 +78,42 @@ Findings on the plan
      - The reset term is v(col) - v(sn) with rst closed, scaled by (Cs + Cp)/Cs, and the hold
        term is taken with the switch closed.
      - ``noise`` prints its three terms
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Noise and settling are judged on the extracted core, but the plan had no step that puts
+       the extracted op-amp and DAC into the column, so a schematic that settles in 0.95 us
+       could pass while the drawn core takes 1.04 us.
+     - serious
+     - Not built yet. When the op-amp and DAC are drawn, each gets a configuration of kind
+       analog, and the noise and settle benches take the column with both extracted netlists
+       and fail if either is missing. Until then both rows are reported as schematic figures.
+     - ``extracted_core`` in ``signoff/pending``
+   * - R2-2
+     - A loop broken at the op-amp output with a series source alone drives the load from the
+       test source, so the load pole drops out and the margin reads high by 4 to 8 deg.
+     - serious
+     - The loop benches use combined voltage and current injection (``benches/loop_probe.spice``),
+       which keeps the real load on the output. On an ideal loop with a known load pole the
+       probe reads 65.59 deg against 65.59 deg by hand, where the series source alone reads
+       90.1 deg.
+     - own row ``loop_probe_check``, rows ``pm_reset`` and ``pm_amplify``
+   * - R2-3
+     - No figure was defined on the held level, so the hold switch's signal-dependent pedestal
+       could escape the read, inl and trim figures.
+     - minor
+     - Read and inl take the hold node at 3.65 us, after ``hold`` has fallen. The trim bench
+       opens the hold switch 0.1 us before each of its reads, so every trim level carries the
+       pedestal. The read bench also prints the pedestal itself.
+     - own row ``hold_pedestal``, rows ``read`` and ``inl``, ``tests/test_trim_bench.py``

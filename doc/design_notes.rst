@@ -1,0 +1,107 @@
+Design notes
+============
+
+Each entry records a failure met while designing the column, its cause and the fix that was
+kept. Figures name the run that showed them.
+
+Column and bench
+----------------
+
+Row select set the column level
+   With an ``nfet_01v8`` row-select device the column sat near 1.0 V at tt and moved only
+   35 mV over a 0.7 V sweep of the floating diffusion (DC sweep of the bench pixel with
+   ``column_load``). The select device, not the follower, was acting as the source follower
+   because of its threshold and body effect. The bench pixel now uses a native
+   ``nfet_03v3_nvt`` select device, and the column follows the diffusion with a gain near 0.83.
+
+Follower in triode at the top reset level
+   Resetting the diffusion to vdd left the native follower with under 0.1 V across it, so a
+   row meant as 200 mV gave 184 mV at tt and 168 mV at ff_hot (``read`` bench). The two reset
+   levels are now vdd - 0.1 V and vdd - 0.4 V and the transfer step is 1.25 V at ``ptx`` per
+   volt on the column. Every figure is measured against the column swing, so the pixel's own
+   gain does not enter the read error.
+
+Hold-switch pedestal
+   The first transmission gate (NMOS 4/0.15, PMOS 8/0.35) left a 2.6 mV pedestal at a 1.3 V
+   output at ff_hot. The PMOS channel charge dominated. Equal widths (3 um each) bring it to
+   -0.8 mV at 0.5 V and +0.8 mV at 1.3 V, with a switch time constant near 11 ns at ss,
+   1.3 V (scratch transient of ``sample_hold`` with the 2 pF next stage).
+
+First .noise run aborted
+   The reset-state ``.noise`` stopped with "Too many iterations without convergence" after a
+   warning that its input source had no AC value. Giving ``vcm`` an AC magnitude before the
+   first ``noise`` command fixed it. Control vectors are lost when ngspice changes plots, so
+   the deck keeps the integrated terms in ``set`` variables.
+
+Op-amp
+------
+
+Native pair gain too low
+   The plain native pair gave 61 dB at tt because its gm/gds is about 20 at L = 0.9 um, the
+   longest bin of ``nfet_03v3_nvt``. Each side now has two series natives on ``vcas``, twice in
+   parallel, with ``vcas`` one lvt diode below vdd so it tracks ``d1``. The gain rose to 82 to
+   84 dB (``opamp_gain``).
+
+Gain short at ff_hot
+   With one cascode, the mirror load at L = 2 and the second stage at L = 1, ff_hot gave
+   73.8 dB, under the 75 dB budget. Stacked cascodes, the load at L = 3 and the second stage
+   at L = 1.5 give 77.0 dB with the trim DAC attached.
+
+Bias noise copied into the second stage
+   The first version gave 290 uV at the output in reset. The wideband noise of the bias diode
+   was copied into the eight sink devices. The sink gates now sit behind a 200 kohm, 1 pF
+   filter (two ``nfet_01v8`` 1/20 in series with a MIM capacitor), which brought the reset
+   term to 217 uV at tt. The reset term still misses its 150 uV budget, but the total stays
+   well inside the specification's 500 uV.
+
+Filter pole too high
+   A single W = 0.42, L = 8 device with 0.5 pF put the filter pole near 3 MHz, so its own
+   thermal noise showed at 1 MHz. Two W = 1, L = 20 devices with 1 pF replaced it.
+
+Kit model fails at W = 0.42, L = 20
+   ``nfet_01v8`` at W = 0.42 um, L = 20 um gave a NaN operating point at ss, -20 C. W = 1 um
+   works.
+
+Indirect compensation rejected
+   Moving the Miller capacitor to the cascode node raised the reset noise to 580 to 1220 uV
+   through noise peaking, so plain Miller compensation with a nulling resistor stays.
+
+Trim bench
+----------
+
+Bench buffers missing from the command netlist
+   ngspice stopped on an unknown ``sky130_fd_sc_hd__buf_4``, because the netlist that signoff
+   hands a command bench holds only the cells of the listed blocks. The bench copies each
+   missing standard cell whole from the kit into its run folder.
+
+Empty seed at a nominal run
+   A run without mismatch leaves ``SIGNOFF_SEED`` empty, and ``int()`` failed on it. An empty or
+   unset seed now takes the fixed seed 1, which is written into ``trim_search.txt``.
+
+Trim DAC and logic
+------------------
+
+DAC step too large with the real op-amp
+   With 54 nA units the mean step was 1.31 mV at the column, over the 1.2 mV limit (trim
+   bench, 8 samples at tt). The op-amp's gm1 is about 110 uS at 27 C rather than the 130 uS of
+   the plan, and the measured noise gain is 5.2 to 5.3. The unit was cut to 44.7 nA, which
+   gave steps of 1.07 to 1.12 mV but left the down span at 16.05 mV on one sample. The
+   mirror width was then raised 2.6% to 45.9 nA, which centres the step in the 1.032 to
+   1.2 mV window (largest step 1.152 mV, smallest span 16.46 mV).
+
+No headroom with a standard PMOS bias mirror
+   ``pfet_01v8`` needed 1.35 V of gate drive at 0.7 uA with L = 40 um, leaving the seven-device
+   vbn stack no room at 1.7 V. ``pfet_01v8_lvt`` needs about 1.0 V and leaves 0.53 V across the
+   top device of the stack at ss_cold.
+
+False step spread in a scratch transient
+   Steps read from a transient with ngspice's default tolerances scattered by 25% with no
+   mismatch, because 1.7 uA was read through ideal sources with 100 nA of numerical noise. The
+   scratch bench was run with gear integration and reltol 1e-5. The trim bench reads voltages
+   at the hold node, where tightening reltol to 1e-5 moved no level by more than 4.6 uV.
+
+Undriven outputs after synthesis
+   ``check -assert`` found every ``u`` output undriven after ``abc``, because Yosys did not know
+   the kit cells' pin directions. Reading the Liberty file as a library first fixed it, and an
+   ``opt_clean -purge`` before ``insbuf`` stopped a buffer being put on every port (89 cells
+   became 52).
