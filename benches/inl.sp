@@ -5,12 +5,7 @@ enna-column inl: nine rows from 0 to 200 mV, held output against the end-point l
 
 Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column
 
-* code 16
-Vcode0 code_in0 0 0
-Vcode1 code_in1 0 0
-Vcode2 code_in2 0 0
-Vcode3 code_in3 0 0
-Vcode4 code_in4 0 {vdd}
+.include code16.spice
 Vrd vrd_in 0 {vdd-0.1}
 
 * 25 mV more transfer each row

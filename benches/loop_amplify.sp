@@ -18,11 +18,7 @@ Vhold_in hold_in 0 0
 Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
-Vcode0 code_in0 0 0
-Vcode1 code_in1 0 0
-Vcode2 code_in2 0 0
-Vcode3 code_in3 0 0
-Vcode4 code_in4 0 {vdd}
+.include code16.spice
 
 .control
 set num_threads=1
@@ -31,44 +27,22 @@ set supply = "$&v(vdd)"
 echo "sn_v = $&v(sn)"
 echo "vo_v = $&v(vo)"
 
-* hold open: voltage, then current injection
-ac dec 40 100 1g
-alter v.xprobe.vprobe acmag=0
-alter i.xprobe.iprobe acmag=1
-ac dec 40 100 1g
-let tv = -ac1.v(vo_amp)/ac1.v(vo)
-let forward = -ac2.i(v.xprobe.vprobe)
-let ti = -forward/(1 + forward)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tloop_db = db(tloop)
-let tloop_deg = 180*cph(tloop)/pi
-meas ac ugf_open_hz when tloop_db=0
-meas ac phase_open_deg find tloop_deg when tloop_db=0
-let pm_open_deg = phase_open_deg + 180
-echo "pm_open_deg = $&pm_open_deg"
-set pm_open = "$&pm_open_deg"
+set drive = vo_amp
+set load = vo
+
+* hold open
+.include loop_gain.spice
+set pm_open = "$&pm_deg"
+echo "pm_open_deg = $pm_open"
 
 * hold closed onto the hold capacitor and the next stage
 alter vhold_in dc = $supply
-alter v.xprobe.vprobe acmag=1
-alter i.xprobe.iprobe acmag=0
-ac dec 40 100 1g
-alter v.xprobe.vprobe acmag=0
-alter i.xprobe.iprobe acmag=1
-ac dec 40 100 1g
-let tv = -ac3.v(vo_amp)/ac3.v(vo)
-let forward = -ac4.i(v.xprobe.vprobe)
-let ti = -forward/(1 + forward)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tloop_db = db(tloop)
-let tloop_deg = 180*cph(tloop)/pi
-meas ac ugf_closed_hz when tloop_db=0
-meas ac phase_closed_deg find tloop_deg when tloop_db=0
-let pm_closed_deg = phase_closed_deg + 180
-echo "pm_closed_deg = $&pm_closed_deg"
+.include loop_gain.spice
+set pm_closed = "$&pm_deg"
+echo "pm_closed_deg = $pm_closed"
 
-let pm_deg = pm_closed_deg
-if $pm_open < pm_closed_deg
+let pm_deg = $pm_closed
+if $pm_open < $pm_closed
   let pm_deg = $pm_open
 end
 echo "pm_deg = $&pm_deg"

@@ -17,19 +17,9 @@ Rfb b inn 1
 
 .control
 set num_threads=1
-ac dec 40 100 1g
-alter v.xprobe.vprobe acmag=0
-alter i.xprobe.iprobe acmag=1
-ac dec 40 100 1g
-let tv = -ac1.v(a)/ac1.v(b)
-let forward = -ac2.i(v.xprobe.vprobe)
-let ti = -forward/(1 + forward)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tloop_db = db(tloop)
-let tloop_deg = 180*cph(tloop)/pi
-meas ac ugf_hz when tloop_db=0
-meas ac phase_deg find tloop_deg when tloop_db=0
-let pm_deg = phase_deg + 180
+set drive = a
+set load = b
+.include loop_gain.spice
 let pm_error_deg = abs(pm_deg - 65.59)
 let tv_db = db(tv)
 let tv_deg = 180*cph(tv)/pi

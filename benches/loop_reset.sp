@@ -16,11 +16,7 @@ Vhold_in hold_in 0 0
 Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
-Vcode0 code_in0 0 0
-Vcode1 code_in1 0 0
-Vcode2 code_in2 0 0
-Vcode3 code_in3 0 0
-Vcode4 code_in4 0 {vdd}
+.include code16.spice
 
 .control
 set num_threads=1
@@ -28,20 +24,9 @@ op
 echo "sn_v = $&v(sn)"
 echo "vo_v = $&v(vo)"
 
-* voltage, then current injection
-ac dec 40 100 1g
-alter v.xprobe.vprobe acmag=0
-alter i.xprobe.iprobe acmag=1
-ac dec 40 100 1g
-let tv = -ac1.v(vo_amp)/ac1.v(vo)
-let forward = -ac2.i(v.xprobe.vprobe)
-let ti = -forward/(1 + forward)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tloop_db = db(tloop)
-let tloop_deg = 180*cph(tloop)/pi
-meas ac ugf_hz when tloop_db=0
-meas ac phase_deg find tloop_deg when tloop_db=0
-let pm_deg = phase_deg + 180
+set drive = vo_amp
+set load = vo
+.include loop_gain.spice
 let dc_loop_gain_db = tloop_db[0]
 echo "dc_loop_gain_db = $&dc_loop_gain_db"
 echo "pm_deg = $&pm_deg"

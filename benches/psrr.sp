@@ -16,11 +16,7 @@ Vhold_in hold_in 0 {vdd}
 Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
-Vcode0 code_in0 0 0
-Vcode1 code_in1 0 0
-Vcode2 code_in2 0 0
-Vcode3 code_in3 0 0
-Vcode4 code_in4 0 {vdd}
+.include code16.spice
 
 .control
 set num_threads=1

@@ -5,12 +5,7 @@ enna-column read: six rows of 0, 100 and 200 mV at two reset levels, trim code 1
 
 Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column
 
-* code 16
-Vcode0 code_in0 0 0
-Vcode1 code_in1 0 0
-Vcode2 code_in2 0 0
-Vcode3 code_in3 0 0
-Vcode4 code_in4 0 {vdd}
+.include code16.spice
 
 * reset level, vdd - 0.1 V for rows 0 to 2 and vdd - 0.4 V after
 Vrd vrd_in 0 pulse({vdd-0.1} {vdd-0.4} 11.9u 10n 10n 1 0)

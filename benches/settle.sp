@@ -5,12 +5,7 @@ enna-column settle: rows of 0, 200 and 0 mV, hold-node error 1.0 us after hold r
 
 Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column
 
-* code 16
-Vcode0 code_in0 0 0
-Vcode1 code_in1 0 0
-Vcode2 code_in2 0 0
-Vcode3 code_in3 0 0
-Vcode4 code_in4 0 {vdd}
+.include code16.spice
 Vrd vrd_in 0 {vdd-0.1}
 
 * the 200 mV row moves the hold node up by 0.8 V, the last row back down
