@@ -24,20 +24,21 @@ output can swing from 0.5 to 1.3 V on 1.7 V at ss and -20 C.
 
 ## Results
 
-Figures from `signoff run signoff/enna_column.toml` (corners tt, ss_cold and ff_hot, 8 fixed-seed
-mismatch samples at tt for the trim rows). Every figure is from the schematic: no block is drawn
-yet, so the noise and settling rows, which the specification judges on the extracted core, are
-met on the schematic only. Noise is an estimate from `.noise`, because ngspice has no periodic
-noise analysis.
+Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on a clean clone
+of the circuits and benches committed here (corners tt, ss_cold and ff_hot, and 8 fixed-seed
+mismatch samples at tt for the trim rows). Every figure is from the schematic. No block is drawn yet, so
+the noise and settling rows, which the specification judges on the extracted core, are met on
+the schematic only. Noise is an estimate from `.noise`, because ngspice has no periodic noise
+analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Read error, input-referred, typical | at most 2 mV | 0.79 mV | tt |
-| Read error, input-referred | at most 4 mV | 0.90 mV | ff_hot |
+| Read error, input-referred, typical | at most 2 mV | 0.81 mV | tt |
+| Read error, input-referred | at most 4 mV | 0.92 mV | ff_hot |
 | Input-referred noise (estimate) | at most 500 uV | 283 uV | ff_hot |
 | Settling, 1.0 us after a 0.8 V step | at most 0.1% | 0.010% | ff_hot |
 | Op-amp DC gain over 0.5 to 1.3 V | at least 66 dB | 77.0 dB | ff_hot |
-| Phase margin, reset loop | at least 55 deg | 70.7 deg | ff_hot |
+| Phase margin, reset loop | at least 55 deg | 70.8 deg | ff_hot |
 | Phase margin, amplify loop | at least 55 deg | 85.1 deg | ff_hot |
 | Offset after trim | at most 1 mV | 0.66 mV | tt sample 5 |
 | Offset before trim (reported) | at most 16 mV | 1.57 mV | tt sample 2 |
@@ -49,9 +50,12 @@ noise analysis.
 | Supply current | at most 250 uA | 98.4 uA | tt |
 | Noise, stretch | at most 300 uV | 283 uV | ff_hot |
 | PSRR at 100 kHz, stretch | at least 40 dB | 33.8 dB (missed) | ff_hot |
+| Hold-switch pedestal, input-referred (own row) | at most 0.5 mV | 0.22 mV | ff_hot |
+| Loop probe against a known margin (own row) | at most 0.5 deg | 0.0001 deg | ideal loop |
 
 The model, logic and flow rows, the layouts and the planted faults are not built yet. They are
-listed in `signoff/pending`, which CI prints, with the reason for each.
+listed in `signoff/pending`, which CI prints, with the reason for each. With everything else
+met, `signoff run` ends in `SIGNOFF OPEN`.
 
 ## Running it
 
@@ -89,16 +93,17 @@ netlist `build/trim_logic.spice` is generated from `rtl/trim_logic.sv` by Yosys 
 
 ## Bench run times
 
-Wall time of each run inside one `signoff run` on 8 cores, with the benches running in parallel.
-The whole run took 5 minutes.
+Wall time of each run in the same CI run on 8 cores, with the benches running in parallel. The
+sign-off step took 5 minutes 40 seconds and the whole of `.ci/run` 5 minutes 49 seconds.
 
 | Bench | Kind | Run time per corner or sample |
 |---|---|---|
-| read | transient, 24 us | 113 to 123 s |
-| inl | transient, 36 us | 158 to 184 s |
-| settle | transient, 12 us | 52 to 66 s |
-| trim | command, one 18 us transient a sample | 41 to 62 s |
-| noise | three `.noise` runs | 11 to 14 s |
-| loop_reset, loop_amplify | `.ac` with loop-probe injection | 5 to 14 s |
-| opamp_gain | `.op` and `.ac` at five output levels | 5 to 6 s |
-| psrr | `.ac` | 5 to 7 s |
+| read | transient, 24 us | 145 to 180 s |
+| inl | transient, 36 us | 157 to 194 s |
+| settle | transient, 12 us | 64 to 79 s |
+| trim | command, one 18 us transient a sample | 54 to 81 s |
+| noise | three `.noise` runs | 13 to 21 s |
+| loop_reset, loop_amplify | `.ac` with loop-probe injection | 6 to 15 s |
+| opamp_gain | `.op` and `.ac` at five output levels | 6 to 8 s |
+| psrr | `.ac` | 4 to 11 s |
+| loop_probe_check | `.ac` on an ideal loop | 1 s |
