@@ -82,7 +82,7 @@ Blocks
 
    * - Block
      - Contents
-     - Current at tt
+     - Current at tt (scratch operating points)
    * - column_load
      - ``nfet_01v8`` 4/2 sink under a 4/1 cascode, and a 2.5 uA wide-swing cascode bias
        through a ``pfet_01v8_lvt`` mirror
@@ -111,8 +111,9 @@ Blocks
 Hand sizing against simulation
 ------------------------------
 
-Hand figures use the simulated gm and gds of the devices at tt. Simulated figures come from
-the named benches at tt.
+Hand figures use the simulated gm and gds of the devices at tt. The source column names the
+run behind each simulated figure. Runs marked scratch were made while sizing the op-amp and are
+not kept as benches.
 
 .. list-table::
    :header-rows: 1
@@ -124,31 +125,35 @@ the named benches at tt.
    * - Op-amp DC gain at 0.9 V out
      - 85.6 dB (first stage 290, second 65)
      - 85.0 dB
-     - ``opamp_gain``
+     - scratch DC servo of the op-amp alone
+   * - Op-amp DC gain, least over 0.5 to 1.3 V
+     - 
+     - 83.5 dB
+     - ``opamp_gain`` at tt in CI
    * - Input pair gm1
      - 130 uS (plan)
      - 110 to 117 uS
-     - operating point
+     - scratch operating points with and without the DAC
    * - Unity-gain frequency gm1 / (2 pi Cc)
      - 10.8 MHz
      - 9.6 MHz, reset loop
-     - ``loop_reset``
+     - ``loop_reset`` at tt in CI
    * - Amplify-loop crossover, feedback factor 1/5.18
      - 1.9 MHz
      - 1.9 MHz
-     - ``loop_amplify``
+     - ``loop_amplify`` at tt in CI
    * - Slew rate Itail / Cc
      - 5.8 V/us
      - 6.1 to 6.5 V/us
-     - op-amp step with the hold load
+     - scratch step of the op-amp with Cs, Cf and the 3 pF hold load
    * - DAC step 2 Iu / gm1 x NG / 4
      - 1.10 mV
      - 1.07 to 1.15 mV over 8 samples
-     - ``trim``
+     - ``trim`` in CI
    * - Supply current
      - 95 uA (plan)
      - 98.4 uA
-     - ``read``
+     - ``read`` at tt in CI
 
 Plots
 -----
@@ -168,6 +173,6 @@ extracted core, stand on the schematic only. The kit's standard-cell netlists ca
 areas, so every output of the synthesised logic carries an estimated 5 fF plus 1 fF a fan-out
 pin (10 fF more on the DAC lines) instead. The noise figure is an estimate from ``.noise`` in
 each phase's static state over 1 kHz to 1 GHz, because ngspice has no periodic noise analysis.
-Its reset term (198 uV at tt) exceeds the 150 uV that the plan budgeted for it, while the sum
-stays within the specification's 500 uV. PSRR at 100 kHz is 33.8 to 34.4 dB, short of the 40 dB
+Its reset term (199 uV at tt in CI's ``noise`` run) exceeds the 150 uV that the plan budgeted for it, while the sum
+stays within the specification's 500 uV. PSRR at 100 kHz is 33.8 to 34.4 dB (``psrr`` in CI), short of the 40 dB
 stretch goal.
