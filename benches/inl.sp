@@ -26,21 +26,6 @@ tran 2n 36u
 let nreads = 9
 .include read_measure.spice
 
-* deviation from the line through the first and last rows, share of 0.8 V
-let swing = vrst - vsig
-let output = vout - vref
-let last = nreads - 1
-let slope = (output[last] - output[0])/(swing[last] - swing[0])
-let deviation = output - output[0] - slope*(swing - swing[0])
-let inl_pct = 100*vecmax(abs(deviation))/0.8
-let k = 0
-while k < nreads
-  let row_swing = 1e3*swing[k]
-  let row_deviation = 1e3*deviation[k]
-  echo "row $&k swing $&row_swing mV deviation $&row_deviation mV"
-  let k = k + 1
-end
-echo "gain = $&slope"
-echo "inl_pct = $&inl_pct"
+.include inl_fit.spice
 .endc
 .end

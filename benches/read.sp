@@ -26,30 +26,7 @@ tran 2n 24u
 let nreads = 6
 .include read_measure.spice
 
-* worst input-referred error against vcm + 4 (Vrst - Vsig)
-let error = abs(vout - vref - 4*(vrst - vsig))/4
-let error_mv = 1e3*vecmax(error)
-let k = 0
-while k < nreads
-  let row_swing = 1e3*(vrst[k] - vsig[k])
-  let row_error = 1e3*error[k]
-  let row_out = vout[k]
-  echo "row $&k swing $&row_swing mV hold node $&row_out V error $&row_error mV"
-  let k = k + 1
-end
-echo "error_mv = $&error_mv"
-
-* hold-switch pedestal, input-referred: held level against the tracked level just before hold falls
-let pedestal = vector(nreads)
-let k = 0
-while k < nreads
-  let t_track = 4e-6*k + 3.59e-6
-  meas tran level_track find v(out) at=$&t_track
-  let pedestal[k] = abs(vout[k] - level_track)/4
-  let k = k + 1
-end
-let pedestal_mv = 1e3*vecmax(pedestal)
-echo "pedestal_mv = $&pedestal_mv"
+.include read_error.spice
 
 meas tran col_min_v min v(col) from=0.9u to=24u
 meas tran ivdd avg i(vdd) from=20u to=24u

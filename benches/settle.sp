@@ -17,24 +17,7 @@ set num_threads=1
 save out
 tran 2n 12u
 
-* error at 3.0 us of each row against the level at hold's fall, as a share of the step
-let worst = 0
-let k = 1
-while k < 3
-  let t_before = 4e-6*k - 0.35e-6
-  let t_check = 4e-6*k + 3.0e-6
-  let t_fall = 4e-6*k + 3.599e-6
-  meas tran level_before find v(out) at=$&t_before
-  meas tran level_check find v(out) at=$&t_check
-  meas tran level_fall find v(out) at=$&t_fall
-  let step = level_fall - level_before
-  let share = 100*abs(level_check - level_fall)/abs(step)
-  echo "row $&k step $&step V error $&share %"
-  if share > worst
-    let worst = share
-  end
-  let k = k + 1
-end
-echo "error_pct = $&worst"
+let nrows = 3
+.include settle_error.spice
 .endc
 .end

@@ -116,4 +116,5 @@ Cases from a second reading of the plan
      - Read and inl take the hold node at 3.65 us, after ``hold`` has fallen. The trim bench
        opens the hold switch 0.1 us before each of its reads, so every trim level carries the
        pedestal. The read bench also prints the pedestal itself.
-     - own row ``hold_pedestal``, rows ``read`` and ``inl``, ``tests/test_trim_bench.py``
+     - own row ``hold_pedestal``, rows ``read`` and ``inl``, ``tests/test_trim_bench.py``,
+       ``tests/test_deck_measures.py``

@@ -1,0 +1,17 @@
+* read_error: worst input-referred error against vcm + 4 (Vrst - Vsig), and the hold pedestal
+let error = abs(vout - vref - 4*(vrst - vsig))/4
+let pedestal = abs(vout - vtrack)/4
+let k = 0
+while k < nreads
+  let row_swing = 1e3*(vrst[k] - vsig[k])
+  let row_error = 1e3*error[k]
+  let row_out = vout[k]
+  echo "row $&k swing $&row_swing mV hold node $&row_out V error $&row_error mV"
+  let k = k + 1
+end
+if levels_ok > 0
+  let error_mv = 1e3*vecmax(error)
+  let pedestal_mv = 1e3*vecmax(pedestal)
+  echo "error_mv = $&error_mv"
+  echo "pedestal_mv = $&pedestal_mv"
+end

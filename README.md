@@ -67,7 +67,7 @@ On a fresh machine, from the project root:
 
 ```
 make read     # synthesises the trim logic, reads six rows at tt and prints each hold-node level
-make test     # the logic's Icarus test and the Python unit tests
+make test     # the logic's Icarus test, the Python unit tests and the deck-measure tests
 ```
 
 `bash .ci/run` does what CI does: it installs the Python packages and `make`, builds the logic
@@ -81,7 +81,7 @@ configuration. `make signoff` runs only the last step and `make plots` redraws t
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the column `enna_column.spice` |
 | `rtl/` | `trim_logic.sv`, its Icarus testbench and the netlist writer `spice_netlist.py` |
-| `benches/` | the ngspice decks and the shared pixel, clock and loop-probe includes |
+| `benches/` | the ngspice decks and their shared includes: pixel, clocks, loop probe and the figure arithmetic |
 | `enna/` | the trim search and the trim command bench |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
