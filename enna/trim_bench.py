@@ -1,7 +1,6 @@
 """Trim bench: one transient walks the DAC codes, then the trim search runs on its levels."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -25,11 +24,7 @@ HOLD_OPEN_BEFORE_US = 0.1
 FRAME_NOISE_MV = 0.5
 NOMINAL_SEED = 1
 
-KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-CELL_PREFIX = "sky130_fd_sc_hd__"
-
 DECK_NAME = "trim.sp"
-BENCH_CELLS_NAME = "bench_cells.spice"
 LOG_NAME = "trim.log"
 SEARCH_NAME = "trim_search.txt"
 
@@ -93,38 +88,7 @@ def pwl_text(points):
     return f"PWL({values})"
 
 
-def subckt_names(text):
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
-
-
-def standard_cells_needed(netlist_text, bench_texts):
-    """Kit standard cells that the bench instantiates and the netlist leaves out."""
-    used = set()
-    for text in bench_texts:
-        used |= {name.lower() for name in re.findall(rf"\b{CELL_PREFIX}\w+", text, re.IGNORECASE)}
-    return sorted(used - subckt_names(netlist_text))
-
-
-def standard_cell_text(library_text, names):
-    """The kit's own subcircuits for `names`, in that order."""
-    blocks = {}
-    current = None
-    for line in library_text.splitlines():
-        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            current = match.group(1).lower()
-            blocks[current] = []
-        if current is not None:
-            blocks[current].append(line)
-            if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
-                current = None
-    missing = [name for name in names if name not in blocks]
-    if missing:
-        raise BenchError("standard cells not in the kit: " + ", ".join(missing))
-    return "\n".join("\n".join(blocks[name]) for name in names) + "\n"
-
-
-def deck_text(header, netlist, column, bench, bench_cells=None):
+def deck_text(header, netlist, column, bench):
     stop_us = code_end_us(staircase.CODES - 1)
     lines = [
         "enna-column trim bench: reset at code 16, then the DAC walked from code 0 to 31",
@@ -132,12 +96,6 @@ def deck_text(header, netlist, column, bench, bench_cells=None):
         f'.include "{netlist}"',
         f'.include "{column}"',
         f'.include "{bench}"',
-    ]
-    # The netlist carries only the standard cells of the listed blocks, so the
-    # bench's own clock buffers come in from the kit.
-    if bench_cells:
-        lines.append(f'.include "{bench_cells}"')
-    lines += [
         "",
         "Xcolumn vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column",
         "",
@@ -221,14 +179,7 @@ def run():
     column = existing_file(COLUMN)
     bench = existing_file(BENCH)
 
-    needed = standard_cells_needed(netlist.read_text(), [column.read_text(), bench.read_text()])
-    bench_cells = None
-    if needed:
-        kit = existing_file(Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT_CELLS)
-        bench_cells = run_dir / BENCH_CELLS_NAME
-        bench_cells.write_text(standard_cell_text(kit.read_text(), needed))
-
-    text = run_ngspice(run_dir, deck_text(header, netlist, column, bench, bench_cells))
+    text = run_ngspice(run_dir, deck_text(header, netlist, column, bench))
     measures = staircase.parse_measures(text, staircase.measure_names())
     reset_mv, levels_mv = staircase.staircase(measures)
     figures = staircase.dac_figures(reset_mv, levels_mv)
