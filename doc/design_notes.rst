@@ -66,13 +66,29 @@ Indirect compensation rejected
    Moving the Miller capacitor to the cascode node raised the reset noise to 580 to 1220 uV
    through noise peaking, so plain Miller compensation with a nulling resistor stays.
 
+Supply rejection short of the stretch goal
+   PSRR at 100 kHz is 33.8 to 34.4 dB (``psrr`` in CI) against the 40 dB stretch goal. A scratch
+   copy of the ``psrr`` deck at tt gave each block, then each op-amp device group, its own supply
+   source. Almost all of the 77 mV per volt at the hold node comes from the op-amp, by two paths.
+   First, ``vcas`` sits one diode below vdd, so the pair's drains follow vdd and couple through
+   the input devices' gate-drain capacitance into the floating summing node: 54 mV per volt at
+   the output, flat from 100 Hz to 100 kHz. Second, the PMOS second stage with its Miller
+   capacitor copies vdd to the output above the dominant pole, held down only by the amplify
+   loop's gain of about 19 at 100 kHz: 59 mV per volt there, partly cancelled by the mirror's
+   own path. With ``vcas`` on an ideal source referred to vss, the same scratch run gave 37.6 dB,
+   still short. No fix is in the circuit yet. 40 dB needs both a ``vcas`` referred to the input
+   common mode and a second stage that does not copy vdd (the cascode-node Miller connection was
+   rejected above for its noise). The row gates nothing and is printed as missed.
+
 Trim bench
 ----------
 
 Bench buffers missing from the command netlist
    ngspice stopped on an unknown ``sky130_fd_sc_hd__buf_4``, because the netlist that signoff
-   hands a command bench holds only the cells of the listed blocks. The bench copies each
-   missing standard cell whole from the kit into its run folder.
+   hands a command bench holds only the cells of the listed blocks. The bench first copied each
+   missing standard cell from the kit into its run folder; the two buffers are now listed with
+   the bench's blocks in ``signoff/enna_column.toml``, so the netlist carries them and the
+   copying code is gone.
 
 Empty seed at a nominal run
    A run without mismatch leaves ``SIGNOFF_SEED`` empty, and ``int()`` failed on it. An empty or
