@@ -107,7 +107,7 @@ Cases from a second reading of the plan
      - The loop benches use combined voltage and current injection (``benches/loop_probe.spice``),
        which keeps the real load on the output. On an ideal loop with a known load pole the
        probe reads 65.59 deg against 65.59 deg by hand, where the series source alone reads
-       90.1 deg.
+       90.1 deg (``loop_probe_check`` in CI).
      - own row ``loop_probe_check``, rows ``pm_reset`` and ``pm_amplify``
    * - R2-3
      - No figure was defined on the held level, so the hold switch's signal-dependent pedestal

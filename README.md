@@ -95,8 +95,9 @@ netlist `build/trim_logic.spice` is generated from `rtl/trim_logic.sv` by Yosys 
 
 Wall time of each run in the same CI run on 8 cores, with the benches running in parallel. The
 sign-off step took 5 minutes 40 seconds and the whole of `.ci/run` 5 minutes 49 seconds.
-A later clean-clone run of `.ci/run` on the same benches, with only the figure arithmetic moved
-into includes, took 3 minutes 39 seconds in all; its figures were the same.
+The latest clean-clone run of `.ci/run` (same benches, with the figure arithmetic in includes and
+the trim bench's buffers taken from the signoff netlist) took 3 minutes 9 seconds in all and gave
+the same figures.
 
 | Bench | Kind | Run time per corner or sample |
 |---|---|---|
