@@ -5,6 +5,8 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(HD)/spice/sky130_fd_sc_hd.spice
 CELL_MODELS := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := opamp trim_dac
 
 BUILD := build
 PYTHON ?= python3
@@ -12,7 +14,7 @@ PYTHON ?= python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic logic-sim test read signoff plots clean
+.PHONY: logic layout logic-sim test read signoff plots clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
@@ -35,6 +37,14 @@ $(BUILD)/trim_logic.json: rtl/trim_logic.sv | $(BUILD)
 $(BUILD)/trim_logic.spice: $(BUILD)/trim_logic.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(CELLS) --top trim_logic -o $@
 
+# Each script writes build/layout/NAME.gds; Magic exits 0 on a script error, so the GDS is checked.
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1
+	test -s $@
+
 # The same testbench runs on the RTL and on the mapped netlist.
 logic-sim: $(BUILD)/trim_logic.json
 	iverilog -g2012 -o $(BUILD)/tb_trim_logic rtl/trim_logic.sv rtl/tb_trim_logic.sv
@@ -51,13 +61,13 @@ read: logic
 	signoff sim signoff/enna_column.toml read --corner tt
 	@grep '^row' $(BUILD)/signoff/enna_column.sim.read/spec/read/tt/run.log
 
-signoff: logic
+signoff: logic layout
 	signoff run signoff/enna_column.toml
 
 plots: logic
 	$(PYTHON) doc/plots.py
 
-$(BUILD):
+$(BUILD) $(BUILD)/layout:
 	mkdir -p $@
 
 clean:
