@@ -10,11 +10,12 @@ LAYOUTS := opamp trim_dac
 
 BUILD := build
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic layout logic-sim test read signoff plots clean
+.PHONY: logic layout layout-plots logic-sim test read signoff plots clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
@@ -44,6 +45,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1
 	test -s $@
+
+# layout pictures for the datasheet, drawn with KLayout's Python module
+layout-plots: layout
+	$(foreach cell,$(LAYOUTS),$(PYTHON_EXE) doc/layout_plot.py $(BUILD)/layout/$(cell).gds doc/$(cell)_layout.png &&) true
 
 # The same testbench runs on the RTL and on the mapped netlist.
 logic-sim: $(BUILD)/trim_logic.json
