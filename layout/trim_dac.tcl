@@ -1,0 +1,235 @@
+# trim_dac layout: one array of 46 unit sinks with dummies, switch pairs on its left, bias copy on top
+
+load trim_dac
+snap internal
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Place a kit device with its diffusion's lower-left corner at x y. The kit
+# puts the poly (nfet) or n-well (pfet) corner at the box, hence the offsets.
+proc device {model name x y w l gate} {
+    set p [sky130::${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    dict set p topc [expr {$gate eq "top"}]
+    dict set p botc [expr {$gate eq "bottom"}]
+    if {[string match *pfet* $model]} {
+        set x [expr {$x - 0.18}]
+        set y [expr {$y - 0.31}]
+    } else {
+        set y [expr {$y - ($gate eq "bottom" ? 0.44 : 0.13)}]
+    }
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$model $name {*}$p
+}
+
+# Substrate or well tap strip, contacted up to metal 1
+proc tap {diff contact x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# Floor plan
+set pitch 3.0
+set rows 48
+proc row_y {row} { return [expr {2.0 + $::pitch * $row}] }
+
+# Columns, switch side: n-tap, inverter pfet and nfet, vss bus, switch pair
+set x_ntap 0.8
+set x_pinv 2.035
+set x_ninv 4.035
+set x_vss_left 4.62
+set x_switch1 6.035
+set x_switch2 7.235
+set x_d1 6.18
+set x_d2 7.82
+set x_tail 7.0
+
+# Columns, sink side: three series devices, vbu bus, vss bus
+set sink_x {9.0 30.2 51.4}
+set x_sink_left 9.145
+set x_sink_right 71.835
+set x_vbu 25.345
+
+# Row order, bottom to top. X is a dummy sink, D a local diode sink, h1 and h2
+# the half unit's two sinks and uK the unit of thermometer bit K. Units are
+# taken alternately above and below the centre, so a linear gradient cancels
+# at every even code and stays within one unit's offset at odd codes. The
+# diodes are spread evenly with their centroid on the centre, so they copy
+# the mean of the gradient. Dummies keep the end sinks in the same
+# surroundings as the rest and are dropped by LVS.
+set order {
+    X
+    u29 D u27 u25 u23 D u21 u19 u17 D u15 u13 u11 D u9 u7 u5 D u3 D u1
+    h1 h2 D
+    u0 u2 D u4 D u6 u8 u10 D u12 u14 u16 D u18 u20 u22 D u24 u26 u28 D u30
+    X
+}
+
+# Sink: three W=1 L=20 devices in series, gates joined along the top
+proc sink {row kind} {
+    set y [row_y $row]
+    foreach x $::sink_x segment {a b c} {
+        device sky130_fd_pr__nfet_01v8 sink${row}_$segment $x [expr {$y - 0.5}] 1 20 top
+    }
+    rect m1 9.31 [expr {$y + 0.66}] 71.67 [expr {$y + 0.89}]
+    foreach {x1 x2} {29.32 30.46 50.52 51.66} {
+        rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+        if {$kind eq "X"} { rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.89}] }
+    }
+    if {$kind in {X D}} { rect m1 9.03 [expr {$y - 0.5}] 9.4 [expr {$y + 0.89}] }
+    if {$kind eq "X"} {
+        rect m1 71.6 [expr {$y - 0.5}] 71.95 [expr {$y + 0.89}]
+    } else {
+        via1 $::x_vbu [expr {$y + 0.775}]
+    }
+    if {$kind ni {h1 h2}} { via1 $::x_sink_right $y }
+}
+
+# Switch pair and local inverter of one unit; u high steers the tail to d2
+proc switch_pair {row bit} {
+    set y [row_y $row]
+    device sky130_fd_pr__pfet_01v8 XMp_u$bit $::x_pinv [expr {$y - 0.42}] 0.84 0.15 top
+    device sky130_fd_pr__nfet_01v8 XMn_u$bit $::x_ninv [expr {$y - 0.21}] 0.42 0.15 top
+    device sky130_fd_pr__nfet_01v8 XMs1_u$bit $::x_switch1 [expr {$y - 0.21}] 0.42 0.15 bottom
+    device sky130_fd_pr__nfet_01v8 XMs2_u$bit $::x_switch2 [expr {$y - 0.21}] 0.42 0.15 top
+
+    # u from the block edge to the three gates
+    rect m2 0 [expr {$y + 0.925}] 1.86 [expr {$y + 1.245}]
+    box [um 0] [um [expr {$y + 0.925}]] [um 0.3] [um [expr {$y + 1.245}]]
+    label u$bit c metal2
+    via1 1.7 [expr {$y + 1.085}]
+    rect m1 1.54 [expr {$y + 0.97}] 7.745 [expr {$y + 1.2}]
+    rect m1 2.255 [expr {$y + 0.625}] 2.545 [expr {$y + 1.2}]
+    rect m1 4.255 [expr {$y + 0.37}] 4.545 [expr {$y + 1.2}]
+    rect m1 7.455 [expr {$y + 0.37}] 7.745 [expr {$y + 1.2}]
+
+    # inverter supplies and output ub to the d1 switch gate
+    rect m1 1.2 [expr {$y - 0.21}] 2.295 [expr {$y + 0.21}]
+    via1 $::x_vss_left $y
+    rect m1 2.505 [expr {$y - 0.21}] 4.295 [expr {$y + 0.21}]
+    rect m1 3.3 [expr {$y - 0.6}] 3.53 [expr {$y + 0.1}]
+    rect m1 3.3 [expr {$y - 0.6}] 6.545 [expr {$y - 0.37}]
+
+    # tail from between the switches to the sink; d1 and d2 mirror about it
+    rect m1 6.505 [expr {$y - 0.21}] 7.495 [expr {$y + 0.21}]
+    rect m1 6.885 [expr {$y - 0.6}] 7.115 [expr {$y + 0.1}]
+    rect m1 6.885 [expr {$y - 0.6}] 9.26 [expr {$y - 0.37}]
+    via1 $::x_d1 $y
+    via1 $::x_d2 $y
+}
+
+# Array
+for {set row 0} {$row < $rows} {incr row} {
+    set kind [lindex $order $row]
+    sink $row $kind
+    if {[string match u* $kind]} { switch_pair $row [string range $kind 1 end] }
+    if {$kind eq "h1"} {
+        switch_pair $row 31
+        set y [row_y $row]
+        rect m1 71.82 [expr {$y - 0.5}] 72.05 [expr {$y + $pitch + 0.5}]
+    }
+    if {$kind eq "h2"} {
+        set y [row_y $row]
+        rect m1 9.03 [expr {$y - $pitch + 1.86}] 9.26 [expr {$y - 0.5}]
+    }
+}
+
+# Substrate taps between rows, all on vss
+for {set row -1} {$row < $rows} {incr row} {
+    set y [expr {[row_y $row] + 1.45}]
+    if {[lindex $order $row] eq "h1"} {
+        tap psubdiff psc 3.7 $y 71.5 [expr {$y + 0.41}]
+    } else {
+        tap psubdiff psc 3.7 $y 72.1 [expr {$y + 0.41}]
+        via1 $x_sink_right [expr {$y + 0.205}]
+    }
+    via1 $x_vss_left [expr {$y + 0.205}]
+}
+
+# Inverter n-well and its vdd tap along the switch side
+set y_top_row [expr {[row_y [expr {$rows - 1}]] + 1.86}]
+rect nwell 0.4 0.4 3.2 150.0
+tap nsubdiff nsc $x_ntap 0.8 [expr {$x_ntap + 0.41}] 150.71
+rect m1 0.7 0 1.3 150.71
+
+# Vertical buses
+rect m2 [expr {$x_vss_left - 0.2}] 0 [expr {$x_vss_left + 0.2}] [expr {$y_top_row - 0.2}]
+rect m2 [expr {$x_d1 - 0.2}] 0 [expr {$x_d1 + 0.2}] [expr {$y_top_row - 1.5}]
+rect m2 [expr {$x_d2 - 0.2}] 0 [expr {$x_d2 + 0.2}] [expr {$y_top_row - 1.5}]
+rect m2 [expr {$x_sink_right - 0.2}] 0 [expr {$x_sink_right + 0.2}] [expr {$y_top_row - 0.2}]
+rect m2 [expr {$x_vbu - 0.2}] [row_y 0] [expr {$x_vbu + 0.2}] 153.51
+
+# Bias copy: the seven vbn units in series above the array
+set y_stack 145.5
+for {set k 1} {$k <= 7} {incr k} {
+    set x [expr {4.0 + 3.2 * ($k - 1)}]
+    device sky130_fd_pr__nfet_01v8 XMb$k $x $y_stack 4 2 top
+    if {$k < 7} { rect m1 [expr {$x + 2.32}] $y_stack [expr {$x + 3.46}] [expr {$y_stack + 4}] }
+}
+rect m1 4.31 149.66 25.47 149.89
+rect m1 25.52 $y_top_row 25.75 $y_stack
+via1 14.89 149.775
+via1 4.145 147.5
+
+# PMOS mirror, XMpd1 XMpo1 XMpo2 XMpd2 left to right, so the diode and the
+# output pair share one centroid. Tops aligned, since XMpo is 3.9 wide.
+rect nwell 0.4 150.0 88.6 156.2
+tap nsubdiff nsc 0.8 150.3 88.3 150.71
+set mirror {
+    XMpd1 4 XMpo1 3.9 XMpo2 3.9 XMpd2 4
+}
+set x 4.0
+foreach {name width} $mirror {
+    device sky130_fd_pr__pfet_01v8_lvt $name $x [expr {155.3 - $width}] $width 20 top
+    set x [expr {$x + 21.2}]
+}
+rect m1 4.31 155.505 87.87 155.735
+rect m1 4.03 154.0 4.4 155.735
+via1 4.145 153.3
+rect m2 3.945 147.34 4.345 153.46
+via1 25.345 153.35
+rect m1 45.52 151.4 46.66 155.3
+rect m1 66.72 150.5 67.86 155.3
+foreach x {24.435 88.035} {
+    via1 $x 153.3
+    via2 $x 153.3
+}
+rect m3 24.235 153.1 88.235 153.5
+
+# vbn from the top edge
+rect m2 14.69 149.615 15.09 156.2
+
+# Port labels at the block edges
+proc edge_label {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+edge_label vbn metal2 14.69 155.9 15.09 156.2
+edge_label vdd metal1 0.7 0 1.3 0.3
+edge_label vss metal2 [expr {$x_sink_right - 0.2}] 0 [expr {$x_sink_right + 0.2}] 0.3
+edge_label d1 metal2 [expr {$x_d1 - 0.2}] 0 [expr {$x_d1 + 0.2}] 0.3
+edge_label d2 metal2 [expr {$x_d2 - 0.2}] 0 [expr {$x_d2 + 0.2}] 0.3
+
+gds write build/layout/trim_dac.gds
