@@ -5,8 +5,6 @@
 XM1 d g n1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=60 in all keeps 45 nA in strong inversion (gm/Id about 10), so 3.4 mV um of Vt matching gives 0.6 % in current
 XM2 n1 g n2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 20 um segment, the longest model bin
 XM3 n2 g s vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W=1 avoids the narrow-width mismatch penalty below 1 um
-Cw_n1 n1 vss 0.5f
-Cw_n2 n2 vss 0.5f
 .ends trim_dac_sink
 
 * unit with its switch pair, u high steers the current to d2
@@ -18,8 +16,6 @@ XMs1 d1 ub tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMs2 d2 u tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1
 XMn ub u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local inverter, drives one switch gate only
 XMp ub u vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XMn for a balanced edge
-Cw_tail tail vss 1f $ estimated wiring
-Cw_ub ub vss 1f $ estimated wiring
 .ends trim_dac_unit
 
 * half unit, two sinks in series halve the current with the unit geometry
@@ -30,9 +26,6 @@ XMs1 d1 ub tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMs2 d2 u tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as in the full unit
 XMn ub u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as in the full unit
 XMp ub u vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in the full unit
-Cw_tail tail vss 1f $ estimated wiring
-Cw_mid mid vss 0.5f $ estimated wiring
-Cw_ub ub vss 1f $ estimated wiring
 .ends trim_dac_half
 
 .subckt trim_dac d1 d2 vbn u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 vdd vss
@@ -105,18 +98,4 @@ Xu28 d1 d2 vbu u28 vdd vss trim_dac_unit
 Xu29 d1 d2 vbu u29 vdd vss trim_dac_unit
 Xu30 d1 d2 vbu u30 vdd vss trim_dac_unit
 Xu31 d1 d2 vbu u31 vdd vss trim_dac_half
-
-* estimated wiring
-Cw_d1 d1 vss 20f $ runs past all 32 switch pairs
-Cw_d2 d2 vss 20f $ runs past all 32 switch pairs
-Cw_vbu vbu vss 20f $ gate line along every sink
-Cw_pgate pgate vss 3f
-Cw_pmid pmid vss 1f
-Cw_pout pout vss 1f
-Cw_nb1 nb1 vss 0.5f
-Cw_nb2 nb2 vss 0.5f
-Cw_nb3 nb3 vss 0.5f
-Cw_nb4 nb4 vss 0.5f
-Cw_nb5 nb5 vss 0.5f
-Cw_nb6 nb6 vss 0.5f
 .ends trim_dac
