@@ -1,4 +1,4 @@
-# trim_dac layout: one array of 46 unit sinks with dummies, switch pairs on its left, bias copy on top
+# trim_dac: an array of 46 sinks and two dummies, switch pairs on its left, bias copy on top
 
 load trim_dac
 snap internal
@@ -64,21 +64,21 @@ set x_switch1 6.035
 set x_switch2 7.235
 set x_d1 6.18
 set x_d2 7.82
-set x_tail 7.0
 
 # Columns, sink side: three series devices, vbu bus, vss bus
 set sink_x {9.0 30.2 51.4}
-set x_sink_left 9.145
 set x_sink_right 71.835
 set x_vbu 25.345
 
 # Row order, bottom to top. X is a dummy sink, D a local diode sink, h1 and h2
-# the half unit's two sinks and uK the unit of thermometer bit K. Units are
-# taken alternately above and below the centre, so a linear gradient cancels
-# at every even code and stays within one unit's offset at odd codes. The
-# diodes are spread evenly with their centroid on the centre, so they copy
-# the mean of the gradient. Dummies keep the end sinks in the same
-# surroundings as the rest and are dropped by LVS.
+# the half unit's two sinks and uK the unit of thermometer bit K.
+# Units are taken alternately above and below the centre, so the gradient
+# errors of the units that are on cancel in pairs and never add up to much
+# more than that of the last unit switched. The 13 diodes are spread evenly
+# with their centroid on the centre, so vbu carries the array's mean. The
+# half unit sits next to the centre, where the gradient does least. The
+# dummies give the end sinks the same surroundings as the rest, and LVS drops
+# them.
 set order {
     X
     u29 D u27 u25 u23 D u21 u19 u17 D u15 u13 u11 D u9 u7 u5 D u3 D u1
@@ -87,27 +87,38 @@ set order {
     X
 }
 
-# Sink: three W=1 L=20 devices in series, gates joined along the top
+# Sink: three W=1 L=20 devices in series, since L=20 is the longest model bin.
+# Gates are joined along the top. Pads sit 0.03 to 0.26 um inside each end of the diffusion.
 proc sink {row kind} {
     set y [row_y $row]
     foreach x $::sink_x segment {a b c} {
         device sky130_fd_pr__nfet_01v8 sink${row}_$segment $x [expr {$y - 0.5}] 1 20 top
     }
-    rect m1 9.31 [expr {$y + 0.66}] 71.67 [expr {$y + 0.89}]
-    foreach {x1 x2} {29.32 30.46 50.52 51.66} {
+    set first [lindex $::sink_x 0]
+    set last [lindex $::sink_x end]
+    rect m1 [expr {$first + 0.31}] [expr {$y + 0.66}] [expr {$last + 20.27}] [expr {$y + 0.89}]
+
+    # series nodes; a dummy has every terminal on vss
+    foreach left [lrange $::sink_x 0 end-1] right [lrange $::sink_x 1 end] {
+        set x1 [expr {$left + 20.32}]
+        set x2 [expr {$right + 0.26}]
         rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
         if {$kind eq "X"} { rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.89}] }
     }
-    if {$kind in {X D}} { rect m1 9.03 [expr {$y - 0.5}] 9.4 [expr {$y + 0.89}] }
+    if {$kind in {X D}} {
+        rect m1 [expr {$first + 0.03}] [expr {$y - 0.5}] [expr {$first + 0.4}] [expr {$y + 0.89}]
+    }
     if {$kind eq "X"} {
-        rect m1 71.6 [expr {$y - 0.5}] 71.95 [expr {$y + 0.89}]
+        rect m1 [expr {$last + 20.2}] [expr {$y - 0.5}] [expr {$last + 20.55}] [expr {$y + 0.89}]
     } else {
         via1 $::x_vbu [expr {$y + 0.775}]
     }
     if {$kind ni {h1 h2}} { via1 $::x_sink_right $y }
 }
 
-# Switch pair and local inverter of one unit; u high steers the tail to d2
+# Switch pair and local inverter of one unit, u high steers the tail to d2.
+# Sizes are the schematic's: minimum switches for least charge kicked into
+# d1 and d2, and an inverter pfet twice the nfet for a balanced edge.
 proc switch_pair {row bit} {
     set y [row_y $row]
     device sky130_fd_pr__pfet_01v8 XMp_u$bit $::x_pinv [expr {$y - 0.42}] 0.84 0.15 top
@@ -132,7 +143,8 @@ proc switch_pair {row bit} {
     rect m1 3.3 [expr {$y - 0.6}] 3.53 [expr {$y + 0.1}]
     rect m1 3.3 [expr {$y - 0.6}] 6.545 [expr {$y - 0.37}]
 
-    # tail from between the switches to the sink; d1 and d2 mirror about it
+    # tail from between the switches to the sink
+    # The d1 and d2 buses mirror each other about the tail, so both see the same switch geometry.
     rect m1 6.505 [expr {$y - 0.21}] 7.495 [expr {$y + 0.21}]
     rect m1 6.885 [expr {$y - 0.6}] 7.115 [expr {$y + 0.1}]
     rect m1 6.885 [expr {$y - 0.6}] 9.26 [expr {$y - 0.37}]
@@ -181,7 +193,7 @@ rect m2 [expr {$x_d2 - 0.2}] 0 [expr {$x_d2 + 0.2}] [expr {$y_top_row - 1.5}]
 rect m2 [expr {$x_sink_right - 0.2}] 0 [expr {$x_sink_right + 0.2}] [expr {$y_top_row - 0.2}]
 rect m2 [expr {$x_vbu - 0.2}] [row_y 0] [expr {$x_vbu + 0.2}] 153.51
 
-# Bias copy: the seven vbn units in series above the array
+# Bias copy: seven vbn units (4/2, as the op-amp's) in series above the array
 set y_stack 145.5
 for {set k 1} {$k <= 7} {incr k} {
     set x [expr {4.0 + 3.2 * ($k - 1)}]
@@ -193,8 +205,10 @@ rect m1 25.52 $y_top_row 25.75 $y_stack
 via1 14.89 149.775
 via1 4.145 147.5
 
-# PMOS mirror, XMpd1 XMpo1 XMpo2 XMpd2 left to right, so the diode and the
-# output pair share one centroid. Tops aligned, since XMpo is 3.9 wide.
+# PMOS mirror, L=40 in two segments as in the schematic
+# XMpd1 XMpo1 XMpo2 XMpd2 from left to right, so the diode pair and the output
+# pair share one centroid and an x gradient leaves the 3.9/4 ratio alone.
+# The diffusion tops are aligned, so the 3.9 and 4 um gate strips meet.
 rect nwell 0.4 150.0 88.6 156.2
 tap nsubdiff nsc 0.8 150.3 88.3 150.71
 set mirror {
