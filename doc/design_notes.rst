@@ -121,3 +121,36 @@ Undriven outputs after synthesis
    the kit cells' pin directions. Reading the Liberty file as a library first fixed it, and an
    ``opt_clean -purge`` before ``insbuf`` stopped a buffer being put on every port (89 cells
    became 52).
+
+Trim DAC layout
+---------------
+
+The DAC is drawn by ``layout/trim_dac.tcl`` as one column of 48 sink rows at a 3 um pitch,
+each row three W=1, L=20 devices in series with a substrate tap strip between rows. The 31
+units, the half unit's two sinks and the 13 local diodes share the array, with a dummy row at
+each end. The switch pairs and local inverters sit on the left of their unit's row, the
+inverter pfets in one n-well strip with its own vdd tap, and the vbn stack and the PMOS mirror
+sit above the array. The first complete script passed DRC in both decks. After the fix below,
+``signoff run -j 2 signoff/trim_dac.toml`` passed with a unique LVS match, an area of
+13,839 um² and these full-scale currents on the extracted netlist:
+
+========  ==================  =============
+Corner    Full scale (nA)     Unit (nA)
+========  ==================  =============
+tt        1443.7              45.83
+ss_cold   1448.5              45.98
+ff_hot    1443.0              45.81
+========  ==================  =============
+
+Estimated wire loads refused by LVS
+   The first LVS run stopped before matching, because the schematic held ideal capacitors
+   (the ``Cw_*`` wire estimates, 169 of them once every sink instance was expanded) that no
+   layout can contain. The estimates were removed from ``cells/trim_dac.spice``, and the
+   wiring now comes from extraction. It gives 27.6 fF on d1 and 27.1 fF on d2, against the
+   20 fF estimated for each, and 1.36 pF of wiring in all, most of it on the vbu gate line.
+
+Block bench lost its first state
+   The first ``trim_dac_block`` run printed no figure. A ``destroy all`` between the two
+   operating points deleted the vectors of the all-low state, which live in the plot of the
+   analysis that made them. The deck now keeps both plots and reads the first state as
+   ``op1.d1_low`` after the second ``op``.
