@@ -81,19 +81,4 @@ XM7H out vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XRZ d2 mz vss sky130_fd_pr__res_high_po_0p35 l=6 $ about 6.5 kohm, 3x 1/gm6: LHP zero near 20 MHz for the reset loop's margin
 XCC mz out sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 $ 1.7 pF: gm1/(2 pi Cc) = 10 MHz with gm1 near 110 uS
 
-* Estimated wiring
-Cwd1 d1 vss 5f
-Cwd2 d2 vss 8f
-Cwx1 x1 vss 3f
-Cwx2 x2 vss 3f
-Cwy1 y1 vss 2f
-Cwy2 y2 vss 2f
-Cwtail tail vss 5f
-Cwvcas vcas vss 3f
-Cwmz mz vss 5f
-Cwout out vss 40f
-Cwvbn vbn vss 15f
-Cwvbm vbm vss 1f
-Cwvbs vbs vss 5f
-Cwibias ibias vss 3f
 .ends opamp
