@@ -154,3 +154,48 @@ Block bench lost its first state
    operating points deleted the vectors of the all-low state, which live in the plot of the
    analysis that made them. The deck now keeps both plots and reads the first state as
    ``op1.d1_low`` after the second ``op``.
+
+Op-amp layout
+-------------
+
+The op-amp is drawn by ``layout/opamp.tcl`` (78.56 x 60.6 um, 4760.7 um²) and signed
+off alone by ``signoff/opamp.toml``: the ``opamp_block`` bench gives 84.1, 83.0 and 78.6 dB
+of least DC gain at tt, ss_cold and ff_hot on the extracted block (limit 66 dB).
+
+Devices drawn wrong under micron units
+   The first Magic check of the full rules gave 569 errors, among them diff/tap.2, licon.11
+   and li.3 inside XM6, the cascodes and the bias row: the eight-finger XM6 came out 4 um wide
+   with diffusion contacts across its gates. The script had set ``units microns`` and called
+   the toolkit's ``magic::gencell_makecell``, which runs the kit's drawing procedure in the
+   current units, while those procedures expect the internal units that
+   ``magic::gencell_create`` sets around them. Every device is now placed with
+   ``magic::gencell``, which sets the units itself, and then moved to its origin.
+
+Contacts in the corners of the tap rings
+   The hand-drawn rings (pair, cascodes, n-well) failed licon.7 and li.5 at every corner: the
+   contact strips ran into the corners, where the tap and li no longer reach 0.12 and 0.08 um
+   past them. The contact strips now stop 0.35 um short of each corner; li still runs all round.
+
+Ring ties against the ring's side
+   The vss ties from the pair and cascode rings down to the bias row's ring failed li.3: the
+   li pad of the tie's contact sat 0.005 um from the ring's side. The ties moved 0.4 um along
+   the ring.
+
+Metal 3 area and MIM spacing
+   The via stacks up to metal 4 (mz at XRZ, vbs beside XCF) failed met3.6, since a 0.38 um
+   landing pad holds 0.14 um² against 0.24; they have 0.5 um pads. Beside XCF, the vbs
+   stack lay 1.1 um from the capm (capm.11 asks 1.34 um from unrelated metal 3) and the via2s
+   from the bottom plate to the vss bus sat under the capm (capm.8). XCF moved 0.6 um right and
+   1.2 um up, and its metal 3 plate runs down past the capm onto the bus, where the via2s now are.
+
+Mirror drain left open
+   The first match failed with "pfet_01v8_lvt: 5 in the layout, 4 in the schematic" and one
+   unmatched net holding a single source/drain: the d1 bar of the mirror ended on the d1
+   trunk, which lies left of XM3B's drain. The bar now runs to XM3B.
+
+Ideal wiring capacitors in the schematic
+   LVS refused ``cells/opamp.spice`` for its estimated wiring capacitors (ideal elements, which
+   can't be drawn). They are removed; the extraction now gives 444 fF of wiring in all. Most of
+   it is supply to supply (105 fF) or parallel to a capacitor (76 fF from mz to out beside XCC,
+   60 fF from vbs to vss), but d2 carries 38 fF against the 8 fF estimated, 16 fF of it to vdd
+   from the d2 trunk's run up through the n-well, and out 46 fF against 40 fF without mz.
