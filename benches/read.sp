@@ -7,21 +7,41 @@ Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_c
 
 .include code16.spice
 
-* reset level, vdd - 0.1 V for rows 0 to 2 and vdd - 0.4 V after
-Vrd vrd_in 0 pulse({vdd-0.1} {vdd-0.4} 11.9u 10n 10n 1 0)
+* reset level, vdd - 0.1 V for rows 0 to 2 and vdd - 0.4 V after, from row 1 in the calibration
+.param calibrating = 1
+Vrd vrd_in 0 pulse({vdd-0.1} {vdd-0.4} {11.9u - 8u*calibrating} 10n 10n 1 0)
 
-* pixel transfer, one source a row, 1.25 V at ptx for each volt on the column
-.param tx_gain = 1.25
-Vtx0 ptx_in tx1 pulse(0 0 1.1u 0.3u 0.3u 2.7u 0)
-Vtx1 tx1 tx2 pulse(0 {-tx_gain*0.1} 5.1u 0.3u 0.3u 2.7u 0)
-Vtx2 tx2 tx3 pulse(0 {-tx_gain*0.2} 9.1u 0.3u 0.3u 2.7u 0)
+* pixel transfer, one source a row; ptx_full_a and ptx_full_b give 200 mV rows at the first and
+* second reset level, and start as the trial step of the calibration
+.param ptx_full_a = 0.29 ptx_full_b = 0.26
+Vtx0 ptx_in tx1 pulse(0 {-calibrating*ptx_full_a} 1.1u 0.3u 0.3u 2.7u 0)
+Vtx1 tx1 tx2 pulse(0 {-calibrating*ptx_full_b - (1 - calibrating)*0.5*ptx_full_a} 5.1u 0.3u 0.3u 2.7u 0)
+Vtx2 tx2 tx3 pulse(0 {-ptx_full_a} 9.1u 0.3u 0.3u 2.7u 0)
 Vtx3 tx3 tx4 pulse(0 0 13.1u 0.3u 0.3u 2.7u 0)
-Vtx4 tx4 tx5 pulse(0 {-tx_gain*0.1} 17.1u 0.3u 0.3u 2.7u 0)
-Vtx5 tx5 0 pulse(0 {-tx_gain*0.2} 21.1u 0.3u 0.3u 2.7u 0)
+Vtx4 tx4 tx5 pulse(0 {-0.5*ptx_full_b} 17.1u 0.3u 0.3u 2.7u 0)
+Vtx5 tx5 0 pulse(0 {-ptx_full_b} 21.1u 0.3u 0.3u 2.7u 0)
 
 .control
 set num_threads=1
-save col out vcm vdd#branch vpix#branch
+save col ptx out vcm vdd#branch vpix#branch
+
+* calibration, one full transfer at each reset level
+* The pixel's gain moves with the corner, so a trial transfer sets the full-scale ptx step for
+* 202 mV on the column, which keeps the output top near 1.31 V. Only settled levels are read,
+* so the trial runs with 10 ns steps.
+tran 10n 6u
+let ncal = 2
+let swing_target = 0.202
+.include swing_calibration.spice
+if calibration_ok > 0
+let step_a = ptx_step[0]
+let step_b = ptx_step[1]
+alterparam ptx_full_a = $&step_a
+alterparam ptx_full_b = $&step_b
+alterparam calibrating = 0
+reset
+
+* six reads
 tran 2n 24u
 let nreads = 6
 .include read_measure.spice
@@ -33,5 +53,6 @@ meas tran ivdd avg i(vdd) from=20u to=24u
 meas tran ivpix avg i(vpix) from=20u to=24u
 let supply_ua = -1e6*(ivdd + ivpix)
 echo "supply_ua = $&supply_ua"
+end
 .endc
 .end

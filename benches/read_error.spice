@@ -1,4 +1,5 @@
-* read_error: worst input-referred error against vcm + 4 (Vrst - Vsig), and the hold pedestal
+* read_error: worst input-referred error against vcm + 4 (Vrst - Vsig), the hold pedestal and the
+* largest column swing
 let error = abs(vout - vref - 4*(vrst - vsig))/4
 let pedestal = abs(vout - vtrack)/4
 let k = 0
@@ -14,4 +15,6 @@ if levels_ok > 0
   let pedestal_mv = 1e3*vecmax(pedestal)
   echo "error_mv = $&error_mv"
   echo "pedestal_mv = $&pedestal_mv"
+  let swing_max_mv = 1e3*vecmax(vrst - vsig)
+  echo "swing_max_mv = $&swing_max_mv"
 end

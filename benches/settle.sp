@@ -8,16 +8,35 @@ Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_c
 .include code16.spice
 Vrd vrd_in 0 {vdd-0.1}
 
-* the 200 mV row moves the hold node up by 0.8 V, the last row back down
-.param tx_gain = 1.25
-Vtx1 ptx_in 0 pulse(0 {-tx_gain*0.2} 5.1u 0.3u 0.3u 2.7u 0)
+* the 200 mV row moves the hold node up by 0.8 V, the last row back down; ptx_full gives the
+* 200 mV row and starts as the trial step of the calibration in row 0
+.param calibrating = 1
+.param ptx_full = 0.29
+Vtx0 ptx_in tx1 pulse(0 {-calibrating*ptx_full} 1.1u 0.3u 0.3u 2.7u 0)
+Vtx1 tx1 0 pulse(0 {-ptx_full} 5.1u 0.3u 0.3u 2.7u 0)
 
 .control
 set num_threads=1
-save out
-tran 2n 12u
+save col ptx out
 
+* calibration, one full transfer
+* The pixel's gain moves with the corner, so a trial transfer sets the full-scale ptx step for
+* 202 mV on the column, which keeps the output top near 1.31 V. Only settled levels are read,
+* so the trial runs with 10 ns steps.
+tran 10n 2u
+let ncal = 1
+let swing_target = 0.202
+.include swing_calibration.spice
+if calibration_ok > 0
+let step = ptx_step[0]
+alterparam ptx_full = $&step
+alterparam calibrating = 0
+reset
+
+* three reads
+tran 2n 12u
 let nrows = 3
 .include settle_error.spice
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 * settle_error: hold-node error 3.0 us into rows 1 to nrows - 1 against the level at hold's fall,
-* as a share of the step from the previous row's held level
+* as a share of the step from the previous row's held level, and the smallest step
 let worst = 0
+let least_step = 1e30
 let levels_ok = 1
 let k = 1
 while k < nrows
@@ -23,8 +24,12 @@ while k < nrows
   if share > worst
     let worst = share
   end
+  if abs(step) < least_step
+    let least_step = abs(step)
+  end
   let k = k + 1
 end
 if levels_ok > 0
   echo "error_pct = $&worst"
+  echo "step_v = $&least_step"
 end

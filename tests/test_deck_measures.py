@@ -40,8 +40,8 @@ def settle_sources(levels):
     return [f"Vout out 0 {pwl(out)}"]
 
 
-def run_deck(tmp_path, sources, stop_us, setup, fragments):
-    control = [".control", f"tran 10n {stop_us}u", *setup] + [fragment(name) for name in fragments]
+def run_deck(tmp_path, sources, stop_us, setup, fragments, finish=()):
+    control = [".control", f"tran 10n {stop_us}u", *setup] + [fragment(name) for name in fragments] + list(finish)
     deck = "\n".join(["known-answer deck", *sources, *control, ".endc", ".end", ""])
     (tmp_path / "deck.sp").write_text(deck)
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
@@ -68,6 +68,12 @@ def test_read_error_and_pedestal_take_the_worst_row(tmp_path, rows):
     assert figures["pedestal_mv"] == pytest.approx(1.5, abs=0.02)
 
 
+@pytest.mark.parametrize("rows", [[SMALL_ROW, LARGE_ROW], [LARGE_ROW, SMALL_ROW]])
+def test_read_swing_is_the_largest_row(tmp_path, rows):
+    figures, _ = read_figures(tmp_path, rows)
+    assert figures["swing_max_mv"] == pytest.approx(200.0, abs=0.02)
+
+
 def test_read_error_is_zero_for_an_exact_gain_of_four(tmp_path):
     figures, _ = read_figures(tmp_path, [(1.6, 1.55, 0.70, 0.70), (1.5, 1.35, 1.10, 1.10)])
     assert figures["error_mv"] == pytest.approx(0.0, abs=0.01)
@@ -78,6 +84,7 @@ def test_read_with_a_missing_row_gives_no_figure(tmp_path):
     figures, text = read_figures(tmp_path, [SMALL_ROW, LARGE_ROW], nreads=3)
     assert "error_mv" not in figures
     assert "pedestal_mv" not in figures
+    assert "swing_max_mv" not in figures
     assert "a level of row 2 is missing" in text
 
 
@@ -101,6 +108,7 @@ def test_inl_is_the_largest_deviation_from_the_end_point_line(tmp_path, middle):
                           ["read_measure.spice", "inl_fit.spice"])
     assert figures["gain"] == pytest.approx(4.02, abs=1e-3)
     assert figures["inl_pct"] == pytest.approx(0.1, abs=0.002)
+    assert figures["swing_max_mv"] == pytest.approx(200.0, abs=0.02)
 
 
 def test_inl_with_a_missing_row_gives_no_figure(tmp_path):
@@ -108,6 +116,7 @@ def test_inl_with_a_missing_row_gives_no_figure(tmp_path):
     figures, text = run_deck(tmp_path, read_sources(inl_rows(outputs)), ROW_US * 3, ["let nreads = 4"],
                              ["read_measure.spice", "inl_fit.spice"])
     assert "inl_pct" not in figures
+    assert "swing_max_mv" not in figures
     assert "a level of row 3 is missing" in text
 
 
@@ -123,7 +132,67 @@ def test_settling_takes_the_worse_step(tmp_path, levels):
     assert figures["error_pct"] == pytest.approx(0.1, abs=0.002)
 
 
+# settled rows whose rise and fall differ by 10 mV, the smaller one first and then second
+@pytest.mark.parametrize("levels", [[(0.5, 0.5), (1.3, 1.3), (0.49, 0.49)], [(0.5, 0.5), (1.31, 1.31), (0.51, 0.51)]])
+def test_settle_step_is_the_smaller_step(tmp_path, levels):
+    figures, _ = run_deck(tmp_path, settle_sources(levels), ROW_US * 3, ["let nrows = 3"], ["settle_error.spice"])
+    assert figures["step_v"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
 def test_settling_with_a_missing_row_gives_no_figure(tmp_path):
     figures, text = run_deck(tmp_path, settle_sources(SLOW_RISE), ROW_US * 2, ["let nrows = 3"], ["settle_error.spice"])
     assert "error_pct" not in figures
+    assert "step_v" not in figures
     assert "a level of row 2 is missing" in text
+
+
+def calibration_sources(rows):
+    """Column and ptx for trial rows of (reset level, column swing, ptx step)."""
+    col, ptx = [], []
+    for index, (reset, swing, step) in enumerate(rows):
+        start = ROW_US * index
+        col += [(start, reset), (start + 1.1, reset), (start + 1.4, reset - swing), (start + 3.98, reset - swing)]
+        ptx += [(start, 0.0), (start + 1.1, 0.0), (start + 1.4, -step), (start + 3.98, -step)]
+    return [f"Vcol col 0 {pwl(col)}", f"Vptx ptx 0 {pwl(ptx)}"]
+
+
+CALIBRATION_REPORT = ["if calibration_ok > 0", "let first = ptx_step[0]", "let second = ptx_step[1]",
+                      'echo "first = $&first"', 'echo "second = $&second"', "end"]
+
+
+def calibrate(tmp_path, rows, ncal=None):
+    ncal = len(rows) if ncal is None else ncal
+    return run_deck(tmp_path, calibration_sources(rows), ROW_US * len(rows),
+                    [f"let ncal = {ncal}", "let swing_target = 0.202"], ["swing_calibration.spice"], CALIBRATION_REPORT)
+
+
+# 180 mV on the column for 0.3 V at ptx needs 0.33667 V for 202 mV, and 240 mV needs 0.2525 V
+LOW_GAIN = (1.7, 0.18, 0.3)
+HIGH_GAIN = (1.4, 0.24, 0.3)
+
+
+def test_calibration_scales_the_trial_step(tmp_path):
+    figures, _ = calibrate(tmp_path, [LOW_GAIN, HIGH_GAIN])
+    assert figures["first"] == pytest.approx(0.33667, abs=1e-4)
+    assert figures["second"] == pytest.approx(0.2525, abs=1e-4)
+
+
+def test_calibration_keeps_each_row_its_own_step(tmp_path):
+    figures, _ = calibrate(tmp_path, [HIGH_GAIN, LOW_GAIN])
+    assert figures["first"] == pytest.approx(0.2525, abs=1e-4)
+    assert figures["second"] == pytest.approx(0.33667, abs=1e-4)
+
+
+def test_calibration_with_a_missing_row_fails(tmp_path):
+    figures, text = calibrate(tmp_path, [LOW_GAIN], ncal=2)
+    assert "first" not in figures
+    assert "a level of row 1 is missing" in text
+
+
+# a column that rises, a swing three times the target, and a ptx that rises
+@pytest.mark.parametrize("row", [(1.5, -0.18, 0.3), (1.7, 0.606, 0.3), (1.7, 0.18, -0.3)])
+def test_calibration_out_of_range_fails(tmp_path, row):
+    figures, text = calibrate(tmp_path, [LOW_GAIN, row])
+    assert "first" not in figures
+    assert "row 1 swing" in text and "is out of range" in text
