@@ -25,15 +25,16 @@ VDD = 1.8
 ROW_START = 8e-6
 ROW_END = 12e-6
 
-# The wrapper ties the core's vo and vo_amp together, so the op-amp output is xcol.vo.
-READ_CONTROL = f"""\
-.control
-set num_threads=1
-save col out xcol.vo rst amp hold
+# The wrapper ties the core's vo and vo_amp together, so the op-amp output is xcol.vo. The deck's
+# calibration stays, and its reads give way to one row written out.
+READ_SAVE = "save col ptx out xcol.vo rst amp hold\n"
+READ_ROW = f"""\
+reset
 tran 2n {ROW_END} {ROW_START}
 set wr_singlescale
 set wr_vecnames
 wrdata read.txt v(col) v(xcol.vo) v(out) v(rst) v(amp) v(hold)
+end
 .endc
 """
 
@@ -110,9 +111,10 @@ def high_spans(time_us, level):
 
 def plot_read(scratch):
     work, deck = bench_deck("read", scratch)
-    deck, count = re.subn(r"^\.control\b.*?^\.endc\b[^\n]*\n", READ_CONTROL, deck, flags=re.M | re.S)
-    if count != 1:
-        fail("read deck has no single .control block")
+    deck, saves = re.subn(r"^save\b[^\n]*\n", READ_SAVE, deck, flags=re.M)
+    deck, reads = re.subn(r"^reset\n.*?^\.endc\b[^\n]*\n", READ_ROW, deck, flags=re.M | re.S)
+    if saves != 1 or reads != 1:
+        fail("read deck has no single save line and reset before its reads")
     (work / "run.sp").write_text(deck)
     log = run(["ngspice", "-b", "run.sp"], work)
 
