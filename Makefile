@@ -14,7 +14,7 @@ PYTHON ?= python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic layout logic-sim test read signoff plots clean
+.PHONY: logic layout logic-sim test read signoff crossings plots clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
@@ -63,6 +63,14 @@ read: logic
 
 signoff: logic layout
 	signoff run signoff/enna_column.toml
+
+# Once, outside CI: each block's shortest bench at the crossings of the specification's ranges.
+# The table is written even when a row misses, and the target then fails with signoff's status.
+CROSSINGS := crossings/enna_column_crossings.toml
+
+crossings: logic
+	signoff run -j 3 $(CROSSINGS); status=$$?; \
+	$(PYTHON) doc/crossings.py $(CROSSINGS) $(BUILD)/signoff/enna_column_crossings -o doc/crossings.rst && exit $$status
 
 plots: logic
 	$(PYTHON) doc/plots.py
