@@ -121,3 +121,38 @@ Undriven outputs after synthesis
    the kit cells' pin directions. Reading the Liberty file as a library first fixed it, and an
    ``opt_clean -purge`` before ``insbuf`` stopped a buffer being put on every port (89 cells
    became 52).
+
+Benches
+-------
+
+Read, linearity and settling short of the full range
+   With a fixed 1.25 V at ``ptx`` per volt on the column, the largest column swing was 168 to
+   202 mV over the corners, the ``inl`` ramp ended at 168 mV at ff_hot (output 1.17 V) and the
+   settling step was 0.67 to 0.75 V. The pixel's gain moves with the corner and with its reset
+   level (168 mV at vdd - 0.1 V against 188 mV at vdd - 0.4 V at ff_hot, ``read`` bench), and
+   it grows with the swing. Each of the three decks now starts with a trial transient of one
+   transfer at each reset level, reads the column swing per volt at ``ptx`` and sets the full-scale
+   step for 202 mV before the reads. The applied range is printed and held by its own rows. With
+   it the read swing is 202.0 to 202.6 mV, the settling step 0.805 to 0.810 V and the output top
+   1.31 V at tt, ss_cold and ff_hot (``signoff sim`` of each bench at the three corners), and
+   the trial adds about 8 s to the 53 s of a read at tt.
+
+Calibration overshoot from a distant trial
+   A first trial of 0.28 V at ``ptx`` at both reset levels gave 204.1 mV and an output top of
+   1.320 V at ff_hot, because the pixel's gain rises with the swing and the scale from the trial
+   was linear. Trials of 0.29 V and 0.26 V, near the answers at both levels, and a 202 mV target
+   keep the landing within 0.6 mV.
+
+Trial read at the last time point
+   The first calibration transient stopped at exactly 5.9 us, the time of its second read, and
+   the measure found nothing there. The trial now runs to 6 us. A one-transfer trial also failed
+   with "indexing a scalar", because ngspice will not index a vector of length 1, so the step
+   vector carries one spare entry.
+
+Trim DAC at the crossings
+   Without mismatch the largest DAC step is 1.235 mV at ff and 1.239 mV at ss, 85 C, 1.7 V, and
+   the down span is 15.63 mV at ff, -20 C, 1.9 V and 15.95 mV at fs, -20 C, 1.7 V, with the up
+   span at 15.89 mV at ff, -20 C, 1.9 V (``make crossings``, doc/crossings.rst). The unit current
+   is a fixed share of the bench's reference while gm1 falls as 1/T, so the step follows absolute
+   temperature. The fix is a unit current that tracks gm1, which is not in the DAC yet. Every
+   other figure of the crossing run meets its limit.
