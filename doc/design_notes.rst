@@ -135,11 +135,12 @@ Read, linearity and settling short of the full range
    step for 202 mV before the reads. The applied range is printed and held by its own rows. With
    it the read swing is 202.0 to 202.6 mV, the settling step 0.805 to 0.810 V and the output top
    1.31 V at tt, ss_cold and ff_hot (``signoff sim`` of each bench at the three corners), and
-   the trial adds about 8 s to the 53 s of a read at tt.
+   the trial adds about 8 s to the 53 s of a read at tt (the generated read deck at tt, run with
+   and without its trial).
 
 Calibration overshoot from a distant trial
    A first trial of 0.28 V at ``ptx`` at both reset levels gave 204.1 mV and an output top of
-   1.320 V at ff_hot, because the pixel's gain rises with the swing and the scale from the trial
+   1.320 V at ff_hot (``read`` and ``inl`` benches), because the pixel's gain rises with the swing and the scale from the trial
    was linear. Trials of 0.29 V and 0.26 V, near the answers at both levels, and a 202 mV target
    keep the landing within 0.6 mV.
 
