@@ -73,6 +73,14 @@ def list_table(header, rows, widths):
     return lines
 
 
+def netlist_text(config, netlists):
+    """Which blocks ran extracted. signoff marks a run "configured" where some cells have a layout."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if "configured" in netlists and drawn:
+        return f"the extracted layouts of {' and '.join(drawn)}, with the schematics of the other blocks"
+    return f"{' and '.join(sorted(netlists))} netlists"
+
+
 def page(config_path, run_dir):
     config = tomllib.loads(config_path.read_text())
     report_path = run_dir / "report.json"
@@ -91,7 +99,7 @@ def page(config_path, run_dir):
     source = (
         f"This page was written by ``{SCRIPT}`` from the run of ``{config_path.relative_to(ROOT)}`` "
         f"(signoff {report.get('version', 'unknown')}), finished {finished:%Y-%m-%d %H:%M} UTC, on "
-        f"{' and '.join(sorted(netlists))} netlists. Its verdict was {report.get('verdict', 'missing')}."
+        f"{netlist_text(config, netlists)}. Its verdict was {report.get('verdict', 'missing')}."
     )
     lines = [
         "Crossing runs",

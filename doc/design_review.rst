@@ -118,3 +118,68 @@ Cases from a second reading of the plan
        pedestal. The read bench also prints the pedestal itself.
      - own row ``hold_pedestal``, rows ``read`` and ``inl``, ``tests/test_trim_bench.py``,
        ``tests/test_deck_measures.py``
+
+Cases from the review of the column on transistors
+--------------------------------------------------
+
+The landed column was read as at a design review, with crossing runs of every bench outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - The bench pixel's transfer was a fixed 1.25 V at ``ptx`` per volt on the column, so the
+       largest swing was 168 to 202 mV over the corners. The linearity ramp ended at 1.17 V at
+       ff_hot and the settling step was 0.67 to 0.75 V, so the top of the span was never read.
+     - serious
+     - The read, inl and settle decks begin with a trial transfer that measures the column's
+       swing per volt at ``ptx`` and sets the full-scale step for 202 mV at that corner. Every
+       figure is still taken against the measured column swing, and each deck prints the range
+       it applied.
+     - own rows ``read_swing``, ``inl_swing`` and ``settle_step``
+   * - DR12
+     - The DAC unit current is a fixed share of the reference while gm1 falls as 1/T, so the
+       step follows absolute temperature. Without mismatch it is 1.24 mV at ss and ff, 85 C,
+       1.7 V, and the spans fall under 16 mV at ff, -20 C, 1.9 V and fs, -20 C, 1.7 V.
+     - serious
+     - Not fixed. The step moves by 1.415 between -20 and 85 C where the window allows 1.163,
+       so re-centring cannot hold both ends, and a temperature-stable step needs a voltage that
+       is stable over temperature and process. The attempts are in the design notes. The
+       specification's DAC rows at typical are met.
+     - own rows ``dac_step_hot``, ``dac_span_down_cold`` and ``dac_span_up_cold``, pending
+       with their figures; the fs case is in ``doc/crossings.rst``
+
+Cases from the review of the plan for the drawn core
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - Once a block has its layout key the column simulates its extracted netlist, so a fault
+       planted in the schematic of a drawn block changes no figure and cannot be caught.
+     - serious
+     - The circuit fault is planted in ``cells/cds.spice``, which stays schematic (one sampling
+       unit left out), and the layout fault in ``layout/opamp.tcl``, rebuilt by ``make layout``.
+     - ``[[fault]]`` entries ``cds_missing_sample_unit`` (``read_typical``) and
+       ``opamp_mirror_gate`` (``lvs`` in ``signoff/opamp.toml``)
+   * - DR15
+     - A gm-tracking DAC bias from a replica pair with a fixed small drive scales every step by
+       the replica's own offset, about 5.7% for a replica the size of the pair at 10 mV.
+     - serious
+     - No replica bias was adopted, so the DAC keeps its mirror bias and the case does not
+       arise in the circuit. The scratch attempts sized their replica at four times the pair
+       and near 25 mV of drive, as the case asks.
+     - the DR12 rows, and the attempts in the design notes
