@@ -62,7 +62,7 @@ test: logic-sim
 	$(PYTHON) -m pytest -q tests
 
 # one read of six rows at typical, with the hold-node level of each row
-read: logic
+read: logic layout
 	signoff sim signoff/enna_column.toml read --corner tt
 	@grep '^row' $(BUILD)/signoff/enna_column.sim.read/spec/read/tt/run.log
 

@@ -24,38 +24,72 @@ output can swing from 0.5 to 1.3 V on 1.7 V at ss and -20 C.
 
 ## Results
 
-Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on a clean clone
-of the circuits and benches committed here (corners tt, ss_cold and ff_hot, and 8 fixed-seed
-mismatch samples at tt for the trim rows). Every figure is from the schematic. No block is drawn yet, so
-the noise and settling rows, which the specification judges on the extracted core, are met on
-the schematic only. Noise is an estimate from `.noise`, because ngspice has no periodic noise
-analysis.
+Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on a clean clone of
+the commit that added the crossing runs (corners tt, ss_cold and ff_hot, and 8 fixed-seed mismatch
+samples at tt for the trim rows). The op-amp and the trim DAC are drawn, and every bench of the
+column runs their netlists as Magic extracted them from `build/layout/` (each run's `cells.spice`
+in `build/signoff/enna_column/spec/` begins with `* opamp, extracted by Magic` and
+`* trim_dac, extracted by Magic`). The column load, CDS stage and sample-and-hold stay schematic,
+so signoff labels most rows "met on the schematic". Noise is an estimate from `.noise`, because
+ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Read error, input-referred, typical | at most 2 mV | 0.81 mV | tt |
-| Read error, input-referred | at most 4 mV | 0.92 mV | ff_hot |
-| Input-referred noise (estimate) | at most 500 uV | 283 uV | ff_hot |
-| Settling, 1.0 us after a 0.8 V step | at most 0.1% | 0.010% | ff_hot |
+| Read error, input-referred, typical | at most 2 mV | 0.68 mV | tt |
+| Read error, input-referred | at most 4 mV | 0.78 mV | ff_hot |
+| Input-referred noise (estimate), extracted core | at most 500 uV | 283 uV | ff_hot |
+| Settling, 1.0 us after a 0.8 V step, extracted core | at most 0.1% | 0.011% | ss_cold |
 | Op-amp DC gain over 0.5 to 1.3 V | at least 66 dB | 77.0 dB | ff_hot |
-| Phase margin, reset loop | at least 55 deg | 70.8 deg | ff_hot |
-| Phase margin, amplify loop | at least 55 deg | 85.1 deg | ff_hot |
-| Offset after trim | at most 1 mV | 0.66 mV | tt sample 5 |
-| Offset before trim (reported) | at most 16 mV | 1.57 mV | tt sample 2 |
-| DAC span down from the reset state | at least 16 mV | 16.46 mV | tt sample 2 |
-| DAC span up from the reset state | at least 16 mV | 17.05 mV | tt sample 2 |
-| Largest DAC step | at most 1.2 mV | 1.152 mV | tt sample 5 |
-| Smallest DAC step | at least 0 mV | 1.066 mV | tt sample 1 |
-| Integral nonlinearity | at most 0.2% | 0.019% | ss_cold |
-| Supply current | at most 250 uA | 98.4 uA | tt |
+| Phase margin, reset loop | at least 55 deg | 70.7 deg | ff_hot |
+| Phase margin, amplify loop | at least 55 deg | 85.3 deg | ff_hot |
+| Offset after trim | at most 1 mV | 0.51 mV | tt sample 2 |
+| Offset before trim (reported) | at most 16 mV | 0.96 mV | tt sample 1 |
+| DAC span down from the reset state | at least 16 mV | 16.88 mV | tt sample 6 |
+| DAC span up from the reset state | at least 16 mV | 17.54 mV | tt sample 3 |
+| Largest DAC step | at most 1.2 mV | 1.167 mV | tt sample 8 |
+| Smallest DAC step | at least 0 mV | 1.091 mV | tt sample 3 |
+| Integral nonlinearity | at most 0.2% | 0.021% | ss_cold |
+| Supply current | at most 250 uA | 98.5 uA | tt |
 | Noise, stretch | at most 300 uV | 283 uV | ff_hot |
-| PSRR at 100 kHz, stretch | at least 40 dB | 33.8 dB (missed) | ff_hot |
-| Hold-switch pedestal, input-referred (own row) | at most 0.5 mV | 0.22 mV | ff_hot |
-| Loop probe against a known margin (own row) | at most 0.5 deg | 0.0001 deg | ideal loop |
+| PSRR at 100 kHz, stretch | at least 40 dB | 31.5 dB (missed) | ff_hot |
 
-The model, logic and flow rows, the layouts and the planted faults are not built yet. They are
-listed in `signoff/pending`, which CI prints, with the reason for each. With everything else
-met, `signoff run` ends in `SIGNOFF OPEN`.
+Own rows, which hold cases found in review:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Largest column swing of the read | at least 200 mV | 202.0 mV | ss_cold |
+| Largest column swing of the linearity ramp | at least 200 mV | 201.2 mV | ss_cold |
+| Smaller settling step | at least 0.8 V | 0.804 V | ss_cold |
+| Lowest column level | at least 0.45 V | 1.00 V | ss_cold |
+| Hold-switch pedestal, input-referred | at most 0.5 mV | 0.23 mV | ff_hot |
+| Loop probe against a known margin | at most 0.5 deg | 0.0001 deg | ideal loop |
+| Largest DAC step, no mismatch, 85 C, 1.7 V | at most 1.2 mV | 1.256 mV (missed) | ss and ff |
+| DAC span down, no mismatch, -20 C | at least 16 mV | 15.87 mV (missed) | ff, 1.9 V |
+| DAC span up, no mismatch, -20 C | at least 16 mV | 16.20 mV | ff, 1.9 V |
+
+The two missed DAC rows are pending. The step follows absolute temperature, because the unit
+current is a fixed share of the reference while the input pair's gm falls as 1/T (design review
+DR12, and the attempts in `doc/design_notes.rst`). The specification's DAC rows, at typical, are
+met.
+
+The drawn blocks are signed off alone by their own configurations, in the same CI run:
+
+| Block | Configuration | Area | Row on the block alone |
+|---|---|---|---|
+| opamp | `signoff/opamp.toml` | 4,761 um2 (78.6 x 60.6 um) | least DC gain over 0.5 to 1.3 V, 78.6 dB worst (ff_hot), at least 66 dB |
+| trim_dac | `signoff/trim_dac.toml` | 13,839 um2 (88.6 x 156.2 um) | full-scale current 1443 to 1449 nA, within 1350 to 1569 nA |
+
+Both end in SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and Magic's full rules,
+an LVS match and capacitance-only extraction. `doc/opamp_layout.png` and
+`doc/trim_dac_layout.png` show them. `doc/crossings.rst` has every bench of the column at the
+seven crossings of the specification's ranges, on the extracted core; only the DAC rows above
+miss there.
+
+The model, logic and flow rows are not built yet, nor the two planted faults that go with them.
+They are listed in `signoff/pending`, which CI prints, with the reason for each. The planted
+faults that exist are caught: one sampling unit left out of the CDS stage fails `read_typical`,
+and a mirror gate wired to d2 in `layout/opamp.tcl` fails LVS. With everything else met,
+`signoff run` on the column ends in `SIGNOFF OPEN`.
 
 ## Running it
 
@@ -66,47 +100,51 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 On a fresh machine, from the project root:
 
 ```
-make read     # synthesises the trim logic, reads six rows at tt and prints each hold-node level
+make read     # synthesises the trim logic, draws the op-amp and DAC, reads six rows at tt
 make test     # the logic's Icarus test, the Python unit tests and the deck-measure tests
 ```
 
 `bash .ci/run` does what CI does: it installs the Python packages and `make`, builds the logic
-netlist from RTL, runs `make test`, prints `signoff/pending` and runs `signoff run` on each
-configuration. `make signoff` runs only the last step and `make plots` redraws the two plots in
-`doc/` (it needs matplotlib).
+netlist from RTL and the two layouts from their Magic scripts, runs `make test`, prints
+`signoff/pending` and runs `signoff run` on each configuration. `make signoff` runs only the
+column's sign-off. `make layout` writes `build/layout/opamp.gds` and `build/layout/trim_dac.gds`,
+and `make layout-plots` redraws their pictures in `doc/` with KLayout's Python module.
+`make crossings` runs the crossing configuration, which CI does not run (10 to 17 minutes on 3
+cores), and rewrites `doc/crossings.rst` from it. `make plots` redraws the two plots of the
+datasheet (it needs matplotlib).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the column `enna_column.spice` |
+| `layout/` | the Magic Tcl scripts that draw the op-amp and the trim DAC |
 | `rtl/` | `trim_logic.sv`, its Icarus testbench and the netlist writer `spice_netlist.py` |
-| `benches/` | the ngspice decks and their shared includes: pixel, clocks, loop probe and the figure arithmetic |
+| `benches/` | the ngspice decks and their shared includes: pixel, clocks, swing calibration, loop probe and the figure arithmetic |
 | `enna/` | the trim search and the trim command bench |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and plots (generated by `doc/plots.py`) |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations (column, op-amp, trim DAC), the locked limits and the pending list |
+| `crossings/` | the crossing configuration, kept out of `signoff/` because CI runs every configuration there |
+| `doc/` | datasheet, design review, design notes, crossing table and plots (with their generators) |
 
-The Makefile writes everything it builds into `build/`, which is never committed. The logic
-netlist `build/trim_logic.spice` is generated from `rtl/trim_logic.sv` by Yosys and
+The Makefile writes everything it builds into `build/`, which is never committed, GDS included.
+The logic netlist `build/trim_logic.spice` is generated from `rtl/trim_logic.sv` by Yosys and
 `rtl/spice_netlist.py`.
 
 ## Bench run times
 
-Wall time of each run in the same CI run on 8 cores, with the benches running in parallel. The
-sign-off step took 5 minutes 40 seconds and the whole of `.ci/run` 5 minutes 49 seconds.
-The latest clean-clone run of `.ci/run` (same benches, with the figure arithmetic in includes and
-the trim bench's buffers taken from the signoff netlist) took 3 minutes 9 seconds in all and gave
-the same figures.
+Wall time of each run in the clean-clone CI run named under Results, on 8 cores, with the
+benches running in parallel. The column's sign-off took 6 minutes 41 seconds, the op-amp's and
+the DAC's 9 and 10 seconds, and the whole of `.ci/run` 7 minutes 15 seconds.
 
 | Bench | Kind | Run time per corner or sample |
 |---|---|---|
-| read | transient, 24 us | 145 to 180 s |
-| inl | transient, 36 us | 157 to 194 s |
-| settle | transient, 12 us | 64 to 79 s |
-| trim | command, one 18 us transient a sample | 54 to 81 s |
-| noise | three `.noise` runs | 13 to 21 s |
-| loop_reset, loop_amplify | `.ac` with loop-probe injection | 6 to 15 s |
-| opamp_gain | `.op` and `.ac` at five output levels | 6 to 8 s |
-| psrr | `.ac` | 4 to 11 s |
+| read | transient, 24 us, after a one-row swing calibration | 154 to 177 s |
+| inl | transient, 36 us, after a one-row swing calibration | 130 to 138 s |
+| settle | transient, 12 us, after a one-row swing calibration | 82 to 84 s |
+| trim | command, one 18 us transient a sample | 62 to 88 s |
+| noise | three `.noise` runs | 16 to 24 s |
+| loop_reset, loop_amplify | `.ac` with loop-probe injection | 10 to 25 s |
+| opamp_gain | `.op` and `.ac` at five output levels | 5 to 11 s |
+| psrr | `.ac` | 9 to 10 s |
 | loop_probe_check | `.ac` on an ideal loop | 1 s |
