@@ -235,3 +235,47 @@ Trim DAC at the crossings
    is a fixed share of the bench's reference while gm1 falls as 1/T, so the step follows absolute
    temperature. The fix is a unit current that tracks gm1, which is not in the DAC yet. Every
    other figure of the crossing run meets its limit.
+
+Trim DAC step over temperature
+------------------------------
+
+The DAC step is the unit current times the noise gain over 2 gm1. The unit current is a fixed
+share of the 30 uA reference, while gm1 of the native pair near weak inversion falls as 1/T, so
+the step grows by 1.415 from -20 to 85 C, where the window of 1.032 to 1.2 mV allows 1.163.
+The rows ``dac_step_hot`` and ``dac_span_down_cold`` hold the two ends without mismatch
+(1.256 mV and 15.87 mV on the extracted DAC in CI). Three attempts were run on scratch copies of
+``cells/trim_dac.spice`` with the trim bench (``signoff sim signoff/enna_column.toml trim
+--samples 0`` and the same at the native corners), and none was kept.
+
+Attempt 1, re-centring the unit current
+   XMpo1 and XMpo2 at w = 3.78 (a unit 3% smaller) gave 1.2012 mV at ss, 85 C, 1.7 V and a down
+   span of 15.18 mV at ff, -20 C, 1.9 V, both still out, on the schematic. Re-centring trades
+   one end for the other, because the temperature ratio is wider than the window.
+
+Attempt 2, a replica pair driven from a poly resistor
+   A replica of the input pair (18 natives 10/0.9 a side, six strings of three, 4.5 times the
+   pair's area at its current density, with native cascodes and lvt diode loads) has its gates
+   26.5 mV apart, the drop of a vbn unit's 5 uA across a ``res_high_po_1p41`` l = 21.5 um. A
+   share of its difference current feeds the local diode in place of the PMOS mirror. The step
+   per mV of drive then held within 1.2% over every case, so gm tracking works. But the drive
+   is an absolute resistance. The res corner moves it by 13 to 14% and its temperature
+   coefficient by 5% more, so the step was 1.2984 mV at ss, 85 C, 1.7 V and the down span
+   14.76 mV at ff, -20 C, 1.9 V. It also took 17 uA against 1.2 uA.
+
+Attempt 3, the same replica driven from a divider across the supply
+   A chain of 134 equal ``res_high_po_1p41`` units from vdd to vss sets the drive at 2/134 of
+   vdd (26.9 mV at 1.8 V), so the res corner and the resistor's temperature coefficient cancel
+   and the step follows vdd alone (5.6% each way). Without mismatch every case passed: the
+   largest step 1.1823 mV (ff, 85 C, 1.9 V), the least down span 16.25 mV (ss, -20 C, 1.7 V),
+   and both DR12 rows. With 30 mismatch samples at tt the step sigma was 5.0% against 1.7% for
+   the DAC as built, and 5 samples went over 1.2 mV, 5 under 16 mV down and 2 under 16 mV up.
+   The replica's own offset is the cause. A scratch run of 30 seeds gave the native pair 1.49 mV
+   of offset sigma, not the 0.6 mV that the review assumed, so the 4.5 times replica carries
+   0.84 mV, about 3.2% of its drive. Reaching 1% would take some 45 times the pair's area, or a
+   larger drive, which brings back a temperature-dependent compression. The divider also makes
+   the trim scale with vdd (about 0.9 mV at full trim for 0.1 V of supply change) and takes
+   about 4,400 um2 of resistor.
+
+The DAC keeps its mirror bias, and the two rows stay pending with their figures. A step that
+holds over temperature and process needs a voltage that is stable over both, which this macro
+does not have.

@@ -180,6 +180,8 @@ Cases from the review of the plan for the drawn core
        the replica's own offset, about 5.7% for a replica the size of the pair at 10 mV.
      - serious
      - No replica bias was adopted, so the DAC keeps its mirror bias and the case does not
-       arise in the circuit. The scratch attempts sized their replica at four times the pair
-       and near 25 mV of drive, as the case asks.
-     - the DR12 rows, and the attempts in the design notes
+       arise in the circuit. A scratch attempt with a replica of 4.5 times the pair's area and
+       26.9 mV of drive met every temperature case, but its step sigma was 5.0% over 30
+       samples, because the native pair's offset sigma is 1.49 mV rather than 0.6 mV, and it
+       failed the step and span rows at tt.
+     - the DR12 rows, and attempt 3 in the design notes
