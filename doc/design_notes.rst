@@ -193,6 +193,13 @@ Mirror drain left open
    unmatched net holding a single source/drain: the d1 bar of the mirror ended on the d1
    trunk, which lies left of XM3B's drain. The bar now runs to XM3B.
 
+Supply rejection lower on the extracted op-amp
+   PSRR at 100 kHz fell from 33.8 to 34.4 dB on the schematic to 31.5 to 32.6 dB on the
+   extracted core (``psrr`` in CI), further from the 40 dB stretch goal. The extraction gives
+   the d2 trunk 16 fF to vdd where it runs up through the n-well, a path from vdd onto the
+   second stage's gate, but no run has yet separated it from the other extracted wiring. Moving
+   that trunk off the n-well is the first thing to try. No fix is in the layout yet.
+
 Ideal wiring capacitors in the schematic
    LVS refused ``cells/opamp.spice`` for its estimated wiring capacitors (ideal elements, which
    can't be drawn). They are removed; the extraction now gives 444 fF of wiring in all. Most of
@@ -275,6 +282,12 @@ Attempt 3, the same replica driven from a divider across the supply
    larger drive, which brings back a temperature-dependent compression. The divider also makes
    the trim scale with vdd (about 0.9 mV at full trim for 0.1 V of supply change) and takes
    about 4,400 um2 of resistor.
+
+Extraction made the hot end worse. The largest step at 85 C and 1.7 V was 1.239 mV on the
+schematic DAC and 1.256 mV on the extracted one (``trim`` without mismatch, same op-amp
+schematic, then CI on the extracted core). The extraction puts 27 to 28 fF on d1 and d2 against
+the 20 fF that was estimated. No run separated that from the other wiring of the extracted
+netlists.
 
 The DAC keeps its mirror bias, and the two rows stay pending with their figures. A step that
 holds over temperature and process needs a voltage that is stable over both, which this macro
