@@ -283,11 +283,10 @@ Attempt 3, the same replica driven from a divider across the supply
    the trim scale with vdd (about 0.9 mV at full trim for 0.1 V of supply change) and takes
    about 4,400 um2 of resistor.
 
-Extraction made the hot end worse. The largest step at 85 C and 1.7 V was 1.239 mV on the
-schematic DAC and 1.256 mV on the extracted one (``trim`` without mismatch, same op-amp
-schematic, then CI on the extracted core). The extraction puts 27 to 28 fF on d1 and d2 against
-the 20 fF that was estimated. No run separated that from the other wiring of the extracted
-netlists.
+Extraction made the hot end worse. The largest step at ss, 85 C and 1.7 V was 1.239 mV with
+the op-amp and DAC schematics (``signoff sim ... trim --samples 0`` before either was drawn)
+and 1.256 mV with both extracted (CI). The extracted DAC puts 27 to 28 fF on d1 and d2 against
+the 20 fF estimated, and the extracted op-amp adds its own wiring. No run separated the two.
 
 The DAC keeps its mirror bias, and the two rows stay pending with their figures. A step that
 holds over temperature and process needs a voltage that is stable over both, which this macro
