@@ -24,8 +24,8 @@ output can swing from 0.5 to 1.3 V on 1.7 V at ss and -20 C.
 
 ## Results
 
-Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on a clean clone of
-commit 5d3fb29 (corners tt, ss_cold and ff_hot, and 8 fixed-seed mismatch
+Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on clean clones of
+commits 5d3fb29 and 02a1080, which gave the same figures (corners tt, ss_cold and ff_hot, and 8 fixed-seed mismatch
 samples at tt for the trim rows). The op-amp and the trim DAC are drawn, and every bench of the
 column runs their netlists as Magic extracted them from `build/layout/` (each run's `cells.spice`
 in `build/signoff/enna_column/spec/` begins with `* opamp, extracted by Magic` and
@@ -135,7 +135,8 @@ The logic netlist `build/trim_logic.spice` is generated from `rtl/trim_logic.sv`
 
 Wall time of each run in the clean-clone CI run of commit 5d3fb29, on 8 cores, with the
 benches running in parallel. The column's sign-off took 6 minutes 41 seconds, the op-amp's and
-the DAC's 9 and 10 seconds, and the whole of `.ci/run` 7 minutes 15 seconds.
+the DAC's 9 and 10 seconds, and the whole of `.ci/run` 7 minutes 15 seconds. The run of commit 02a1080, on a less busy
+machine, took 4 minutes 41 seconds in all.
 
 | Bench | Kind | Run time per corner or sample |
 |---|---|---|
