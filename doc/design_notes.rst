@@ -206,7 +206,7 @@ Ideal wiring capacitors in the schematic
    it is supply to supply (105 fF) or parallel to a capacitor (76 fF from mz to out beside XCC,
    60 fF from vbs to vss), but d2 carries 38 fF against the 8 fF estimated, 16 fF of it to vdd
    from the d2 trunk's run up through the n-well, and out 46 fF against 40 fF without mz.
-=======
+
 Benches
 -------
 
