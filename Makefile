@@ -15,7 +15,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic layout layout-plots logic-sim test read signoff crossings plots clean
+.PHONY: logic layout layout-plots logic-sim test read signoff crossings sizing plots clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
@@ -77,7 +77,23 @@ crossings: logic layout
 	signoff run -j 3 $(CROSSINGS); status=$$?; \
 	$(PYTHON) doc/crossings.py $(CROSSINGS) $(BUILD)/signoff/enna_column_crossings -o doc/crossings.rst && exit $$status
 
-plots: logic
+# Once, outside CI: the operating points and bench runs behind the datasheet's hand sizing.
+# The operating points need device names, so they run on the schematics.
+SIZING := sizing/enna_column_sizing.toml
+SIZING_CORNERS := tt ss_cold ff_hot
+SIZING_TEMP_tt := 27
+SIZING_TEMP_ss_cold := -20
+SIZING_TEMP_ff_hot := 85
+COLUMN := signoff/enna_column.toml
+
+sizing: logic layout
+	signoff sim -j 2 --schematic --out $(BUILD)/signoff/sizing $(SIZING) operating_point --corner tt,ss_cold,ff_hot
+	signoff sim -j 2 --out $(BUILD)/signoff/sizing.column $(COLUMN) noise loop_reset loop_amplify opamp_gain read --corner tt,ss_cold,ff_hot
+	$(foreach corner,$(SIZING_CORNERS),signoff sim -j 2 --out $(BUILD)/signoff/sizing.trim.$(corner) $(COLUMN) trim \
+	  --samples 0 --corner $(corner) --at temp=$(SIZING_TEMP_$(corner)) &&) true
+	$(PYTHON) doc/sizing.py $(BUILD)/signoff -o doc/sizing_table.rst
+
+plots: logic layout
 	$(PYTHON) doc/plots.py
 
 $(BUILD) $(BUILD)/layout:
