@@ -78,20 +78,25 @@ crossings: logic layout
 	$(PYTHON) doc/crossings.py $(CROSSINGS) $(BUILD)/signoff/enna_column_crossings -o doc/crossings.rst && exit $$status
 
 # Once, outside CI: the operating points and bench runs behind the datasheet's hand sizing.
-# The operating points need device names, so they run on the schematics.
+# The operating points need device names, so they run on the schematics. The trim runs include
+# the pending dac_step_hot row at 85 C and 1.7 V, so the table is written and the target then
+# fails with signoff's status, as the crossing target does.
 SIZING := sizing/enna_column_sizing.toml
-SIZING_CORNERS := tt ss_cold ff_hot
-SIZING_TEMP_tt := 27
-SIZING_TEMP_ss_cold := -20
-SIZING_TEMP_ff_hot := 85
 COLUMN := signoff/enna_column.toml
+SIZING_TRIM := tt:27 ss_cold:-20 ff_hot:85
 
 sizing: logic layout
-	signoff sim -j 2 --schematic --out $(BUILD)/signoff/sizing $(SIZING) operating_point --corner tt,ss_cold,ff_hot
-	signoff sim -j 2 --out $(BUILD)/signoff/sizing.column $(COLUMN) noise loop_reset loop_amplify opamp_gain read --corner tt,ss_cold,ff_hot
-	$(foreach corner,$(SIZING_CORNERS),signoff sim -j 2 --out $(BUILD)/signoff/sizing.trim.$(corner) $(COLUMN) trim \
-	  --samples 0 --corner $(corner) --at temp=$(SIZING_TEMP_$(corner)) &&) true
-	$(PYTHON) doc/sizing.py $(BUILD)/signoff -o doc/sizing_table.rst
+	status=0; \
+	signoff sim -j 2 --schematic --out $(BUILD)/signoff/sizing $(SIZING) operating_point \
+	  --corner tt,ss_cold,ff_hot || status=1; \
+	signoff sim -j 2 --out $(BUILD)/signoff/sizing.column $(COLUMN) noise loop_reset loop_amplify \
+	  opamp_gain read --corner tt,ss_cold,ff_hot || status=1; \
+	for pair in $(SIZING_TRIM); do \
+	  corner=$${pair%%:*}; \
+	  signoff sim -j 2 --out $(BUILD)/signoff/sizing.trim.$$corner $(COLUMN) trim --samples 0 \
+	    --corner $$corner --at temp=$${pair#*:} || status=1; \
+	done; \
+	$(PYTHON) doc/sizing.py $(BUILD)/signoff -o doc/sizing_table.rst && exit $$status
 
 plots: logic layout
 	$(PYTHON) doc/plots.py
