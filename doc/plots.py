@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Datasheet plots from the read and loop_reset benches at tt
+# Datasheet plots from the read, loop_reset, noise, trim and inl benches
 
 import os
 import re
@@ -18,6 +18,10 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
+sys.path.insert(0, str(ROOT))
+
+from enna.datasheet import DatasheetError, band_rms, figure as printed, inl_rows, staircase_levels  # noqa: E402
+
 CONFIG = "signoff/enna_column.toml"
 VDD = 1.8
 
@@ -58,14 +62,23 @@ def run(command, cwd):
     return result.stdout + result.stderr
 
 
+def signoff_sim(bench, corners, *options):
+    """Run one bench through signoff and return its spec folder."""
+    out = ROOT / "build" / "signoff" / f"plots.{bench}"
+    started = time.time()
+    run(["signoff", "sim", "-j", "2", "--out", str(out), CONFIG, bench, "--corner", ",".join(corners), *options], ROOT)
+    folder = out / "spec" / bench
+    if not folder.is_dir() or folder.stat().st_mtime < started - 1:
+        fail(f"signoff sim {bench} left no fresh {folder}")
+    return folder
+
+
 def bench_deck(bench, scratch):
     """Run the bench through signoff at tt and copy its generated deck into scratch."""
-    started = time.time()
-    run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], ROOT)
-    folder = ROOT / "build" / "signoff" / f"enna_column.sim.{bench}" / "spec" / bench / "tt"
+    folder = signoff_sim(bench, ["tt"]) / "tt"
     deck = folder / "run.sp"
-    if not deck.is_file() or deck.stat().st_mtime < started - 1:
-        fail(f"signoff sim {bench} left no fresh {deck}")
+    if not deck.is_file():
+        fail(f"signoff sim {bench} left no {deck}")
     work = scratch / bench
     work.mkdir()
     for path in folder.glob("*.sp*"):
@@ -89,10 +102,10 @@ def read_table(path, names, log):
 
 
 def figure(log, key):
-    match = re.search(rf"^{key}\s*=\s*(\S+)", log, re.M)
-    if not match:
-        fail(f"ngspice printed no {key}")
-    return float(match.group(1))
+    try:
+        return printed(log, key)
+    except DatasheetError as error:
+        fail(str(error))
 
 
 def high_spans(time_us, level):
@@ -139,7 +152,7 @@ def plot_read(scratch):
     clocks.set_yticks([2, 1, 0], list(colors))
     clocks.set_ylim(-0.6, 2.6)
     clocks.tick_params(axis="y", length=0)
-    clocks.set_title("Read of the 200 mV row at tt (1.8 V, 27 C), trim code 16")
+    clocks.set_title("Read of the 200 mV row at tt (1.8 V, 27 C), trim code 16, extracted core")
 
     analog.plot(time_us, data[:, 1], label="col (column line)", color="tab:blue")
     analog.plot(time_us, data[:, 2], label="vo (op-amp output)", color="tab:orange")
@@ -180,7 +193,7 @@ def plot_bode(scratch):
         (ugf_hz, 0), xytext=(-12, -22), textcoords="offset points", ha="right", fontsize=9,
     )
     magnitude.set_ylabel("|T| (dB)")
-    magnitude.set_title("Reset-loop gain at tt (1.8 V, 27 C)")
+    magnitude.set_title("Reset-loop gain at tt (1.8 V, 27 C), extracted core")
     magnitude.grid(alpha=0.3, which="both")
 
     crossing_deg = pm_deg - 180
@@ -205,8 +218,129 @@ def plot_bode(scratch):
     phase.grid(alpha=0.3, which="both")
 
     fig.tight_layout()
-    fig.savefig(DOC / "opamp_bode.png")
+    fig.savefig(DOC / "reset_loop_gain.png")
     plt.close(fig)
+
+
+# Each phase's spectrum is written from the plot of its own noise run. The reset term is carried to
+# the input by (noise gain - 1)/4 and the other two by 1/4, as the deck does for its totals.
+NOISE_PHASES = (("reset", "noise1"), ("amplify", "noise3"), ("hold", "noise5"))
+NOISE_WRITE = "".join(
+    f"setplot {plot}\nwrdata noise_{phase}.txt onoise_spectrum\n" for phase, plot in NOISE_PHASES
+)
+NOISE_BANDS_HZ = (100e3, 100e6)
+
+
+def plot_noise(scratch):
+    work, deck = bench_deck("noise", scratch)
+    deck, count = re.subn(r"^\.endc\b", "set wr_singlescale\nset wr_vecnames\n" + NOISE_WRITE + ".endc", deck, flags=re.M)
+    if count != 1:
+        fail("noise deck has no single .endc")
+    (work / "run.sp").write_text(deck)
+    log = run(["ngspice", "-b", "run.sp"], work)
+    noise_gain = figure(log, "noise_gain")
+    scale = {"reset": (noise_gain - 1) / 4, "amplify": 0.25, "hold": 0.25}
+
+    fig, axes = plt.subplots(figsize=(8, 4.5), dpi=100)
+    colors = {"reset": "tab:blue", "amplify": "tab:orange", "hold": "tab:green"}
+    for phase, _ in NOISE_PHASES:
+        data = read_table(work / f"noise_{phase}.txt", ["onoise_spectrum"], log)
+        frequency, density = data[:, 0], data[:, 1] * scale[phase]
+        total_uv = 1e6 * band_rms(frequency, density)
+        low, high = NOISE_BANDS_HZ
+        bands_uv = [1e6 * band_rms(frequency, density, start, stop)
+                    for start, stop in ((frequency[0], low), (low, high), (high, frequency[-1]))]
+        printed_uv = figure(log, f"{phase}_uv")
+        if abs(total_uv - printed_uv) > 0.02 * printed_uv:
+            fail(f"{phase} spectrum integrates to {total_uv:.1f} uV against the deck's {printed_uv:.1f} uV")
+        print(f"noise {phase}: {total_uv:.1f} uV rms; {bands_uv[0]:.1f} uV below 100 kHz, "
+              f"{bands_uv[1]:.1f} uV from 100 kHz to 100 MHz, {bands_uv[2]:.1f} uV above")
+        axes.loglog(frequency, 1e9 * density, color=colors[phase], label=f"{phase}, {total_uv:.0f} uV rms")
+
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred density (nV/rtHz)")
+    axes.set_title("Noise of the three phases at tt (1.8 V, 27 C), .noise, extracted core")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=9)
+    fig.tight_layout()
+    fig.savefig(DOC / "noise_spectrum.png")
+    plt.close(fig)
+
+
+# The trim rows carry mismatch or a temperature of their own, so the nominal staircase is asked
+# for at the corner's own temperature with sampling off. That also runs the hot row's 1.7 V case,
+# which is left out here.
+def plot_staircase():
+    folder = signoff_sim("trim", ["tt"], "--samples", "0", "--at", "temp=27")
+    runs = [path for path in sorted(folder.glob("*/trim_search.txt")) if "_vdd_" not in path.parent.name]
+    if len(runs) != 1:
+        fail(f"expected one nominal trim run at tt, found {len(runs)} in {folder}")
+    try:
+        reset_mv, levels_mv = staircase_levels(runs[0].read_text())
+    except DatasheetError as error:
+        fail(f"{runs[0]}: {error}")
+    steps = np.diff(levels_mv)
+    print(f"staircase {runs[0].parent.name}: steps {steps.min():.3f} to {steps.max():.3f} mV, "
+          f"mean {(levels_mv[-1] - levels_mv[0]) / 31:.3f} mV, reset state {reset_mv:+.3f} mV")
+
+    codes = np.arange(levels_mv.size)
+    fig, (levels, errors) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5), dpi=100,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    levels.step(codes, levels_mv, where="mid", color="tab:blue")
+    levels.plot(codes, levels_mv, ".", color="tab:blue")
+    levels.axhline(reset_mv, color="tab:gray", ls=":", label=f"reset state {reset_mv:+.2f} mV")
+    levels.set_ylabel("Level, input-referred (mV)")
+    levels.set_title("Trim DAC staircase at tt (1.8 V, 27 C), no mismatch, extracted core")
+    levels.grid(alpha=0.3)
+    levels.legend(loc="upper left", fontsize=9)
+
+    errors.bar(codes[1:] - 0.5, steps, width=0.6, color="tab:orange")
+    errors.axhline(1.2, color="tab:red", ls="--", lw=0.8, label="1.2 mV limit")
+    errors.set_ylim(0.9, 1.25)
+    errors.set_ylabel("Step (mV)")
+    errors.set_xlabel("Code")
+    errors.set_xlim(-0.8, levels_mv.size - 0.2)
+    errors.grid(alpha=0.3)
+    errors.legend(loc="lower right", fontsize=9)
+
+    fig.tight_layout()
+    fig.savefig(DOC / "dac_staircase.png")
+    plt.close(fig)
+
+
+def plot_inl():
+    corners = ["ss_cold", "ff_hot"]
+    folder = signoff_sim("inl", corners)
+
+    fig, axes = plt.subplots(figsize=(8, 3.6), dpi=100)
+    for corner, color in zip(corners, ("tab:blue", "tab:red")):
+        log_path = folder / corner / "run.log"
+        if not log_path.is_file():
+            fail(f"no {log_path}")
+        log = log_path.read_text(errors="replace")
+        try:
+            swing_mv, deviation_mv = inl_rows(log)
+        except DatasheetError as error:
+            fail(f"{log_path}: {error}")
+        inl_pct = figure(log, "inl_pct")
+        share_pct = 100 * deviation_mv / 800
+        if abs(np.max(np.abs(share_pct)) - inl_pct) > 0.01 * inl_pct + 1e-4:
+            fail(f"{corner}: rows give {np.max(np.abs(share_pct)):.4f}% against inl_pct {inl_pct:.4f}%")
+        print(f"inl {corner}: {inl_pct:.4f}% over {swing_mv[-1]:.1f} mV of column swing")
+        axes.plot(swing_mv, share_pct, "o-", color=color, label=f"{corner}, INL {inl_pct:.3f}%")
+
+    axes.axhline(0, color="black", lw=0.8)
+    axes.set_xlabel("Column swing Vrst - Vsig (mV)")
+    axes.set_ylabel("Error from end-point line (% of 0.8 V)")
+    axes.set_title("Linearity ramp, nine reads, extracted core")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=9)
+    fig.tight_layout()
+    fig.savefig(DOC / "inl.png")
+    plt.close(fig)
+
+
+PLOTS = ("read_waveform.png", "reset_loop_gain.png", "noise_spectrum.png", "dac_staircase.png", "inl.png")
 
 
 def main():
@@ -214,7 +348,10 @@ def main():
         scratch = Path(folder)
         plot_read(scratch)
         plot_bode(scratch)
-    for name in ("read_waveform.png", "opamp_bode.png"):
+        plot_noise(scratch)
+    plot_staircase()
+    plot_inl()
+    for name in PLOTS:
         print(f"wrote doc/{name} ({(DOC / name).stat().st_size // 1024} kB)")
 
 

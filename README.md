@@ -110,8 +110,10 @@ netlist from RTL and the two layouts from their Magic scripts, runs `make test`,
 column's sign-off. `make layout` writes `build/layout/opamp.gds` and `build/layout/trim_dac.gds`,
 and `make layout-plots` redraws their pictures in `doc/` with KLayout's Python module.
 `make crossings` runs the crossing configuration, which CI does not run (10 to 17 minutes on 3
-cores), and rewrites `doc/crossings.rst` from it. `make plots` redraws the two plots of the
-datasheet (it needs matplotlib).
+cores), and rewrites `doc/crossings.rst` from it. `make sizing` runs the operating points and
+benches behind the datasheet's hand sizing (about 12 minutes on 2 cores) and rewrites
+`doc/sizing_table.rst`. `make plots` redraws the five plots of the datasheet (about 10 minutes
+on 2 cores, and it needs matplotlib).
 
 ## Layout of the repository
 
@@ -125,6 +127,7 @@ datasheet (it needs matplotlib).
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (column, op-amp, trim DAC), the locked limits and the pending list |
 | `crossings/` | the crossing configuration, kept out of `signoff/` because CI runs every configuration there |
+| `sizing/` | the operating-point deck and its configuration behind the datasheet's hand sizing, outside `signoff/` for the same reason |
 | `doc/` | datasheet, design review, design notes, crossing table and plots (with their generators) |
 
 The Makefile writes everything it builds into `build/`, which is never committed, GDS included.
