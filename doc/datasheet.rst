@@ -1,187 +1,364 @@
 enna-column datasheet
 =====================
 
-enna-column reads one pixel column of a SKY130 CMOS image sensor. The pixel's source follower
-drives the column line into a cascode current sink. The column line drives the bottom plates of
-the sampling capacitor Cs (four 206 fF MIM units) directly. Cs and the feedback capacitor Cf
-(one unit) meet at the summing node ``sn``, the op-amp's inverting input. While ``rst`` is high
-the reset switch closes the op-amp in unity feedback, so the reset level of the column is
-sampled on Cs with the op-amp offset stored beside it. When the pixel transfers its charge the
-output rises by 4 (Vrst - Vsig) from ``vcm``. The sample-and-hold then copies that level onto
-its 1 pF capacitor and the next stage's 2 pF input.
+enna-column reads one pixel column of a SKY130 CMOS image sensor with a correlated double
+sampling (CDS) amplifier of gain 4. A row is read in 4 us from one supply of 1.7 to 1.9 V over
+-20 to 85 C. The pixel, the clocks, the common-mode voltage and a 30 uA bias current come from
+outside the macro.
 
-The trim DAC steers 31 equal currents and a half-size one between the two sides of the
-op-amp's first-stage mirror. While ``amp`` is low it sits at code 16, so auto-zeroing stores
-the op-amp as it will be at mid code. After ``amp`` rises, code c moves the output by
-(2c - 31) half steps, about -17 to +17 mV input-referred in steps near 1.1 mV.
+The column line drives the bottom plates of the sampling capacitor Cs (four 206 fF MIM units)
+and is sunk by a 5 uA cascode load. Cs and the feedback capacitor Cf (one unit) meet at the
+summing node ``sn``. While ``rst`` is high the op-amp sits in unity feedback, so the pixel's reset
+level is stored on Cs together with the op-amp's offset. When the pixel transfers its charge the
+op-amp output ``vo`` rises from ``vcm`` by 4 (Vrst - Vsig), and the sample-and-hold copies it onto
+its 1 pF capacitor and the next stage's 2 pF input at ``out``. For example, a pixel that drops the
+column by 150 mV gives ``out`` = 0.5 V + 0.6 V = 1.1 V.
+
+The trim DAC steers 31 unit currents and a half unit between the two sides of the op-amp's
+first-stage mirror. While ``amp`` is low it sits at code 16, so auto-zeroing stores the op-amp as
+it will be at mid code. Once ``amp`` rises, code c shifts the output by (2c - 31) half steps, about
+-17 to +17 mV input-referred in steps near 1.1 mV. The code is loaded through a serial register,
+so columns can be chained.
+
+::
+
+   pixel (bench)                  cds                                  sample_hold
+   SF, row select --+-- col -- Cs (4 units) -- sn --+-- inn                TG, C_hold
+                    |                               +-- Cf (1 unit) --+    |
+              column_load                           +-- rst switch ---+    |
+             (cascode sink)      vcm -- inp         opamp -- vo ------+----+-- out -- 2 pF
+   ibias 30 uA -- op-amp bias diode -- vbn -- column_load, trim_dac
+   sclk, sdi, load, reset -- code register -- decoder (amp) -- u[31:0] -- trim_dac -- d1, d2
+                                 +-- sdo (next column's sdi)
 
 Ports
 -----
 
-.. list-table::
-   :header-rows: 1
+========  =========  ===============================================================
+Port      Direction  Description
+========  =========  ===============================================================
+vdd, vss  supply     1.7 to 1.9 V
+ibias     input      30 uA sunk by the op-amp's bias diode; every bias is mirrored from it
+vcm       input      0.50 V common mode, gate load only
+col       inout      column line, driven by the pixel and sunk by ``column_load``
+rst       input      reset phase, op-amp in unity feedback while high
+amp       input      amplify phase, DAC steered to the loaded code while high
+hold      input      hold switch closed while high
+sclk      input      serial clock of the code register, rising edge
+sdi       input      serial data, MSB first
+load      input      low: shift on sclk; high: copy the shift register into the code register
+reset     input      asynchronous, active high; code register to 16, shift register to 0
+sdo       output     last stage of the shift register, for the next column's sdi
+out       output     hold node, vcm + 4 (Vrst - Vsig)
+========  =========  ===============================================================
 
-   * - Port
-     - Direction
-     - Description
-   * - vdd, vss
-     - supply
-     - 1.7 to 1.9 V
-   * - ibias
-     - input
-     - 30 uA sunk by the op-amp's bias diode, from which every bias is mirrored
-   * - vcm
-     - input
-     - 0.50 V common mode, gate load only
-   * - col
-     - inout
-     - column line, driven by the pixel, sunk by ``column_load``
-   * - rst, amp, hold
-     - input
-     - clocks, CMOS levels
-   * - code0 to code4
-     - input
-     - trim code, binary, applied while ``amp`` is high
-   * - out
-     - output
-     - hold node, vcm + 4 (Vrst - Vsig)
+Every input is a CMOS level on vdd. The clocks in our testbenches come through kit buffers with
+real edges.
 
 Read sequence
 -------------
 
-.. list-table::
-   :header-rows: 1
+===========  ===================================================================
+Time (us)    Event
+===========  ===================================================================
+0.00         ``rst`` rises, op-amp in unity feedback, pixel reset
+1.00         ``rst`` falls, the reset level is held on ``sn``
+1.02         ``amp`` rises, DAC steered to its code
+1.10 - 1.40  pixel transfer, ``vo`` moves to vcm + 4 (Vrst - Vsig)
+2.00         ``hold`` rises, ``out`` moves by up to 0.8 V from the previous row
+3.00         ``out`` within 0.1% of its step
+3.60         ``hold`` falls, the level is held for the next stage
+3.70         ``amp`` falls, DAC back to code 16
+4.00         next row
+===========  ===================================================================
 
-   * - Time (us)
-     - Event
-   * - 0.00
-     - ``rst`` rises, op-amp in unity feedback, pixel reset (0.05 to 0.50 us in the testbench)
-   * - 1.00
-     - ``rst`` falls, reset level held on ``sn``
-   * - 1.02
-     - ``amp`` rises, DAC steered to its code
-   * - 1.10 to 1.40
-     - pixel transfer
-   * - 2.00
-     - ``hold`` rises
-   * - 3.60
-     - ``hold`` falls, level held for the next stage
-   * - 3.70
-     - ``amp`` falls, DAC back to code 16
-   * - 4.00
-     - next row
-
-Read figures are taken at 3.65 us, after ``hold`` has fallen, so they include the hold
+Our read figures take ``out`` at 3.65 us, after ``hold`` has fallen, so they include the hold
 switch's pedestal.
 
-Blocks
-------
+Loading the trim code
+---------------------
 
-.. list-table::
-   :header-rows: 1
+The code register holds the 5-bit trim code, and the decoder applies it only while ``amp`` is
+high. A new code is shifted in while ``load`` is low and then copied across with one more rising
+``sclk`` while ``load`` is high. The shift register does not move during that edge.
 
-   * - Block
-     - Contents
-     - Current at tt (scratch operating points)
-   * - column_load
-     - ``nfet_01v8`` 4/2 sink under a 4/1 cascode, and a 2.5 uA wide-swing cascode bias
-       through a ``pfet_01v8_lvt`` mirror
-     - 4.7 uA column, 2.5 uA bias
-   * - cds
-     - Cs = 4 units, Cf = 1 unit of ``cap_mim_m3_1`` (10 x 10 um), 0.84/0.15 reset switch with
-       a 0.42/0.15 dummy, local clock inverters
-     - none static
-   * - opamp
-     - native pair 4 x 10/0.9 a side with stacked native cascodes, ``pfet_01v8_lvt`` mirror
-       6/3 x 2 a side, second stage 8 x 12/1.5, sink 8 vbn units behind a 0.5 MHz bias
-       filter, Cc 1.7 pF with 6.5 kohm nulling resistor
-     - 30 uA reference, 10 uA tail, 5 uA cascode bias, 40 uA second stage
-   * - trim_dac
-     - 31 units and a half unit, each three ``nfet_01v8`` 1/20 in series with a 0.42/0.15
-       switch pair, biased from a seven-device vbn stack through a ``pfet_01v8_lvt`` mirror
-     - 2.6 uA
-   * - sample_hold
-     - ``nfet_01v8_lvt`` 3/0.15 and ``pfet_01v8_lvt`` 3/0.35 transmission gate, five MIM units
-       (1 pF)
-     - none static
-   * - trim_logic
-     - 52 ``sky130_fd_sc_hd`` cells synthesised from ``rtl/trim_logic.sv``
-     - leakage only
+=============  =======  ============  ==========================================
+Register       Bits     After reset   Written by
+=============  =======  ============  ==========================================
+shift          5        0             rising ``sclk`` with ``load`` low, from ``sdi``
+code           5        16            rising ``sclk`` with ``load`` high, from shift
+=============  =======  ============  ==========================================
+
+Loading code 21 (binary 10101) into one column:
+
+====  ======  =====  =============================================
+Edge  load    sdi    Result after the rising sclk
+====  ======  =====  =============================================
+1     0       1      shift = 00001
+2     0       0      shift = 00010
+3     0       1      shift = 00101
+4     0       0      shift = 01010
+5     0       1      shift = 10101, sdo = 1
+6     1       x      code = 21
+====  ======  =====  =============================================
+
+With columns chained ``sdo`` to ``sdi``, five edges are needed a column, and the first five bits
+shifted end up in the column farthest along the chain. We load while ``amp`` is low (between
+3.70 us and the next row's 1.02 us), because a code that changes while ``amp`` is high moves
+``out`` in the middle of a read. After power-up ``reset`` must be pulsed, and the column then
+reads at code 16 until a code is loaded. The path from ``amp`` to the DAC lines is constrained to
+10 ns.
+
+Register timing and area from the OpenROAD flow: *filled in at merge from the flow run*.
+
+Results
+-------
+
+The figures below come from ``signoff sim`` runs of single benches at each corner, made on commit
+ef276af, whose circuits and benches are those of 14ea897. At that commit the register's netlist did
+not build yet, so these runs use the combinational decoder of 14ea897 with the code on five pins.
+The op-amp and trim DAC are drawn, and every bench runs their netlists as extracted by Magic
+(capacitance only). The column load, CDS stage and sample-and-hold stay schematic with estimated
+wire loads. The trim rows with mismatch were not run again here, and their figures are those of
+the clean-clone CI run of commit 02a1080 (8 fixed-seed samples at tt, named in the README).
+Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+
+The runs are:
+
+* ``signoff sim -j 2 signoff/enna_column.toml read noise loop_reset loop_amplify opamp_gain
+  --corner tt,ss_cold,ff_hot``
+* ``signoff sim -j 2 signoff/enna_column.toml settle psrr --corner tt,ss_cold,ff_hot``
+* ``signoff sim -j 2 signoff/enna_column.toml inl --corner ss_cold,ff_hot``
+* ``signoff sim -j 2 signoff/enna_column.toml trim --samples 0 --corner tt,ss_cold,ff_hot``,
+  which runs the rows at 85 C and 1.7 V and at -20 C
+
+Every row is the specification's unless marked as our own. "Extracted core" means the drawn
+op-amp and trim DAC as extracted, with the other blocks as schematics.
+
+================================================  ==================  =========================  =================  ================  ================
+Row                                               Limit               Worst                      Where              Run               Netlist
+================================================  ==================  =========================  =================  ================  ================
+Read error, input-referred, typical               2 mV max            0.68 mV                    tt                 ``read``          extracted core
+Read error, input-referred                        4 mV max            0.78 mV                    ff_hot             ``read``          extracted core
+Input-referred noise (estimate)                   500 uV max          283 uV                     ff_hot             ``noise``         extracted core
+Settling, 1.0 us after a 0.8 V step               0.1% max            0.011%                     ss_cold            ``settle``        extracted core
+Op-amp DC gain over 0.5 to 1.3 V                  66 dB min           77.0 dB                    ff_hot             ``opamp_gain``    extracted op-amp
+Phase margin, reset loop                          55 deg min          70.7 deg                   ff_hot             ``loop_reset``    extracted core
+Phase margin, amplify loop                        55 deg min          85.3 deg                   ff_hot             ``loop_amplify``  extracted core
+Offset after trim, 8 samples                      1 mV max            0.51 mV                    tt                 CI, 02a1080       extracted core
+Offset before trim, reported                      16 mV max           0.96 mV                    tt                 CI, 02a1080       extracted core
+DAC span down / up, 8 samples                     16 mV min           16.88 / 17.54 mV           tt                 CI, 02a1080       extracted core
+Largest / smallest DAC step, 8 samples            1.2 mV max / 0 min  1.167 / 1.091 mV           tt                 CI, 02a1080       extracted core
+Integral nonlinearity                             0.2% max            0.021%                     ss_cold            ``inl``           extracted core
+Supply current                                    250 uA max          98.5 uA                    tt                 ``read``          extracted core
+Noise, stretch                                    300 uV max          283 uV                     ff_hot             ``noise``         extracted core
+PSRR at 100 kHz, stretch                          40 dB min           31.5 dB (missed)           ff_hot             ``psrr``          extracted core
+Hold pedestal, input-referred (own)               0.5 mV max          0.23 mV                    ff_hot             ``read``          extracted core
+Lowest column level (own)                         0.45 V min          1.00 V                     ss_cold            ``read``          extracted core
+Largest column swing of the read (own)            200 mV min          202.0 mV                   ss_cold            ``read``          extracted core
+Smaller settling step (own)                       0.8 V min           0.804 V                    ss_cold            ``settle``        extracted core
+Largest DAC step, no mismatch, 85 C, 1.7 V (own)  1.2 mV max          1.256 mV (missed)          ss and ff          ``trim``          extracted core
+DAC span down / up, no mismatch, -20 C (own)      16 mV min           15.87 (missed) / 16.20 mV  ff, 1.9 V          ``trim``          extracted core
+================================================  ==================  =========================  =================  ================  ================
+
+The two missed DAC rows and the missed stretch row are listed in ``signoff/pending`` with their
+reasons, and the DAC step is discussed under hand sizing below.
+
+Model results: see doc/model.rst. *The row model_agreement (3 mV) and the model's own rows are
+filled in at merge.*
+
+Register and flow rows (logic bench, reset test, routing, slack): *filled in at merge from the CI
+run.*
 
 Hand sizing against simulation
 ------------------------------
 
-Hand figures use the simulated gm and gds of the devices at tt. The source column names the
-run behind each simulated figure. Runs marked scratch were made while sizing the op-amp and are
-not kept as benches.
+The hand figures are short calculations from the device sizes, the bias currents and the kit's
+MIM density (2.0 fF/um2 and 0.19 fF/um), with these values at 27 C:
 
-.. list-table::
-   :header-rows: 1
+* ``gm1 = (Itail/2)/(n UT) = 5 uA/(1.5 x 25.9 mV) = 129 uS``, the native pair taken in weak
+  inversion with a slope factor n of 1.5.
+* ``GBW = gm1/(2 pi Cc) = 129 uS/(2 pi x 1.73 pF) = 11.9 MHz``, with Cc the 29.2 um square MIM.
+* ``A0 = (gm1/gds4) (gm6/(gds6 + gds7))``, with each conductance from the operating point, since
+  output conductance has no simple hand value in this kit.
+* ``PM = 90 - atan(fu/p2) + atan(fu/z) - atan(fu/p3) - atan(fu/pm) + atan(fu/2pm)``, where
+  ``p2 = gm6/(2 pi (C1 + CL + C1 CL/Cc))``, ``z = 1/(2 pi Cc (Rz - 1/gm6))`` is the nulling zero
+  (21 MHz with Rz = 6.5 kohm), ``p3 = 1/(2 pi Rz C1)``, and ``pm = gm3/(2 pi Cd1)`` is the
+  mirror's pole, with its zero at twice that. C1 and Cd1 are the gate capacitance of M6 and of
+  the mirror from the operating point, plus the extracted wiring on ``d2`` (38 fF) and ``d1``
+  (28 fF). In reset fu = GBW and CL = Cs in series with the 2 pF column line (0.60 pF); in
+  amplify fu = GBW/5 and CL = 3.23 pF with the hold switch closed.
+* Noise, input-referred. Here m = (4/3) gm3/(n gm1) = 0.30 is the mirror's share of the op-amp's
+  input noise, and Ccol = Cline + Cs = 2.9 pF is the column with the pixel follower.
 
-   * - Quantity
-     - Hand
-     - Simulated
-     - Source
-   * - Op-amp DC gain at 0.9 V out
-     - 85.6 dB (first stage 290, second 65)
-     - 85.0 dB
-     - scratch DC servo of the op-amp alone
-   * - Op-amp DC gain, least over 0.5 to 1.3 V
-     - 
-     - 83.5 dB
-     - ``opamp_gain`` at tt in CI
-   * - Input pair gm1
-     - 130 uS (plan)
-     - 110 to 117 uS
-     - scratch operating points with and without the DAC
-   * - Unity-gain frequency gm1 / (2 pi Cc)
-     - 10.8 MHz
-     - 9.6 MHz, reset loop
-     - ``loop_reset`` at tt in CI
-   * - Amplify-loop crossover, feedback factor 1/5.18
-     - 1.9 MHz
-     - 1.9 MHz
-     - ``loop_amplify`` at tt in CI
-   * - Slew rate Itail / Cc
-     - 5.8 V/us
-     - 6.1 to 6.5 V/us
-     - scratch step of the op-amp with Cs, Cf and the 3 pF hold load
-   * - DAC step 2 Iu / gm1 x NG / 4
-     - 1.10 mV
-     - 1.07 to 1.15 mV over 8 samples
-     - ``trim`` in CI
-   * - Supply current
-     - 95 uA (plan)
-     - 98.4 uA
-     - ``read`` at tt in CI
+  - reset: ``v2 = (1 + m) n kT/Cc + kT/Cs + n kT/(2 Ccol)``, times ((Cs + Cf)/Cf - 1)/4 = 1
+  - amplify: ``v2 = (1 + m) n kT NG/(16 Cc) + n kT/(2 Ccol)``, with NG = (Cs + Cf)/Cf = 5
+  - hold: the amplify term plus ``kT/(16 (Ch + Cnext))``, 3.06 pF in all
+
+* DAC step: ``Iu NG/(2 gm1)``, because a unit moved from d1 to d2 unbalances the mirror by 2 Iu.
+  The unit is ``5 uA/7 x 3.9/4 / 13 = 53.6 nA``, from the seven-high vbn stack, the PMOS mirror
+  ratio and the 13 local diode units. At 27 C the step is 53.6 nA x 5/(2 x 129 uS) = 1.04 mV.
+* Hold switch: ``tau = (Ch + Cnext)/gon``, with the switch's on-conductance gon from the operating
+  point at each level. The pedestal is half of the two channel charges, ``Cox W L Vov``, with Cox
+  from the kit's oxide (8.3 fF/um2) and Vov from the operating point, over 3.06 pF and divided
+  by 4.
+
+The simulated figures come from ``make sizing``, which runs the operating-point deck
+``sizing/operating_point.sp`` on the schematics (``signoff sim -j 2 --schematic
+sizing/enna_column_sizing.toml operating_point``), the column benches on the extracted core, and
+the trim bench without mismatch at each corner's own temperature. ``doc/sizing.py`` writes the
+table below from those runs (commit ef276af), and every hand figure is computed in that script
+from the constants above. Each cell reads hand / simulated.
+
+.. include:: sizing_table.rst
+
+The operating points (gm1, DC gain at 0.9 V, unit current, hold switch) are on the schematics,
+because the extracted netlists carry no device names. The loops, noise, pedestal and DAC step are
+on the extracted core.
+
+gm1
+   The native pair is not deep in weak inversion (Vgs - Vt is -80 mV at tt and -63 mV at
+   ss_cold in the operating point), so gm1 is 9% below the weak-inversion figure at tt and 18%
+   below it at ss_cold. It also varies less over temperature than 1/T, 109 to 125 uS across the
+   corners against 108 to 153 uS by hand.
+
+GBW and phase margin
+   With the simulated gm1 the formula gives 10.9 MHz at tt (``gbw_mhz`` of the operating-point
+   deck). The reset loop crosses at 9.1 MHz, lower again because the second pole and the
+   mirror's pole lower the loop gain near crossover. Its budget is 8.5 MHz or more at ff_hot,
+   and the loop gives 8.8 MHz. The hand margins come within 7 deg of the reset loop's,
+   but read 6 to 10 deg low in the amplify loop. The hand model takes the feedback factor as flat,
+   while the column line behind Cs floats above a few MHz. No run has separated that effect.
+
+DC gain
+   The second stage matches exactly (36.3 dB by hand and in the operating point's stage gain at
+   tt). The first stage reads 53.6 dB by hand against 48.1 dB, because the hand figure takes
+   the stacked cascodes and the 16 DAC units on ``d2`` as ideal, while they carry about 0.22 uS,
+   half of the node's conductance.
+
+Noise
+   The noise gain is 5.22 rather than 5, which puts 46 fF on ``sn`` from the pair's gates and
+   the wiring. The hand terms cover the pair, the mirror, the reset switch, the pixel follower
+   and the hold switch, and they come to about half of the simulated reset and hold terms and
+   a third of the amplify term. The spectra (plot below, whose bands ``make plots`` prints) show
+   where the rest lies. Of the reset
+   term at tt, 41 uV falls below 100 kHz (flicker noise), 182 uV between 100 kHz and 100 MHz,
+   and 69 uV above. The amplify term has 80 uV above 100 MHz, at ``vo`` with the hold switch
+   open, which the hold node never sees (the hold term has 6 uV there). The wideband excess in
+   the reset term comes from devices outside the hand sum (second stage, nulling resistor, bias
+   filter, column sink and DAC units). No run here has split it by device.
+
+DAC unit and step
+   The seven-high vbn stack carries 0.61 uA, not the 0.71 uA of a single long device, so the
+   unit is 45.8 nA against 53.6 nA by hand. With the simulated unit, gm1 and noise gain the step
+   formula gives 1.01 mV at tt, 10% under the 1.12 mV of the staircase. That remaining gap has
+   not been traced.
+
+Hold switch
+   The time constant agrees within 20% at every level, the difference being the switch's own
+   junctions and the wiring. It is longest at ss_cold and 0.9 V (14.7 ns), where both devices
+   are near threshold, and stays inside its 20 ns budget. The hand pedestal assumes that half
+   of each channel's charge goes to the hold side and reads 1.7 to 1.8 times the simulated
+   pedestal.
+   At 1.3 V the PMOS charge dominates, and the opposite clock edges on the two gates cancel
+   most of the overlap feedthrough.
+
+DAC step over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step is Iu NG/(2 gm1), and the unit current is a fixed share of the 30 uA reference, so the
+step follows gm1 down as the temperature rises. By hand (weak inversion) it would grow 41% from
+-20 to 85 C. The pair's moderate inversion makes it grow 18% at tt (from -20 C at 1.8 V to 85 C
+at 1.7 V), still more than the 16% that the 1.032 to 1.2 mV window allows (design review DR12). Without mismatch the step is:
+
+============================  ==============  =================  ===================  ==============================
+Process, supply, temperature  Mean step (mV)  Largest step (mV)  Span down / up (mV)  Run
+============================  ==============  =================  ===================  ==============================
+tt, 1.8 V, -20 C              1.052           1.063              16.02 / 16.59        ``trim --samples 0``, at -20 C
+tt, 1.8 V, 27 C               1.123           1.135              17.06 / 17.76        ``make sizing``
+tt, 1.7 V, 85 C               1.241           1.255              19.36 / 19.13        ``trim --samples 0``, at 85 C
+ss_cold (ss, 1.7 V, -20 C)    1.071           1.083              16.21 / 16.99        ``make sizing``
+ff_hot (ff, 1.9 V, 85 C)      1.222           1.235              18.98 / 18.91        ``make sizing``
+ss, 1.7 V, 85 C               1.242           1.256              19.43 / 19.06        ``trim --samples 0``, at 85 C
+ff, 1.7 V, 85 C               1.243           1.256              19.32 / 19.21        ``trim --samples 0``, at 85 C
+ff, 1.9 V, -20 C              1.035           1.046              15.87 / 16.20        ``trim --samples 0``, at -20 C
+============================  ==============  =================  ===================  ==============================
+
+The rows marked "at 85 C" and "at -20 C" come from ``signoff sim -j 2 signoff/enna_column.toml
+trim --samples 0 --corner tt,ss_cold,ff_hot``, which runs the own rows ``dac_step_hot`` and
+``dac_span_down_cold`` at each corner's process. The other crossings (sf and fs at -20 C, and the
+passives crossed against the process) are in ``doc/crossings.rst``, from its own run, and give
+largest steps of 1.068 to 1.213 mV. The specification sets the DAC rows at typical, where they
+are met. Note that at ff_hot itself the largest step without mismatch is 1.235 mV, so a code
+found at tt shifts the output by about 9% more at ff_hot.
+
+Area
+----
+
+The op-amp and the trim DAC are drawn, and their areas are the bounding boxes of the GDS that
+``make layout`` writes, as reported by ``signoff run signoff/opamp.toml`` and ``signoff run
+signoff/trim_dac.toml``. The column load, CDS stage and sample-and-hold are not drawn, so their
+areas are estimates. Each 10 x 10 um MIM unit is counted at an 11.5 um pitch (its plate, the
+0.14 um of metal 3 around it and the 1.2 um between bottom plates that the kit's rules ask for).
+Each transistor is counted as (W + 0.3 um)(L + 1.0 um) for its end caps and contacts, and the
+transistor total is doubled for taps, wells and wiring. The same count gives 3,400 um2 for the
+op-amp against its drawn 4,761 um2, so the estimates are likely low by about a third.
+
+==========================================================  ============================================  =======================
+Block                                                       Area (um2)                                    Source
+==========================================================  ============================================  =======================
+opamp                                                       4,761 (78.56 x 60.6 um)                       drawn, GDS bounding box
+trim_dac                                                    13,839 (88.6 x 156.2 um)                      drawn, GDS bounding box
+cds                                                         about 670 (5 MIM units, 6 small transistors)  estimate
+sample_hold                                                 about 690 (5 MIM units, 6 transistors)        estimate
+column_load                                                 about 100 (6 transistors)                     estimate
+code register and decoder                                   *filled in at merge from the flow run*        OpenROAD flow
+column, without the register and the wiring between blocks  about 20,100                                  sum of the above
+==========================================================  ============================================  =======================
+
+The trim DAC takes two thirds of the column, most of it in its 48 rows of 60 um long sink devices.
 
 Plots
 -----
 
-Both plots are generated by ``doc/plots.py`` (``make plots``) from the ``read`` and ``loop_reset``
-benches at tt, with the extracted op-amp and trim DAC.
+Every plot is generated by ``doc/plots.py`` (``make plots``), which runs the benches through
+``signoff sim`` on the extracted core and reruns the read, loop and noise decks with extra saves.
+No waveform is kept.
 
-.. image:: read_waveform.png
+.. figure:: read_waveform.png
 
-.. image:: opamp_bode.png
+   Read of the 200 mV row at tt, from the ``read`` bench's deck after its swing calibration.
+
+.. figure:: reset_loop_gain.png
+
+   Reset-loop gain at tt, from the ``loop_reset`` bench's loop probe (combined voltage and
+   current injection at the op-amp output).
+
+.. figure:: noise_spectrum.png
+
+   Input-referred noise density of the reset, amplify and hold states at tt, from the three
+   ``.noise`` runs of the ``noise`` bench, each scaled as the bench scales its total.
+
+.. figure:: dac_staircase.png
+
+   Trim DAC levels over the 32 codes at tt without mismatch, from the ``trim`` bench
+   (``--samples 0 --at temp=27``), with the step between each pair of codes below.
+
+.. figure:: inl.png
+
+   Error from the end-point line over the nine reads of the ``inl`` bench at ss_cold and ff_hot.
 
 Limitations
 -----------
 
-The op-amp and the trim DAC are drawn, and the column simulates their extracted netlists
-(capacitance only, no wire resistance). The column load, CDS stage and sample-and-hold stay
-schematic with estimated wire loads. The op-amp occupies 4,761 um2 and the DAC 13,839 um2
-(``signoff/opamp.toml`` and ``signoff/trim_dac.toml`` in CI). The column's area is not stated,
-because its other blocks are not drawn. The kit's standard-cell netlists carry no junction
-areas, so every output of the synthesised logic carries an estimated 5 fF plus 1 fF a fan-out
-pin (10 fF more on the DAC lines) instead. The noise figure is an estimate from ``.noise`` in
-each phase's static state over 1 kHz to 1 GHz, because ngspice has no periodic noise analysis.
-Its reset term (199 uV at tt in CI's ``noise`` run) exceeds the 150 uV that the plan budgeted for it, while the sum
-stays within the specification's 500 uV. PSRR at 100 kHz is 31.5 to 32.6 dB on the extracted core (``psrr`` in CI), short of the 40 dB
-stretch goal.
+The noise figure is an estimate from ``.noise`` in each phase's static state over 1 kHz to
+1 GHz, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The extraction is capacitance only, with no wire resistance. The kit's standard-cell netlists
+carry no junction areas, so every output of the synthesised logic carries an estimated load
+instead (design review DR9).
 
-The DAC step follows absolute temperature, because the unit current is a fixed share of the
-reference while gm1 falls as 1/T. Without mismatch the largest step is 1.256 mV at 85 C and
-1.7 V, and the down span 15.87 mV at ff, -20 C and 1.9 V (own rows ``dac_step_hot`` and
-``dac_span_down_cold`` in CI, both pending), so a trim code found at one temperature moves the
-output by a different amount at another. ``doc/crossings.rst`` has the step at every crossing.
+Not run for this datasheet: the whole ``signoff run`` of the column, the trim rows with
+mismatch (their figures are from the CI run of 02a1080), the crossing runs (``doc/crossings.rst``
+keeps its own run), and any run with the code register in the column. The hand figures of the
+noise, the DAC step and the amplify-loop margin differ from simulation by more than rounding,
+and the reasons given above are the ones the runs support.
