@@ -124,18 +124,17 @@ def corner_figures(build, corner, temp_c):
         charge_p = COX_P * SWITCH_WIDTH * SWITCH_LP * max(overdrive_p, 0) * 1e-3
         pedestals.append(abs(charge_p - charge_n) / 2 / hold_c / 4)
 
-    noise_path = "noise"
     return {
         "gm1": (gm1 * 1e6, get("gm1_us")),
-        "gbw": (fu / 1e6, value(bench["loop_reset"], "ugf_hz", noise_path) / 1e6),
+        "gbw": (fu / 1e6, value(bench["loop_reset"], "ugf_hz", "loop_reset") / 1e6),
         "gain": (20 * math.log10(gain), get("gain_db")),
         "pm_reset": (phase_margin(fu, gm6, gm3, c1, cd1, load_reset), value(bench["loop_reset"], "pm_deg", "loop_reset")),
         "pm_amplify": (phase_margin(fu / NOISE_GAIN, gm6, gm3, c1, cd1, load_amplify),
                        value(bench["loop_amplify"], "pm_deg", "loop_amplify")),
-        "noise_gain": (NOISE_GAIN, value(bench["noise"], "noise_gain", noise_path)),
-        "reset_uv": (reset * 1e6, value(bench["noise"], "reset_uv", noise_path)),
-        "amplify_uv": (amplify * 1e6, value(bench["noise"], "amplify_uv", noise_path)),
-        "hold_uv": (hold * 1e6, value(bench["noise"], "hold_uv", noise_path)),
+        "noise_gain": (NOISE_GAIN, value(bench["noise"], "noise_gain", "noise")),
+        "reset_uv": (reset * 1e6, value(bench["noise"], "reset_uv", "noise")),
+        "amplify_uv": (amplify * 1e6, value(bench["noise"], "amplify_uv", "noise")),
+        "hold_uv": (hold * 1e6, value(bench["noise"], "hold_uv", "noise")),
         "unit": (UNIT * 1e9, get("unit_na")),
         "step": (UNIT * NOISE_GAIN / (2 * gm1) * 1e3, (levels[-1] - levels[0]) / 31, min(steps), max(steps)),
         "rc": ([hold_c / (g * 1e-6) * 1e9 for g in gon], taus),
