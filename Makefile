@@ -15,7 +15,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic layout layout-plots logic-sim test read signoff crossings plots clean
+.PHONY: logic layout layout-plots logic-sim test read signoff crossings sizing plots clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
@@ -77,7 +77,28 @@ crossings: logic layout
 	signoff run -j 3 $(CROSSINGS); status=$$?; \
 	$(PYTHON) doc/crossings.py $(CROSSINGS) $(BUILD)/signoff/enna_column_crossings -o doc/crossings.rst && exit $$status
 
-plots: logic
+# Once, outside CI: the operating points and bench runs behind the datasheet's hand sizing.
+# The operating points need device names, so they run on the schematics. The trim runs include
+# the pending dac_step_hot row at 85 C and 1.7 V, so the table is written and the target then
+# fails with signoff's status, as the crossing target does.
+SIZING := sizing/enna_column_sizing.toml
+COLUMN := signoff/enna_column.toml
+SIZING_TRIM := tt:27 ss_cold:-20 ff_hot:85
+
+sizing: logic layout
+	status=0; \
+	signoff sim -j 2 --schematic --out $(BUILD)/signoff/sizing $(SIZING) operating_point \
+	  --corner tt,ss_cold,ff_hot || status=1; \
+	signoff sim -j 2 --out $(BUILD)/signoff/sizing.column $(COLUMN) noise loop_reset loop_amplify \
+	  opamp_gain read --corner tt,ss_cold,ff_hot || status=1; \
+	for pair in $(SIZING_TRIM); do \
+	  corner=$${pair%%:*}; \
+	  signoff sim -j 2 --out $(BUILD)/signoff/sizing.trim.$$corner $(COLUMN) trim --samples 0 \
+	    --corner $$corner --at temp=$${pair#*:} || status=1; \
+	done; \
+	$(PYTHON) doc/sizing.py $(BUILD)/signoff -o doc/sizing_table.rst && exit $$status
+
+plots: logic layout
 	$(PYTHON) doc/plots.py
 
 $(BUILD) $(BUILD)/layout:
