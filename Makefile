@@ -15,7 +15,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic layout layout-plots logic-sim test read signoff crossings plots clean
+.PHONY: logic layout layout-plots logic-sim test read signoff crossings plots model-ramp model-noise model-trim clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
@@ -79,6 +79,18 @@ crossings: logic layout
 
 plots: logic
 	$(PYTHON) doc/plots.py
+
+# Records on the real-number model, outside CI. Each target runs the model bench for its
+# parameters and the transistor benches it is compared with, two ngspice runs at a time, and
+# writes its summary to build/model/.
+model-ramp: logic layout
+	$(PYTHON) -m enna.model_records ramp --corners ss_cold ff_hot
+
+model-noise: logic layout
+	$(PYTHON) -m enna.model_records noise
+
+model-trim: logic layout
+	$(PYTHON) -m enna.model_records trim
 
 $(BUILD) $(BUILD)/layout:
 	mkdir -p $@

@@ -27,8 +27,10 @@ PARAMETERS = {
     "tau_ns": 90.0, "noise_uv": 0.0,
 }
 
-# Yosys' own cells ($_DFF_..., $_AND_ ...) left in a netlist mean it was not mapped to the kit.
-_GENERIC_CELL = re.compile(r"^\s*\\?\$_\w+_\s", re.MULTILINE)
+# Yosys' own cells ($_DFF_..., $_AND_ ...) left in a netlist, or written out as always blocks,
+# mean it was not mapped to the kit.
+_GENERIC_CELL = re.compile(r"^\s*(\\?\$_\w+_\s|always\b)", re.MULTILINE)
+_KIT_FLOP = re.compile(r"\bsky130_fd_sc_hd__df\w+")
 
 
 def cell_models():
@@ -48,6 +50,8 @@ def mapped_netlist(path=MAPPED):
         raise ModelError(f"{path} holds cells that are not the kit's")
     if "module trim_logic" not in text:
         raise ModelError(f"{path} has no module trim_logic")
+    if not _KIT_FLOP.search(text):
+        raise ModelError(f"{path} has no kit flip-flops")
     return path
 
 
