@@ -70,7 +70,8 @@ def ramp_levels(text):
         fields = line.split()
         if fields[:1] != ["ramp"]:
             continue
-        if len(fields) != 8 or fields[2] != "signal_v" or fields[5] != "out_v" or int(fields[1]) != len(signals):
+        if (len(fields) != 8 or fields[2:4] != ["signal_v", "="] or fields[5:7] != ["out_v", "="]
+                or int(fields[1]) != len(signals)):
             raise ModelError(f"garbled ramp line: {line}")
         signals.append(float(fields[4]))
         outputs.append(float(fields[7]))
@@ -98,17 +99,17 @@ def ramp(corners):
 
 # noise record
 
-def frame_levels(text):
+def frame_levels(text, frames=NOISE_FRAMES):
     levels = []
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] != ["frame"]:
             continue
-        if len(fields) != 4 or fields[2] != "out_v" or int(fields[1]) != len(levels):
+        if len(fields) != 5 or fields[2:4] != ["out_v", "="] or int(fields[1]) != len(levels):
             raise ModelError(f"garbled frame line: {line}")
-        levels.append(float(fields[3]))
-    if len(levels) != NOISE_FRAMES:
-        raise ModelError(f"{len(levels)} frames, expected {NOISE_FRAMES}")
+        levels.append(float(fields[4]))
+    if len(levels) != frames:
+        raise ModelError(f"{len(levels)} frames, expected {frames}")
     return levels
 
 

@@ -276,3 +276,15 @@ def test_netlist_without_kit_flops_fails(tmp_path):
     netlist.write_text("module trim_logic(amp, u);\n  sky130_fd_sc_hd__buf_2 _1_ (.A(amp), .X(u));\nendmodule\n")
     with pytest.raises(ModelError, match="flip-flops"):
         logic_bench.mapped_netlist(netlist)
+
+
+def test_frames_of_a_record():
+    text = "frame 0 out_v = 0.5021\nframe 1 out_v = 0.5025\nnoise off\n"
+    assert model_records.frame_levels(text, frames=2) == pytest.approx([0.5021, 0.5025])
+
+
+@pytest.mark.parametrize("text", ["frame 0 out_v = 0.5021\n", "frame 0 out_v = 0.5021\nframe 2 out_v = 0.5\n",
+                                  "frame 0 out_v 0.5021\nframe 1 out_v = 0.5\n"])
+def test_short_or_garbled_frames_fail(text):
+    with pytest.raises(ModelError):
+        model_records.frame_levels(text, frames=2)
