@@ -23,7 +23,8 @@ REPORTED = 20
 PARAMETERS = {
     "cap_ratio": 4.0, "feedback": 0.19, "gain_lo_db": 100.0, "gain_hi_db": 100.0,
     "span_lo_v": 0.5, "span_hi_v": 1.3, "offset_mv": 0.0, "step_mv": 4.5, "half_step_mv": 2.25,
-    "pedestal_lo_v": 0.5, "pedestal_hi_v": 1.3, "pedestal_lo_mv": 0.0, "pedestal_hi_mv": 0.0,
+    "pedestal_lo_v": 0.5, "pedestal_mid_v": 0.9, "pedestal_hi_v": 1.3,
+    "pedestal_lo_mv": 0.0, "pedestal_mid_mv": 0.0, "pedestal_hi_mv": 0.0,
     "tau_ns": 90.0, "noise_uv": 0.0,
 }
 

@@ -16,15 +16,15 @@ SPAN_V = 0.8
 # block decks and the figures each must print
 CAPACITOR_FIGURES = ("cs_ff", "cf_ff", "cp_ff", "cap_ratio", "feedback")
 OPAMP_FIGURES = ("gain_lo_db", "gain_hi_db", "out_lo_v", "out_hi_v", "crossing_lo_hz", "crossing_hi_hz")
-OFFSET_FIGURES = ("offset_mv", "step_mv", "half_step_mv", "pedestal_lo_v", "pedestal_hi_v",
-                  "pedestal_lo_mv", "pedestal_hi_mv")
+OFFSET_FIGURES = ("offset_mv", "step_mv", "half_step_mv", "pedestal_lo_v", "pedestal_mid_v", "pedestal_hi_v",
+                  "pedestal_lo_mv", "pedestal_mid_mv", "pedestal_hi_mv")
 NOISE_FIGURES = ("reset_uv", "amplify_uv", "hold_uv", "noise_uv")
 READ_FIGURES = ("col_rst_v", "col_sig_v", "out_v", "vcm_v", "swing_mv")
 
 # The model's plusargs, in the order the model reads them
 PARAMETERS = ("cap_ratio", "feedback", "gain_lo_db", "gain_hi_db", "span_lo_v", "span_hi_v",
-              "offset_mv", "step_mv", "half_step_mv", "pedestal_lo_v", "pedestal_hi_v",
-              "pedestal_lo_mv", "pedestal_hi_mv", "tau_ns", "noise_uv")
+              "offset_mv", "step_mv", "half_step_mv", "pedestal_lo_v", "pedestal_mid_v", "pedestal_hi_v",
+              "pedestal_lo_mv", "pedestal_mid_mv", "pedestal_hi_mv", "tau_ns", "noise_uv")
 
 # the servo deck marks a level it missed with -999 dB
 MISSED_GAIN_DB = -999.0
@@ -88,7 +88,7 @@ def model_parameters(capacitors, opamp, offset, noise):
         raise ModelError(f"capacitor ratio {capacitors['cap_ratio']} is not positive")
     if opamp["out_hi_v"] <= opamp["out_lo_v"]:
         raise ModelError("the op-amp's span ends are in the wrong order")
-    if offset["pedestal_hi_v"] <= offset["pedestal_lo_v"]:
+    if not offset["pedestal_lo_v"] < offset["pedestal_mid_v"] < offset["pedestal_hi_v"]:
         raise ModelError("the pedestal levels are in the wrong order")
     if noise["noise_uv"] < 0:
         raise ModelError(f"noise {noise['noise_uv']} uV is negative")
@@ -105,8 +105,10 @@ def model_parameters(capacitors, opamp, offset, noise):
         "step_mv": offset["step_mv"],
         "half_step_mv": offset["half_step_mv"],
         "pedestal_lo_v": offset["pedestal_lo_v"],
+        "pedestal_mid_v": offset["pedestal_mid_v"],
         "pedestal_hi_v": offset["pedestal_hi_v"],
         "pedestal_lo_mv": offset["pedestal_lo_mv"],
+        "pedestal_mid_mv": offset["pedestal_mid_mv"],
         "pedestal_hi_mv": offset["pedestal_hi_mv"],
         "tau_ns": settling_tau_ns(opamp["crossing_hi_hz"]),
         "noise_uv": noise["noise_uv"],

@@ -2,7 +2,7 @@
 // feedback at vcm; rst falling samples the column and leaves the reset-state offset, and from
 // then on vo moves to vcm + offset + G (Vrst - Vcol) plus the trim DAC's shift, with one time
 // constant. G is Cs/Cf reduced by the op-amp's finite gain, which we interpolate between the two
-// ends of the output span, and hold falling copies vo with its pedestal onto out.
+// ends of the output span, and hold falling copies vo with its level-dependent pedestal onto out.
 `timescale 1ns / 1ps
 
 module enna_column (
@@ -31,8 +31,10 @@ module enna_column (
     real step_mv;
     real half_step_mv;
     real pedestal_lo_v;
+    real pedestal_mid_v;
     real pedestal_hi_v;
     real pedestal_lo_mv;
+    real pedestal_mid_mv;
     real pedestal_hi_mv;
     real tau_ns;
     real noise_uv;
@@ -55,8 +57,10 @@ module enna_column (
         required("step_mv", step_mv);
         required("half_step_mv", half_step_mv);
         required("pedestal_lo_v", pedestal_lo_v);
+        required("pedestal_mid_v", pedestal_mid_v);
         required("pedestal_hi_v", pedestal_hi_v);
         required("pedestal_lo_mv", pedestal_lo_mv);
+        required("pedestal_mid_mv", pedestal_mid_mv);
         required("pedestal_hi_mv", pedestal_hi_mv);
         required("tau_ns", tau_ns);
         required("noise_uv", noise_uv);
@@ -65,7 +69,8 @@ module enna_column (
         if (!$value$plusargs("seed=%d", seed))
             $fatal(1, "enna_column model: +seed is missing");
         if (cap_ratio <= 0.0 || feedback <= 0.0 || feedback >= 1.0 || tau_ns <= 0.0
-                || span_hi_v <= span_lo_v || pedestal_hi_v <= pedestal_lo_v || noise_uv < 0.0)
+                || span_hi_v <= span_lo_v || pedestal_mid_v <= pedestal_lo_v || pedestal_hi_v <= pedestal_mid_v
+                || noise_uv < 0.0)
             $fatal(1, "enna_column model: a parameter is out of range");
     end
 
@@ -117,9 +122,17 @@ module enna_column (
         return swing;
     endfunction
 
+    // The hold switch's pedestal bends with the level, which is most of the column's nonlinearity,
+    // so it goes through three measured points rather than a line.
     function automatic real pedestal(input real level);
-        return 1e-3 * (pedestal_lo_mv + (pedestal_hi_mv - pedestal_lo_mv)
-                       * (level - pedestal_lo_v) / (pedestal_hi_v - pedestal_lo_v));
+        real lo, mid, hi;
+        lo = (level - pedestal_mid_v) * (level - pedestal_hi_v)
+             / ((pedestal_lo_v - pedestal_mid_v) * (pedestal_lo_v - pedestal_hi_v));
+        mid = (level - pedestal_lo_v) * (level - pedestal_hi_v)
+              / ((pedestal_mid_v - pedestal_lo_v) * (pedestal_mid_v - pedestal_hi_v));
+        hi = (level - pedestal_lo_v) * (level - pedestal_mid_v)
+             / ((pedestal_hi_v - pedestal_lo_v) * (pedestal_hi_v - pedestal_mid_v));
+        return 1e-3 * (lo * pedestal_lo_mv + mid * pedestal_mid_mv + hi * pedestal_hi_mv);
     endfunction
 
     // settling

@@ -288,3 +288,12 @@ def test_frames_of_a_record():
 def test_short_or_garbled_frames_fail(text):
     with pytest.raises(ModelError):
         model_records.frame_levels(text, frames=2)
+
+
+def test_model_pedestal_bends_through_its_middle_point(tmp_path):
+    # 100 mV gives vo = 0.5 + 0.4 + 2.25 mV, near the middle point, where the pedestal is -0.3 mV
+    levels = run_read(tmp_path, ideal_parameters(pedestal_mid_mv=-0.3, gain_lo_db=200.0, gain_hi_db=200.0),
+                      signal=0.1)
+    level = 0.90225
+    weight = (level - 0.5) * (level - 1.3) / ((0.9 - 0.5) * (0.9 - 1.3))
+    assert levels["full_out_v"] == pytest.approx(level - 0.3e-3 * weight, abs=1e-9)
