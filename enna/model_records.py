@@ -57,9 +57,10 @@ def model_run(corner):
     return parameters, figures["gain"]
 
 
-def compiled_model():
+# Each record compiles its own copy, so that two records can run side by side.
+def compiled_model(record):
     RECORDS.mkdir(parents=True, exist_ok=True)
-    return model.compile_model(RECORDS)
+    return model.compile_model(RECORDS, f"{record}.vvp")
 
 
 # linearity ramp
@@ -81,7 +82,7 @@ def ramp_levels(text):
 
 
 def ramp(corners):
-    program = compiled_model()
+    program = compiled_model("ramp")
     lines = []
     for corner in corners:
         parameters, _ = model_run(corner)
@@ -115,7 +116,7 @@ def frame_levels(text, frames=NOISE_FRAMES):
 
 def noise():
     parameters, gain = model_run("tt")
-    text = model.run_model(compiled_model(), model.plusargs(parameters, noise=True, seed=SEED) + [
+    text = model.run_model(compiled_model("noise"), model.plusargs(parameters, noise=True, seed=SEED) + [
         "+mode=frames", f"+vcm_v={VCM_V}", f"+col_rst_v={COLUMN_RESET_V}",
         f"+frames={NOISE_FRAMES}", f"+code={NOISE_CODE}"], RECORDS)
     measured_uv = 1e6 * model.rms(frame_levels(text)) / gain
@@ -211,7 +212,7 @@ def trim_on_model():
     parameters, _ = model_run("tt")
     samples = draw_samples(figure_spread, TRIM_SAMPLES)
 
-    program = compiled_model()
+    program = compiled_model("trim")
     noiseless = record_frames(program, parameters, samples, 1, False, "levels")
     noisy = record_frames(program, parameters, samples, TRIM_FRAMES, True, "frames")
 
