@@ -291,3 +291,43 @@ the 20 fF estimated, and the extracted op-amp adds its own wiring. No run separa
 The DAC keeps its mirror bias, and the two rows stay pending with their figures. A step that
 holds over temperature and process needs a voltage that is stable over both, which this macro
 does not have.
+
+Real-number model
+-----------------
+
+A straight pedestal left the model's ramp almost flat
+   The first model carried the hold switch's pedestal as a line between the two ends of the
+   span. Its linearity ramp read 0.0007% at ss_cold and 0.0012% at ff_hot, against 0.021% and
+   0.010% for the transistors (``python3 -m enna.model_records ramp``, commit 7ac2ba6). The
+   op-amp's gain moves by about 1 dB over the span, which bends the transfer by only some
+   10 uV. The transistors' bow comes from the pedestal, which is not straight in the level.
+   Scratch runs of ``model_offset.spice`` at tt with column steps of 50 to 200 mV gave -0.55,
+   -0.43, -0.05, +0.35 and +0.72 mV at 0.50, 0.77, 0.97, 1.17 and 1.37 V, up to 0.27 mV below
+   the line. The block deck now measures the pedestal at three levels and the model takes the
+   parabola through them.
+
+Follower out of range for the pedestal
+   The pedestal at the top of the span was first measured with the op-amp as a unity follower.
+   At 1.3 V on its inputs the native pair leaves its common-mode range, and the output sat at
+   1.44 V. The op-amp's inputs stay at ``vcm`` in the column, so the deck now reaches the top of
+   the span in the amplify loop, with column steps after the reset.
+
+The half unit moves the output by almost a whole step
+   At code 16, ``amp`` rising moves ``vo`` by 4.03 mV at tt against a step of 4.49 mV, and by
+   4.11 of 4.28 mV at ss_cold, but by 2.14 of 4.88 mV at ff_hot (``model_offset.spice`` in
+   ``signoff sim ... model``). An operating point of the DAC alone gives the half unit 0.489 of
+   a unit's current, so the rest comes with the edge. The summing node has no DC path after
+   reset, so charge coupled onto it when the half unit switches stays there. We did not separate
+   the path. The trim search does not depend on it, since it reads every code with ``amp`` high,
+   and the model carries the measured shift as ``half_step_mv`` instead of half a step.
+
+ngspice prints six digits with echo
+   ``echo "$&x"`` gives six significant digits whatever ``numdgt`` says, 10 uV on a column
+   level. The model's block decks and its read print their figures with ``print`` after
+   ``set numdgt=10``.
+
+Mapped netlist with Yosys' own flip-flops
+   With the code register in ``rtl/trim_logic.sv``, ``make logic`` stops in
+   ``rtl/spice_netlist.py`` on ``$_DFFE_PP0P_``, and ``build/trim_logic.gl.v`` holds the register
+   as always blocks. The logic bench refuses a netlist with Yosys' cells, always blocks or no kit
+   flip-flops, so it fails rather than passing on a netlist that is not the kit's.
