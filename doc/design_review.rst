@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was read against the specification before design work began. Each finding below was
-worked through by hand as a concrete case, and the plan was changed as the fix says. No limit was
+The plan was read against the specification before design work began. Each finding below is a
+concrete case worked through on paper, without simulation, and the plan was changed as the fix says. No limit was
 eased. The last column names the bench, test or run that covers the case now.
 
 Findings on the plan
@@ -185,3 +185,32 @@ Cases from the review of the plan for the drawn core
        samples, because the native pair's offset sigma is 1.49 mV rather than 0.6 mV, and it
        failed the step and span rows at tt.
      - the DR12 rows, and attempt 3 in the design notes
+   * - DR14
+     - A model whose gain and offset are fitted on two reads of the same column agrees with it by
+       construction. A column with one sampling unit missing reads at a gain of 3, the model
+       predicts the same wrong output, and the agreement row passes.
+     - serious
+     - The model bench takes every parameter from block decks: the capacitor ratio from the
+       cds netlist, the op-amp's open-loop gain at both ends of the span, the amplify loop's
+       time constant, the reset-state offset and DAC step, the pedestal and the noise from
+       ``.noise``. Only the column levels of the transistor read are handed to the model, as
+       its input. The comparison runs with the model's noise off, and an own row holds the
+       model's gain.
+     - rows ``model_agreement`` and ``model_gain``, and the ``[[fault]]``
+       ``cds_double_feedback`` (Cf drawn as two units), caught by ``model_gain``
+   * - DR16
+     - A linear model gives a linearity ramp that cannot fail.
+     - minor
+     - The model carries the op-amp's open-loop gain at each end of the span, with 1/A linear
+       in the output between them, and the hold pedestal at three output levels. Its INL is
+       printed beside the transistors' by ``make model-ramp``.
+     - ``make model-ramp``, recorded in ``doc/model.rst``
+   * - DR17
+     - The code register in the column is never read back, and a failed operating point leaves
+       its latches undefined in the ``.op`` benches.
+     - minor
+     - The noise, loop and supply benches hold the register in reset, which sets code 16. The
+       read, linearity, settling and trim benches load their codes serially through it, and
+       a short bench shifts a pattern through it at every corner and reads it back at ``sdo``.
+     - own row ``register_readback``, the ``trim`` bench's check of the code the DAC sees, and
+       the ``logic`` bench's reset test (``logic_reset``)
