@@ -175,16 +175,6 @@ Cases from the review of the plan for the drawn core
        unit left out), and the layout fault in ``layout/opamp.tcl``, rebuilt by ``make layout``.
      - ``[[fault]]`` entries ``cds_missing_sample_unit`` (``read_typical``) and
        ``opamp_mirror_gate`` (``lvs`` in ``signoff/opamp.toml``)
-   * - DR15
-     - A gm-tracking DAC bias from a replica pair with a fixed small drive scales every step by
-       the replica's own offset, about 5.7% for a replica the size of the pair at 10 mV.
-     - serious
-     - No replica bias was adopted, so the DAC keeps its mirror bias and the case does not
-       arise in the circuit. A scratch attempt with a replica of 4.5 times the pair's area and
-       26.9 mV of drive met every temperature case, but its step sigma was 5.0% over 30
-       samples, because the native pair's offset sigma is 1.49 mV rather than 0.6 mV, and it
-       failed the step and span rows at tt.
-     - the DR12 rows, and attempt 3 in the design notes
    * - DR14
      - A model whose gain and offset are fitted on two reads of the same column agrees with it by
        construction. A column with one sampling unit missing reads at a gain of 3, the model
@@ -198,6 +188,16 @@ Cases from the review of the plan for the drawn core
        model's gain.
      - rows ``model_agreement`` and ``model_gain``, and the ``[[fault]]``
        ``cds_double_feedback`` (Cf drawn as two units), caught by ``model_gain``
+   * - DR15
+     - A gm-tracking DAC bias from a replica pair with a fixed small drive scales every step by
+       the replica's own offset, about 5.7% for a replica the size of the pair at 10 mV.
+     - serious
+     - No replica bias was adopted, so the DAC keeps its mirror bias and the case does not
+       arise in the circuit. A scratch attempt with a replica of 4.5 times the pair's area and
+       26.9 mV of drive met every temperature case, but its step sigma was 5.0% over 30
+       samples, because the native pair's offset sigma is 1.49 mV rather than 0.6 mV, and it
+       failed the step and span rows at tt.
+     - the DR12 rows, and attempt 3 in the design notes
    * - DR16
      - A linear model gives a linearity ramp that cannot fail.
      - minor
