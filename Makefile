@@ -9,6 +9,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := opamp trim_dac
 
 BUILD := build
+
+# subcircuit pin order of trim_logic, as the column instantiates it
+LOGIC_PORTS := sclk sdi load reset amp sdo u
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -20,11 +23,12 @@ export TMPDIR := /tmp
 
 logic: $(BUILD)/trim_logic.spice
 
-$(BUILD)/trim_logic.json: rtl/trim_logic.sv | $(BUILD)
+$(BUILD)/trim_logic.json: rtl/trim_logic.sv Makefile | $(BUILD)
 	yosys -q -l $(BUILD)/trim_logic.yosys.log -p "\
 	  read_liberty -lib $(LIBERTY); \
 	  read_slang $<; \
 	  synth -flatten -top trim_logic; \
+	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  opt_clean -purge; \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
@@ -36,7 +40,7 @@ $(BUILD)/trim_logic.json: rtl/trim_logic.sv | $(BUILD)
 	  write_json $@"
 
 $(BUILD)/trim_logic.spice: $(BUILD)/trim_logic.json rtl/spice_netlist.py
-	$(PYTHON) rtl/spice_netlist.py $< $(CELLS) --top trim_logic -o $@
+	$(PYTHON) rtl/spice_netlist.py $< $(CELLS) --top trim_logic --ports $(LOGIC_PORTS) -o $@
 
 # Each script writes build/layout/NAME.gds; Magic exits 0 on a script error, so the GDS is checked.
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)

@@ -43,7 +43,17 @@ def flat_name(port, index, width):
     return port if width == 1 else f"{port}{index}"
 
 
-def build(design, top, pin_orders):
+def port_order(module, wanted):
+    """Ports in the order asked for, which must name each port of the module once."""
+    found = list(module["ports"])
+    if wanted is None:
+        return found
+    if sorted(wanted) != sorted(found):
+        sys.exit(f"--ports {' '.join(wanted)} does not match the module's ports {' '.join(found)}")
+    return wanted
+
+
+def build(design, top, pin_orders, order=None):
     try:
         module = design["modules"][top]
     except KeyError:
@@ -52,7 +62,8 @@ def build(design, top, pin_orders):
     names = {}
     ports = []
     outputs = set()
-    for port, info in module["ports"].items():
+    for port in port_order(module, order):
+        info = module["ports"][port]
         width = len(info["bits"])
         for index, bit in enumerate(info["bits"]):
             name = flat_name(port, index, width)
@@ -123,12 +134,14 @@ def main():
     parser.add_argument("json", help="Yosys write_json output")
     parser.add_argument("cells", help="kit cell library (sky130_fd_sc_hd.spice)")
     parser.add_argument("--top", required=True)
+    # Yosys keeps the port order of its front end, which need not be the RTL's.
+    parser.add_argument("--ports", nargs="+", help="subcircuit port order, buses by name")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args()
 
     with open(args.json) as source:
         design = json.load(source)
-    ports, instances, loads = build(design, args.top, read_pin_orders(args.cells))
+    ports, instances, loads = build(design, args.top, read_pin_orders(args.cells), args.ports)
     if not instances:
         sys.exit(f"module {args.top} has no cells")
     with open(args.output, "w") as out:
