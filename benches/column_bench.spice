@@ -1,6 +1,6 @@
 * column_bench: pixel, bias, clock drivers and next-stage load around one enna_column
 * The including deck defines the stimulus nodes rst_in, amp_in, hold_in, prst_in, ptx_in,
-* vrd_in and code_in0 to code_in4, each as a bench source against ground.
+* vrd_in, sclk_in, sdi_in, load_in and reset_in, each as a bench source against ground.
 
 * supplies and references; bench resistors are noiseless, so .noise sees the column alone
 Vdd vdd 0 {vdd}
@@ -14,14 +14,16 @@ Rcm vcm_src vcm 1k noisy=0
 Xbuf_rst rst_in vss vss vdd vdd rst sky130_fd_sc_hd__buf_4
 Xbuf_amp amp_in vss vss vdd vdd amp sky130_fd_sc_hd__buf_4
 Xbuf_hold hold_in vss vss vdd vdd hold sky130_fd_sc_hd__buf_4
-Xbuf_code0 code_in0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
-Xbuf_code1 code_in1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
-Xbuf_code2 code_in2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
-Xbuf_code3 code_in3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
-Xbuf_code4 code_in4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
+Xbuf_sclk sclk_in vss vss vdd vdd sclk sky130_fd_sc_hd__buf_2
+Xbuf_sdi sdi_in vss vss vdd vdd sdi sky130_fd_sc_hd__buf_2
+Xbuf_load load_in vss vss vdd vdd load sky130_fd_sc_hd__buf_2
+Xbuf_reset reset_in vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
 Cw_rst rst 0 10f
 Cw_amp amp 0 10f
 Cw_hold hold 0 10f
+
+* sdo drives the next column's sdi, a kit buffer input here
+Xnext_sdi sdo vss vss vdd vdd sdo_next sky130_fd_sc_hd__buf_2
 
 * 4T-style pixel, hard reset through a native device with a boosted gate
 Rprst prst_in prst 1k noisy=0

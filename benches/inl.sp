@@ -3,7 +3,7 @@ enna-column inl: nine rows from 0 to 200 mV, held output against the end-point l
 .include read_clocks.spice
 .include ../cells/enna_column.spice
 
-Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column
+Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column
 
 .include code16.spice
 Vrd vrd_in 0 {vdd-0.1}

@@ -3,7 +3,7 @@ enna-column loop_amplify: amplify-loop phase margin with hold open and closed, l
 .include loop_probe.spice
 .include ../cells/enna_column.spice
 
-Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out vo_amp vo sn enna_column_core
+Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out vo_amp vo sn enna_column_core
 Xprobe vo_amp vo loop_probe
 
 * Bench elements, not part of the column: sn has no DC path once rst opens, so a noiseless
@@ -18,7 +18,7 @@ Vhold_in hold_in 0 0
 Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
-.include code16.spice
+.include register_reset.spice
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ enna-column loop_reset: reset-loop phase margin, loop broken at the op-amp outpu
 .include loop_probe.spice
 .include ../cells/enna_column.spice
 
-Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out vo_amp vo sn enna_column_core
+Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out vo_amp vo sn enna_column_core
 Xprobe vo_amp vo loop_probe
 
 * The floating diffusion is held at its reset level by a bench inductor, open above 1 Hz.
@@ -16,7 +16,7 @@ Vhold_in hold_in 0 0
 Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
-.include code16.spice
+.include register_reset.spice
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ enna-column psrr: supply to hold node at 100 kHz in the amplify state, input-ref
 .include column_bench.spice
 .include ../cells/enna_column.spice
 
-Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out vo vo sn enna_column_core
+Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out vo vo sn enna_column_core
 
 * Bench element, not part of the column: it closes the loop from vo to sn at DC only, because sn has
 * no DC path once rst opens. It is noiseless and open above 1 Hz.
@@ -16,7 +16,7 @@ Vhold_in hold_in 0 {vdd}
 Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
-.include code16.spice
+.include register_reset.spice
 
 .control
 set num_threads=1

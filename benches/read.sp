@@ -3,7 +3,7 @@ enna-column read: six rows of 0, 100 and 200 mV at two reset levels, trim code 1
 .include read_clocks.spice
 .include ../cells/enna_column.spice
 
-Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column
+Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column
 
 .include code16.spice
 

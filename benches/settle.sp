@@ -3,7 +3,7 @@ enna-column settle: rows of 0, 200 and 0 mV, hold-node error 1.0 us after hold r
 .include read_clocks.spice
 .include ../cells/enna_column.spice
 
-Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column
+Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column
 
 .include code16.spice
 Vrd vrd_in 0 {vdd-0.1}
