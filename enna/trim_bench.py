@@ -18,10 +18,18 @@ AMP_RISE_US = 1.5
 FIRST_CODE_US = 1.0
 CODE_US = 0.5
 EDGE_US = 0.001
+
+# code register: reset released, code 0 shifted in and loaded before amp rises
+REGISTER_RESET_END_US = 0.1
+FIRST_LOAD_START_US = 0.2
+SCLK_PERIOD_US = 0.02
+CODE_BITS = 5
 READ_BEFORE_US = 0.01
 HOLD_CLOSE_AFTER_US = 0.02
 HOLD_OPEN_BEFORE_US = 0.1
 FRAME_NOISE_MV = 0.5
+THERMOMETER_UNITS = 31
+DECODED_TOLERANCE = 0.25
 NOMINAL_SEED = 1
 
 DECK_NAME = "trim.sp"
@@ -39,6 +47,23 @@ def code_start_us(code):
     if code == 0:
         return AMP_RISE_US
     return AMP_RISE_US + FIRST_CODE_US + CODE_US * (code - 1)
+
+
+# Each later code is shifted in at the start of its own window, and the DAC
+# moves at the load edge that follows. Code 0 is loaded while amp is still low.
+def shift_start_us(code):
+    if code == 0:
+        return FIRST_LOAD_START_US
+    return code_start_us(code)
+
+
+def sclk_rise_us(code, edge):
+    """Rising sclk edges of one code, five shifts and then the load."""
+    return shift_start_us(code) + SCLK_PERIOD_US * (edge + 0.5)
+
+
+def load_us(code):
+    return sclk_rise_us(code, CODE_BITS)
 
 
 def code_end_us(code):
@@ -67,8 +92,32 @@ def step_pwl(edges, initial):
     return points
 
 
-def code_bit_pwl(bit):
-    edges = [(code_start_us(code), (code >> bit) & 1) for code in range(1, staircase.CODES)]
+# sdi and load change a half period ahead of each rising edge, and return to
+# 0 a half period after the load.
+def sclk_pwl():
+    edges = []
+    for code in range(staircase.CODES):
+        for edge in range(CODE_BITS + 1):
+            rise_us = sclk_rise_us(code, edge)
+            edges += [(rise_us, 1), (rise_us + SCLK_PERIOD_US / 2, 0)]
+    return step_pwl(edges, 0)
+
+
+def sdi_pwl():
+    edges = []
+    for code in range(staircase.CODES):
+        for edge in range(CODE_BITS):
+            bit = (code >> (CODE_BITS - 1 - edge)) & 1
+            edges.append((sclk_rise_us(code, edge) - SCLK_PERIOD_US / 2, bit))
+        edges.append((load_us(code) - SCLK_PERIOD_US / 2, 0))
+    return step_pwl(edges, 0)
+
+
+def load_pwl():
+    edges = []
+    for code in range(staircase.CODES):
+        edges.append((load_us(code) - SCLK_PERIOD_US / 2, 1))
+        edges.append((load_us(code) + SCLK_PERIOD_US / 2, 0))
     return step_pwl(edges, 0)
 
 
@@ -83,6 +132,26 @@ def hold_pwl():
     return step_pwl(edges, 0)
 
 
+def decoded_name(code):
+    return "decoded_reset" if code is None else f"decoded_{code:02d}"
+
+
+def decoded_names():
+    return [decoded_name(None)] + [decoded_name(code) for code in range(staircase.CODES)]
+
+
+# The thermometer lines count the code that the DAC sees, so a code register
+# that mis-shifts in the transient fails the bench instead of bending the staircase.
+def check_decoded(measures):
+    expected = {decoded_name(None): 16}
+    expected.update({decoded_name(code): code for code in range(staircase.CODES)})
+    for name, code in expected.items():
+        if name not in measures:
+            raise BenchError(f"{name} was not measured")
+        if abs(measures[name] - code) > DECODED_TOLERANCE:
+            raise BenchError(f"the DAC saw {measures[name]:.2f} units high where code {code} was loaded ({name})")
+
+
 def pwl_text(points):
     values = " ".join(f"{time_us:g}u {'{vdd}' if level else '0'}" for time_us, level in points)
     return f"PWL({values})"
@@ -91,13 +160,13 @@ def pwl_text(points):
 def deck_text(header, netlist, column, bench):
     stop_us = code_end_us(staircase.CODES - 1)
     lines = [
-        "enna-column trim bench: reset at code 16, then the DAC walked from code 0 to 31",
+        "enna-column trim bench: reset at code 16, then the DAC walked from code 0 to 31 through the code register",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{column}"',
         f'.include "{bench}"',
         "",
-        "Xcolumn vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column",
+        "Xcolumn vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column",
         "",
         "* clocks: one reset, then amp high for the whole walk and hold closed in each window",
         f"Vrst rst_in 0 {pwl_text(step_pwl([(RESET_END_US, 0)], 1))}",
@@ -109,22 +178,24 @@ def deck_text(header, netlist, column, bench):
         "Vptx ptx_in 0 0",
         "Vvrd vrd_in 0 {vdd-0.1}",
         "",
-        "* code pins",
-    ]
-    for bit in range(5):
-        lines.append(f"Vcode{bit} code_in{bit} 0 {pwl_text(code_bit_pwl(bit))}")
-
-    lines += [
+        "* code register, one serial load a code",
+        f"Vreset reset_in 0 {pwl_text(step_pwl([(REGISTER_RESET_END_US, 0)], 1))}",
+        f"Vsclk sclk_in 0 {pwl_text(sclk_pwl())}",
+        f"Vsdi sdi_in 0 {pwl_text(sdi_pwl())}",
+        f"Vload load_in 0 {pwl_text(load_pwl())}",
         "",
         ".control",
         "set num_threads=1",
-        "save out vcm",
+        "save out vcm vdd " + " ".join(f"xcolumn.xcore.u{unit}" for unit in range(THERMOMETER_UNITS)),
         f"tran 10n {stop_us:g}u",
         "let shift = v(out) - v(vcm)",
+        "let decoded = (" + " + ".join(f"v(xcolumn.xcore.u{unit})" for unit in range(THERMOMETER_UNITS)) + ")/v(vdd)",
         f"meas tran {staircase.RESET_NAME} find shift at={reset_read_time_us():g}u",
+        f"meas tran {decoded_name(None)} find decoded at={reset_read_time_us():g}u",
     ]
     for code in range(staircase.CODES):
         lines.append(f"meas tran {staircase.level_name(code)} find shift at={read_time_us(code):g}u")
+        lines.append(f"meas tran {decoded_name(code)} find decoded at={read_time_us(code):g}u")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -180,6 +251,7 @@ def run():
     bench = existing_file(BENCH)
 
     text = run_ngspice(run_dir, deck_text(header, netlist, column, bench))
+    check_decoded(staircase.parse_measures(text, decoded_names()))
     measures = staircase.parse_measures(text, staircase.measure_names())
     reset_mv, levels_mv = staircase.staircase(measures)
     figures = staircase.dac_figures(reset_mv, levels_mv)

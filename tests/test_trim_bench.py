@@ -195,14 +195,87 @@ def level_at(lines, name, time_us):
     return float(np.interp(time_us, times, levels))
 
 
+def rising_edges(lines, name):
+    """Times where the source crosses half of vdd upwards."""
+    times, levels = pwl_points(source(lines, name))
+    edges = []
+    for start, end, before, after in zip(times, times[1:], levels, levels[1:]):
+        if before < 0.5 <= after:
+            edges.append(start + (0.5 - before) / (after - before) * (end - start))
+    return edges
+
+
+def register_loads(lines):
+    """(time, code) of each load edge, from the register modelled on the deck's sources."""
+    times, levels = pwl_points(source(lines, "Vreset"))
+    reset_end_us = next(time for time, level in zip(times, levels) if level == 0.0)
+    shift = 0
+    loads = []
+    for rise_us in rising_edges(lines, "Vsclk"):
+        assert rise_us > reset_end_us
+        data = round(level_at(lines, "Vsdi", rise_us))
+        if round(level_at(lines, "Vload", rise_us)):
+            loads.append((rise_us, shift))
+        else:
+            shift = ((shift << 1) | data) & 0b11111
+    return loads
+
+
+def held_code(loads, time_us):
+    earlier = [code for load_us, code in loads if load_us < time_us]
+    return earlier[-1] if earlier else 16
+
+
 def test_each_read_sees_its_own_code_settled():
     lines = deck_lines()
+    loads = register_loads(lines)
     for code in range(32):
         read_us = trim_bench.read_time_us(code)
-        pins = sum(round(level_at(lines, f"Vcode{bit}", read_us)) << bit for bit in range(5))
-        assert pins == code
-        assert read_us - trim_bench.code_start_us(code) >= 0.45
+        assert held_code(loads, read_us) == code
         assert level_at(lines, "Vamp", read_us) == 1.0
+        moved_us = max(trim_bench.load_us(code), trim_bench.AMP_RISE_US)
+        assert read_us - moved_us >= 0.35
+
+
+def test_dac_moves_at_the_load_edge():
+    lines = deck_lines()
+    loads = register_loads(lines)
+
+    assert [code for _, code in loads] == list(range(32))
+    assert loads[0][0] < trim_bench.AMP_RISE_US
+    for code in range(1, 32):
+        load_us = trim_bench.load_us(code)
+        assert held_code(loads, load_us - 0.001) == code - 1
+        assert held_code(loads, load_us + 0.001) == code
+        assert trim_bench.code_start_us(code) <= load_us < trim_bench.code_end_us(code)
+
+
+def test_each_code_is_shifted_inside_its_window():
+    lines = deck_lines()
+    edges = rising_edges(lines, "Vsclk")
+    assert len(edges) == 32 * 6
+    for code in range(1, 32):
+        start_us, end_us = trim_bench.code_start_us(code), trim_bench.code_end_us(code)
+        window = [edge for edge in edges if start_us <= edge < end_us]
+        strobes = [round(level_at(lines, "Vload", edge)) for edge in window]
+        assert strobes == [0, 0, 0, 0, 0, 1]
+
+
+def test_data_settled_around_every_sclk_edge():
+    lines = deck_lines()
+    for edge in rising_edges(lines, "Vsclk"):
+        for name in ("Vsdi", "Vload"):
+            before, at, after = (level_at(lines, name, edge + offset) for offset in (-0.005, 0.0, 0.005))
+            assert before == at == after
+
+
+def test_register_model_reads_msb_first():
+    # code 1 loaded right after reset: only the fifth bit is high
+    lines = deck_lines()
+    edges = rising_edges(lines, "Vsclk")
+    first_window = [edge for edge in edges if trim_bench.code_start_us(1) <= edge < trim_bench.code_end_us(1)]
+    bits = [round(level_at(lines, "Vsdi", edge)) for edge in first_window[:5]]
+    assert bits == [0, 0, 0, 0, 1]
 
 
 def test_every_read_is_a_held_level():
@@ -234,13 +307,57 @@ def test_deck_measures_and_saves():
     assert [name for name, _ in measures] == staircase.measure_names()
     assert float(measures[-1][1]) == pytest.approx(trim_bench.read_time_us(31))
     assert "set num_threads=1" in lines
-    assert "save out vcm" in lines
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    assert saved[:3] == ["out", "vcm", "vdd"]
+    assert saved[3:] == [f"xcolumn.xcore.u{unit}" for unit in range(31)]
+    decoded = re.findall(r"^meas tran (\w+) find decoded at=([\d.]+)u$", text, re.MULTILINE)
+    assert [name for name, _ in decoded] == trim_bench.decoded_names()
+    assert [at for _, at in decoded] == [at for _, at in measures]
     assert [line for line in lines if line.startswith(".include")] == [
         '.include "header.spice"', '.include "netlist.spice"',
         '.include "column.spice"', '.include "bench.spice"',
     ]
     stop_us = float(re.search(r"^tran \S+ ([\d.]+)u$", text, re.MULTILINE).group(1))
     assert stop_us > trim_bench.read_time_us(31)
+
+
+# Code seen by the DAC
+
+def decoded_measures(**changes):
+    measures = {trim_bench.decoded_name(None): 16.0}
+    measures.update({trim_bench.decoded_name(code): float(code) for code in range(32)})
+    measures.update(changes)
+    return measures
+
+
+def test_decoded_codes_pass_within_a_quarter_unit():
+    trim_bench.check_decoded(decoded_measures(decoded_07=7.2, decoded_reset=15.8))
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [{"decoded_07": 8.0}, {"decoded_reset": 0.0}, {"decoded_31": 30.6}, {"decoded_16": 15.7}],
+    ids=["one-high", "reset-not-16", "last-low", "half-swing"],
+)
+def test_wrong_decoded_code_fails(changes):
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.check_decoded(decoded_measures(**changes))
+
+
+def test_missing_decoded_code_fails():
+    measures = decoded_measures()
+    del measures["decoded_12"]
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.check_decoded(measures)
+
+
+def test_command_fails_when_the_register_misloads(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    text = replace_line(case_text("trim_levels.log"), "decoded_20", "decoded_20          =  2.400000e+01")
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: text)
+
+    assert trim_bench.main() != 0
+    assert capsys.readouterr().out == ""
 
 
 # Command
