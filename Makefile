@@ -18,7 +18,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic layout layout-plots logic-sim test read signoff crossings plots clean
+.PHONY: logic layout layout-plots logic-sim flow test read signoff crossings plots clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
@@ -61,6 +61,10 @@ logic-sim: $(BUILD)/trim_logic.json
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(BUILD)/tb_trim_logic_gl \
 	  $(CELL_MODELS) $(BUILD)/trim_logic.gl.v rtl/tb_trim_logic.sv
 	vvp -n $(BUILD)/tb_trim_logic_gl
+
+# stock ORFS flow on the synthesised netlist, timed at the slow and fast Liberty; work in build/flow
+flow: logic
+	$(PYTHON) flow/run_flow.py
 
 test: logic-sim
 	$(PYTHON) -m pytest -q tests
