@@ -12,3 +12,8 @@ Vsclk sclk_in 0 PWL(0 0
 + 400n 0 401n {vdd} 420n {vdd} 421n 0)
 Vsdi sdi_in 0 PWL(0 0 180n 0 181n {vdd} 220n {vdd} 221n 0)
 Vload load_in 0 PWL(0 0 380n 0 381n {vdd} 420n {vdd} 421n 0)
+
+* The kit's cells carry no junction capacitance, so a latch node swings less charge than
+* ngspice's default chgtol of 1e-14 C and a step can cross a latch settling either way. The
+* tighter tolerance makes the step control follow those nodes.
+.option chgtol=1e-17

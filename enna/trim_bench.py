@@ -19,6 +19,7 @@ FIRST_CODE_US = 1.0
 CODE_US = 0.5
 EDGE_US = 0.001
 
+
 # code register: reset released, code 0 shifted in and loaded before amp rises
 REGISTER_RESET_END_US = 0.1
 FIRST_LOAD_START_US = 0.2
@@ -152,9 +153,10 @@ def check_decoded(measures):
             raise BenchError(f"the DAC saw {measures[name]:.2f} units high where code {code} was loaded ({name})")
 
 
-def pwl_text(points):
-    values = " ".join(f"{time_us:g}u {'{vdd}' if level else '0'}" for time_us, level in points)
-    return f"PWL({values})"
+def pwl_text(points, per_line=12):
+    pairs = [f"{time_us:.7g}u {'{vdd}' if level else '0'}" for time_us, level in points]
+    rows = [" ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line)]
+    return "PWL(" + "\n+ ".join(rows) + ")"
 
 
 def deck_text(header, netlist, column, bench):
@@ -167,6 +169,10 @@ def deck_text(header, netlist, column, bench):
         f'.include "{bench}"',
         "",
         "Xcolumn vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column",
+        "",
+        "* Latch nodes of the kit's cells swing less charge than the default chgtol of 1e-14 C, and with",
+        "* it flops of the code register captured wrong bits at 10 ns steps.",
+        ".option chgtol=1e-17",
         "",
         "* clocks: one reset, then amp high for the whole walk and hold closed in each window",
         f"Vrst rst_in 0 {pwl_text(step_pwl([(RESET_END_US, 0)], 1))}",

@@ -172,16 +172,28 @@ def test_code_outside_the_staircase_fails(code):
 
 # Deck timing
 
+def level_value(token):
+    return 1.0 if token == "{vdd}" else float(token)
+
+
 def pwl_points(source_line):
     body = re.search(r"PWL\((.*)\)", source_line).group(1).split()
     times = [float(token.rstrip("u")) for token in body[0::2]]
-    levels = [1.0 if token == "{vdd}" else float(token) for token in body[1::2]]
+    levels = [level_value(token) for token in body[1::2]]
+    assert times == sorted(times) and len(set(times)) == len(times)
     return times, levels
 
 
 def deck_lines():
+    """Deck lines with continuation lines joined to the line they continue."""
     text = trim_bench.deck_text("header.spice", "netlist.spice", "column.spice", "bench.spice")
-    return text.splitlines()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+ "):
+            lines[-1] += " " + line[2:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def source(lines, name):
@@ -307,6 +319,7 @@ def test_deck_measures_and_saves():
     assert [name for name, _ in measures] == staircase.measure_names()
     assert float(measures[-1][1]) == pytest.approx(trim_bench.read_time_us(31))
     assert "set num_threads=1" in lines
+    assert ".option chgtol=1e-17" in lines
     saved = next(line for line in lines if line.startswith("save ")).split()[1:]
     assert saved[:3] == ["out", "vcm", "vdd"]
     assert saved[3:] == [f"xcolumn.xcore.u{unit}" for unit in range(31)]
