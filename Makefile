@@ -9,22 +9,26 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := opamp trim_dac
 
 BUILD := build
+
+# subcircuit pin order of trim_logic, as the column instantiates it
+LOGIC_PORTS := sclk sdi load reset amp sdo u
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic layout layout-plots logic-sim test read signoff crossings sizing plots model-ramp model-noise model-trim clean
+.PHONY: logic layout layout-plots logic-sim flow test read signoff crossings sizing plots model-ramp model-noise model-trim clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice
 
-$(BUILD)/trim_logic.json: rtl/trim_logic.sv | $(BUILD)
+$(BUILD)/trim_logic.json: rtl/trim_logic.sv Makefile | $(BUILD)
 	yosys -q -l $(BUILD)/trim_logic.yosys.log -p "\
 	  read_liberty -lib $(LIBERTY); \
 	  read_slang $<; \
 	  synth -flatten -top trim_logic; \
+	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  opt_clean -purge; \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
@@ -36,7 +40,7 @@ $(BUILD)/trim_logic.json: rtl/trim_logic.sv | $(BUILD)
 	  write_json $@"
 
 $(BUILD)/trim_logic.spice: $(BUILD)/trim_logic.json rtl/spice_netlist.py
-	$(PYTHON) rtl/spice_netlist.py $< $(CELLS) --top trim_logic -o $@
+	$(PYTHON) rtl/spice_netlist.py $< $(CELLS) --top trim_logic --ports $(LOGIC_PORTS) -o $@
 
 # Each script writes build/layout/NAME.gds; Magic exits 0 on a script error, so the GDS is checked.
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
@@ -57,6 +61,10 @@ logic-sim: $(BUILD)/trim_logic.json
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(BUILD)/tb_trim_logic_gl \
 	  $(CELL_MODELS) $(BUILD)/trim_logic.gl.v rtl/tb_trim_logic.sv
 	vvp -n $(BUILD)/tb_trim_logic_gl
+
+# stock ORFS flow on the synthesised netlist, timed at the slow and fast Liberty; work in build/flow
+flow: logic
+	$(PYTHON) flow/run_flow.py
 
 test: logic-sim
 	$(PYTHON) -m pytest -q tests

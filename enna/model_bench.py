@@ -12,7 +12,7 @@ BENCHES = model.ROOT / "benches"
 COLUMN = model.ROOT / "cells" / "enna_column.spice"
 
 # the column as read.sp instantiates it
-COLUMN_INSTANCE = "Xcol vdd vss ibias vcm col rst amp hold code0 code1 code2 code3 code4 out enna_column"
+COLUMN_INSTANCE = "Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column"
 
 NOMINAL_SEED = 1
 PARAMETER_FILE = "model_parameters.txt"
