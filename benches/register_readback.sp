@@ -30,14 +30,12 @@ Xsecond sclk sdo_first load reset amp sdo_second second_u0 second_u1 second_u2 s
 * the second column's sdo drives a third column's sdi, a kit buffer input here
 Xnext sdo_second vss vss vdd vdd sdo_next sky130_fd_sc_hd__buf_2
 
-* The kit's cells carry no junction capacitance, so their latch nodes swing less charge than
-* the default chgtol of 1e-14 C, and with it a 1 ns step let a flop capture the wrong bit.
-.option chgtol=1e-17
-
 .control
 set num_threads=1
 save vdd sdo_first sdo_second
-tran 1n 0.65u
+* The kit's cells carry no junction capacitance, so a latch node swings less charge than
+* ngspice's chgtol and a longer step let flops capture the wrong bit; steps stay at 0.1 ns.
+tran 1n 0.65u 0 0.1n
 linearize vdd sdo_first sdo_second
 
 * Each sdo is sampled 5 ns before rising edge n (at 100 ns + 20 ns n), where it shows the bit

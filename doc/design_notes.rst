@@ -291,3 +291,47 @@ the 20 fF estimated, and the extracted op-amp adds its own wiring. No run separa
 The DAC keeps its mirror bias, and the two rows stay pending with their figures. A step that
 holds over temperature and process needs a voltage that is stable over both, which this macro
 does not have.
+
+Code register
+-------------
+
+Port order set by the front end
+   ``read_slang`` numbered ``reset`` as the first port of ``trim_logic``, although the RTL
+   declares it fourth, so the generated subcircuit listed ``reset sclk sdi load`` and the
+   column's positional instance would have put sclk on the reset pin. ``rtl/spice_netlist.py``
+   now takes the pin order from the Makefile (``--ports``) and stops when that list does not
+   name the module's ports exactly.
+
+Reset held from time zero
+   The first testbench declared reset high and found every register output unknown on the
+   RTL. A level that is already high at time zero is no edge for ``posedge reset``, so the
+   flops never reset in Icarus, while the gate-level models reset on the level. The testbench
+   now raises reset at 1 ns.
+
+Unknown outputs that were known
+   Icarus 13 returns 1 from ``$isunknown`` on any concatenation, so the testbench counted 419
+   unknown outputs with every bit at 0 or 1. Each output is now tested on its own.
+
+Flops capturing the wrong bit in ngspice
+   The read-back deck with a 1 ns step gave 3 wrong bits of 52 at tt, and the trim bench
+   loaded code 3 where code 1 had been shifted in (tt, -20 C), while four of eight mismatch
+   samples showed DAC steps of up to 21.5 mV. In the waveform of a failing flop the master
+   latch node fell from 1.8 V to 0 V within one 0.32 ns step as the clock rose, with its data
+   steady. The kit's cell netlists carry no junction areas, so a latch node has only gate and
+   overlap capacitance, and its charge swing stays near ngspice's default chgtol of 1e-14 C,
+   below which the step control ignores an error. Tightening chgtol worked only in part. At
+   1e-15 ff_hot still gave 7 wrong bits, and at 1e-16 one ``signoff sim`` run at ff_hot gave 3
+   while the same deck passed when run again by hand. At 1e-17 the bench passed, but chgtol
+   binds every analog node too, and a trim run took 11.5 minutes a sample. A 0.1 ns step
+   passed at tt and ff_hot. The kept fix holds the step short only where the flops switch.
+   The sclk sources of ``code16.spice`` (now written by ``enna/stimulus.py``) and of the trim
+   deck have 0.1 ns edges and a PWL point every 0.1 ns for 1.2 ns after each edge, which
+   ngspice must step through. The read-back deck, only 0.65 us long, caps its step at 0.1 ns.
+   The trim bench also checks the thermometer code that the DAC sees at every read, so a
+   mis-shift fails the bench instead of bending the staircase.
+
+Trim bench run time
+   Shifting each of the 32 codes takes six sclk pulses, and every edge forces short steps
+   across the whole column. One trim run at tt and -20 C took 7 minutes 21 seconds with the
+   paced sclk (8 minutes 26 seconds with 1 ns edges and 1.5 ns of pacing), where the bench with
+   code pins took about 40 s a sample.

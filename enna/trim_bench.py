@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from enna import staircase
+from enna.stimulus import CODE_BITS, SCLK_PERIOD_US, clock_pwl, pwl_text, serial_load, step_pwl
 from enna.trim import TrimError, search
 
 COLUMN = Path("cells/enna_column.spice")
@@ -17,14 +18,10 @@ RESET_END_US = 1.0
 AMP_RISE_US = 1.5
 FIRST_CODE_US = 1.0
 CODE_US = 0.5
-EDGE_US = 0.001
-
 
 # code register: reset released, code 0 shifted in and loaded before amp rises
 REGISTER_RESET_END_US = 0.1
 FIRST_LOAD_START_US = 0.2
-SCLK_PERIOD_US = 0.02
-CODE_BITS = 5
 READ_BEFORE_US = 0.01
 HOLD_CLOSE_AFTER_US = 0.02
 HOLD_OPEN_BEFORE_US = 0.1
@@ -80,46 +77,15 @@ def reset_read_time_us():
     return AMP_RISE_US - READ_BEFORE_US
 
 
-def step_pwl(edges, initial):
-    """PWL points for a logic level that flips at each (time, level) edge."""
-    points = [(0.0, initial)]
-    level = initial
-    for time_us, new_level in edges:
-        if new_level == level:
-            continue
-        points.append((time_us, level))
-        points.append((time_us + EDGE_US, new_level))
-        level = new_level
-    return points
-
-
-# sdi and load change a half period ahead of each rising edge, and return to
-# 0 a half period after the load.
-def sclk_pwl():
-    edges = []
+def register_sources():
+    """sclk, sdi and load PWL points for the serial load of every code."""
+    rises, sdi, load = [], [], []
     for code in range(staircase.CODES):
-        for edge in range(CODE_BITS + 1):
-            rise_us = sclk_rise_us(code, edge)
-            edges += [(rise_us, 1), (rise_us + SCLK_PERIOD_US / 2, 0)]
-    return step_pwl(edges, 0)
-
-
-def sdi_pwl():
-    edges = []
-    for code in range(staircase.CODES):
-        for edge in range(CODE_BITS):
-            bit = (code >> (CODE_BITS - 1 - edge)) & 1
-            edges.append((sclk_rise_us(code, edge) - SCLK_PERIOD_US / 2, bit))
-        edges.append((load_us(code) - SCLK_PERIOD_US / 2, 0))
-    return step_pwl(edges, 0)
-
-
-def load_pwl():
-    edges = []
-    for code in range(staircase.CODES):
-        edges.append((load_us(code) - SCLK_PERIOD_US / 2, 1))
-        edges.append((load_us(code) + SCLK_PERIOD_US / 2, 0))
-    return step_pwl(edges, 0)
+        code_rises, code_sdi, code_load = serial_load(code, sclk_rise_us(code, 0))
+        rises += code_rises
+        sdi += code_sdi
+        load += code_load
+    return clock_pwl(rises, SCLK_PERIOD_US / 2), step_pwl(sdi, 0), step_pwl(load, 0)
 
 
 # The hold switch closes in every window and opens ahead of its read, so each
@@ -153,14 +119,9 @@ def check_decoded(measures):
             raise BenchError(f"the DAC saw {measures[name]:.2f} units high where code {code} was loaded ({name})")
 
 
-def pwl_text(points, per_line=12):
-    pairs = [f"{time_us:.7g}u {'{vdd}' if level else '0'}" for time_us, level in points]
-    rows = [" ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line)]
-    return "PWL(" + "\n+ ".join(rows) + ")"
-
-
 def deck_text(header, netlist, column, bench):
     stop_us = code_end_us(staircase.CODES - 1)
+    sclk, sdi, load = register_sources()
     lines = [
         "enna-column trim bench: reset at code 16, then the DAC walked from code 0 to 31 through the code register",
         f'.include "{header}"',
@@ -169,10 +130,6 @@ def deck_text(header, netlist, column, bench):
         f'.include "{bench}"',
         "",
         "Xcolumn vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column",
-        "",
-        "* Latch nodes of the kit's cells swing less charge than the default chgtol of 1e-14 C, and with",
-        "* it flops of the code register captured wrong bits at 10 ns steps.",
-        ".option chgtol=1e-17",
         "",
         "* clocks: one reset, then amp high for the whole walk and hold closed in each window",
         f"Vrst rst_in 0 {pwl_text(step_pwl([(RESET_END_US, 0)], 1))}",
@@ -186,9 +143,9 @@ def deck_text(header, netlist, column, bench):
         "",
         "* code register, one serial load a code",
         f"Vreset reset_in 0 {pwl_text(step_pwl([(REGISTER_RESET_END_US, 0)], 1))}",
-        f"Vsclk sclk_in 0 {pwl_text(sclk_pwl())}",
-        f"Vsdi sdi_in 0 {pwl_text(sdi_pwl())}",
-        f"Vload load_in 0 {pwl_text(load_pwl())}",
+        f"Vsclk sclk_in 0 {pwl_text(sclk)}",
+        f"Vsdi sdi_in 0 {pwl_text(sdi)}",
+        f"Vload load_in 0 {pwl_text(load)}",
         "",
         ".control",
         "set num_threads=1",

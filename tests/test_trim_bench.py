@@ -173,7 +173,11 @@ def test_code_outside_the_staircase_fails(code):
 # Deck timing
 
 def level_value(token):
-    return 1.0 if token == "{vdd}" else float(token)
+    if token == "{vdd}":
+        return 1.0
+    if token.startswith("{"):
+        return float(re.fullmatch(r"\{([\d.]+)\*vdd\}", token).group(1))
+    return float(token)
 
 
 def pwl_points(source_line):
@@ -281,6 +285,18 @@ def test_data_settled_around_every_sclk_edge():
             assert before == at == after
 
 
+def test_sclk_steps_are_short_after_every_edge():
+    lines = deck_lines()
+    times, levels = pwl_points(source(lines, "Vsclk"))
+    for start, end, before, after in zip(times, times[1:], levels, levels[1:]):
+        if before in (0.0, 1.0) and after not in (before,) and end - start > 0.0002:
+            raise AssertionError(f"sclk edge from {start} us without paced points")
+    for edge in rising_edges(lines, "Vsclk"):
+        inside = [time for time in times if edge <= time <= edge + 0.0011]
+        gaps = np.diff(inside)
+        assert len(inside) >= 11 and gaps.max() <= 0.000101
+
+
 def test_register_model_reads_msb_first():
     # code 1 loaded right after reset: only the fifth bit is high
     lines = deck_lines()
@@ -319,7 +335,6 @@ def test_deck_measures_and_saves():
     assert [name for name, _ in measures] == staircase.measure_names()
     assert float(measures[-1][1]) == pytest.approx(trim_bench.read_time_us(31))
     assert "set num_threads=1" in lines
-    assert ".option chgtol=1e-17" in lines
     saved = next(line for line in lines if line.startswith("save ")).split()[1:]
     assert saved[:3] == ["out", "vcm", "vdd"]
     assert saved[3:] == [f"xcolumn.xcore.u{unit}" for unit in range(31)]
