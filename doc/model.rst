@@ -208,8 +208,8 @@ Linearity ramp
         - 0.0043
         - 0.0103
 
-   Both from ``python3 -m enna.model_records ramp --corners ss_cold ff_hot`` (the recipe of
-   ``make model-ramp``) at commit 199da6d. The first version of the model, with a straight
+   Both from ``make model-ramp`` at commit 625ad83, with the code register in the column. The
+   same recipe at commit 199da6d, before the register, gave the same figures. The first version of the model, with a straight
    pedestal, read 0.0007% and 0.0012% against the same transistor figures (commit 7ac2ba6, see
    the design notes). The model now follows the transistors at ss_cold and shows less than half
    their bow at ff_hot, where the pedestal's three points leave some of its shape out.
@@ -219,7 +219,7 @@ Noise record
 
    The frames read 230.7 uV rms input-referred (the held output's rms over the model's gain of
    3.998) against the 233.3 uV that the model was given, which is within the 2% that 1,000
-   frames allow (``python3 -m enna.model_records noise``, commit 199da6d).
+   frames allow (``make model-noise``, commit 625ad83).
 
 Trim on the model
    ``make model-trim`` first runs ``signoff sim -j 2 --samples 30 ... model_offset --corner tt``,
@@ -247,8 +247,8 @@ Trim on the model
       * - Samples within 1 mV
         - 100.0% of 1,000
 
-   From ``python3 -m enna.model_records trim`` (the recipe of ``make model-trim``) at commit
-   21d1a0d, with 233.3 uV rms of frame noise. The worst residual is half a step (0.56 mV) plus
+   From ``make model-trim`` at commit 625ad83, with 233.3 uV rms of frame noise (the recipe
+   alone at commit 21d1a0d, before the register, gave the same figures). The worst residual is half a step (0.56 mV) plus
    the noise of a 16-frame average. The first run, at commit 7c0c3f8 with the straight
    pedestal, gave 0.650 mV and 100.0%.
 
