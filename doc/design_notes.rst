@@ -332,6 +332,16 @@ Flops capturing the wrong bit in ngspice
 
 Trim bench run time
    Shifting each of the 32 codes takes six sclk pulses, and every edge forces short steps
-   across the whole column. One trim run at tt and -20 C took 7 minutes 21 seconds with the
-   paced sclk (8 minutes 26 seconds with 1 ns edges and 1.5 ns of pacing), where the bench with
-   code pins took about 40 s a sample.
+   across the whole column. One trim run at tt and -20 C without mismatch took 7 minutes
+   21 seconds with the paced sclk (8 minutes 26 seconds with 1 ns edges and 1.5 ns of pacing).
+   With mismatch, ``signoff sim ... trim --corner tt`` took 11 to 12 minutes a run, two at a
+   time, where the bench with code pins took about 40 s. That is over the plan's 10 minutes
+   for one bench run, so the trim bench carries ``minutes = 25``.
+
+Trim levels read sooner after the DAC moves
+   The DAC now moves at the load edge 0.11 us into each 0.5 us window, so a level has 0.29 us
+   rather than 0.4 us to settle before the hold switch opens. The settling residual falls on
+   each level read. At tt the smallest step fell by 0.026 mV (1.0908 to 1.0644 mV, 8 samples),
+   and without mismatch by 0.024 mV at -20 C and 0.059 mV at 85 C and 1.7 V, where the loop is
+   slowest, while the up span fell by 0.03 to 0.06 mV. Spans down, the largest step and the
+   chosen codes did not move. The rows keep their margins.

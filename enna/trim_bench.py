@@ -18,10 +18,6 @@ RESET_END_US = 1.0
 AMP_RISE_US = 1.5
 FIRST_CODE_US = 1.0
 CODE_US = 0.5
-
-# code register: reset released, code 0 shifted in and loaded before amp rises
-REGISTER_RESET_END_US = 0.1
-FIRST_LOAD_START_US = 0.2
 READ_BEFORE_US = 0.01
 HOLD_CLOSE_AFTER_US = 0.02
 HOLD_OPEN_BEFORE_US = 0.1
@@ -29,6 +25,10 @@ FRAME_NOISE_MV = 0.5
 THERMOMETER_UNITS = 31
 DECODED_TOLERANCE = 0.25
 NOMINAL_SEED = 1
+
+# code register: reset released, code 0 shifted in and loaded before amp rises
+REGISTER_RESET_END_US = 0.1
+FIRST_LOAD_START_US = 0.2
 
 DECK_NAME = "trim.sp"
 LOG_NAME = "trim.log"
