@@ -254,34 +254,11 @@ The rows ``dac_step_hot`` and ``dac_span_down_cold`` hold the two ends without m
 ``cells/trim_dac.spice`` with the trim bench (``signoff sim signoff/enna_column.toml trim
 --samples 0`` and the same at the native corners), and none was kept.
 
-Attempt 1, re-centring the unit current
-   XMpo1 and XMpo2 at w = 3.78 (a unit 3% smaller) gave 1.2012 mV at ss, 85 C, 1.7 V and a down
-   span of 15.18 mV at ff, -20 C, 1.9 V, both still out, on the schematic. Re-centring trades
-   one end for the other, because the temperature ratio is wider than the window.
-
-Attempt 2, a replica pair driven from a poly resistor
-   A replica of the input pair (18 natives 10/0.9 a side, six strings of three, 4.5 times the
-   pair's area at its current density, with native cascodes and lvt diode loads) has its gates
-   26.5 mV apart, the drop of a vbn unit's 5 uA across a ``res_high_po_1p41`` l = 21.5 um. A
-   share of its difference current feeds the local diode in place of the PMOS mirror. The step
-   per mV of drive then held within 1.2% over every case, so gm tracking works. But the drive
-   is an absolute resistance. The res corner moves it by 13 to 14% and its temperature
-   coefficient by 5% more, so the step was 1.2984 mV at ss, 85 C, 1.7 V and the down span
-   14.76 mV at ff, -20 C, 1.9 V. It also took 17 uA against 1.2 uA.
-
-Attempt 3, the same replica driven from a divider across the supply
-   A chain of 134 equal ``res_high_po_1p41`` units from vdd to vss sets the drive at 2/134 of
-   vdd (26.9 mV at 1.8 V), so the res corner and the resistor's temperature coefficient cancel
-   and the step follows vdd alone (5.6% each way). Without mismatch every case passed: the
-   largest step 1.1823 mV (ff, 85 C, 1.9 V), the least down span 16.25 mV (ss, -20 C, 1.7 V),
-   and both DR12 rows. With 30 mismatch samples at tt the step sigma was 5.0% against 1.7% for
-   the DAC as built, and 5 samples went over 1.2 mV, 5 under 16 mV down and 2 under 16 mV up.
-   The replica's own offset is the cause. A scratch run of 30 seeds gave the native pair 1.49 mV
-   of offset sigma, not the 0.6 mV that the review assumed, so the 4.5 times replica carries
-   0.84 mV, about 3.2% of its drive. Reaching 1% would take some 45 times the pair's area, or a
-   larger drive, which brings back a temperature-dependent compression. The divider also makes
-   the trim scale with vdd (about 0.9 mV at full trim for 0.1 V of supply change) and takes
-   about 4,400 um2 of resistor.
+The three attempts are recorded in ``doc/dac_temperature/`` (``attempt_1_recentring.rst``,
+``attempt_2_resistor_replica.rst`` and ``attempt_3_divider_replica.rst``), which the two rows
+name as ``out_of_reach``. In short, re-centring trades one end for the other, a replica pair
+driven from a poly resistor follows the res corner, and the same replica driven from a supply
+divider meets every temperature case but fails the mismatch rows at tt through its own offset.
 
 Extraction made the hot end worse. The largest step at ss, 85 C and 1.7 V was 1.239 mV with
 the op-amp and DAC schematics (``signoff sim ... trim --samples 0`` before either was drawn)
@@ -386,3 +363,17 @@ Trim levels read sooner after the DAC moves
    and without mismatch by 0.024 mV at -20 C and 0.059 mV at 85 C and 1.7 V, where the loop is
    slowest, while the up span fell by 0.03 to 0.06 mV. Spans down, the largest step and the
    chosen codes did not move. The rows keep their margins.
+
+Noise at ff_hot with the register in the column
+   With the code register in the column (noise bench holding it in reset), ``noise.input_uv``
+   at ff_hot read 363.2 uV in the clean-clone CI run of commit a59803f, against 282.9 uV on the
+   column with code pins (commit ef276af). The reset term went to 362.3 uV and the amplify and
+   hold terms fell to 23.5 and 9.5 uV, while tt (252.8 uV) and ss_cold (221.0 uV) did not move.
+   The noise row (500 uV) is still met, and the stretch row (300 uV) is now missed at ff_hot.
+   A per-device ``.noise`` summary of the reset state at ff_hot (the CI deck with one point a
+   decade) gives 341 uV at v(col, sn) in all and 265 uV of it from the drain current of the
+   bench pixel's reset transistor ``XMpix_rst``, a native device with its gate at 0 V that
+   leaks at 85 C, then 64 uV from the pixel follower and 62 uV from the column sink. The logic
+   outputs sit at the rails in that operating point (u0 to u15 at 1.9 V, u16 to u31 and sdo
+   near 0 V). Why the bench pixel's share moved with the register, and why the amplify term
+   fell, was not found, and the noise figures at ff_hot are open to that doubt.
