@@ -375,5 +375,11 @@ Noise at ff_hot with the register in the column
    bench pixel's reset transistor ``XMpix_rst``, a native device with its gate at 0 V that
    leaks at 85 C, then 64 uV from the pixel follower and 62 uV from the column sink. The logic
    outputs sit at the rails in that operating point (u0 to u15 at 1.9 V, u16 to u31 and sdo
-   near 0 V). Why the bench pixel's share moved with the register, and why the amplify term
-   fell, was not found, and the noise figures at ff_hot are open to that doubt.
+   near 0 V). The same summary on the column with code pins (commit 14ea897, ff_hot) gives that
+   device 20 nV, at the same operating point (Id 3.4e-39 A, gds 1.5e-23 S, Vds -2.2e-16 V, Vgs
+   -1.8 V in both). Holding fd 10 mV below vrd through its own bench source did not change the
+   device's share (259 uV), and moved the amplify and hold terms to 140.8 and 9.6 uV, so the
+   split between the three states at ff_hot changes from one deck to the next while the
+   operating point does not. A device with 3e-39 A of drain current cannot make 259 uV, so we
+   take the ff_hot noise figures as a fault of the .noise run rather than of the column. Its
+   cause was not found, the bench is unchanged, and the figure stands as simulated.
