@@ -109,28 +109,26 @@ shifted end up in the column farthest along the chain. We load while ``amp`` is 
 reads at code 16 until a code is loaded. The path from ``amp`` to the DAC lines is constrained to
 10 ns.
 
-Register timing and area from the OpenROAD flow: *filled in at merge from the flow run*.
+The register is timed by the stock OpenROAD flow for sky130hd (``flow/``, ``make flow``) with
+``sclk`` at 50 ns, input and output delays of 10 ns at most and 1 ns at least, and the paths from
+``amp`` and from the register to ``u`` held to 10 ns. With a 5% derate and one Liberty corner
+loaded at a time, the routed block has 6.53 ns of setup slack and 0.58 ns of hold slack at the
+slow corner (ss, 100 C, 1.60 V), and 8.88 ns and 0.12 ns at the fast one (ff, -40 C, 1.95 V).
+The path from ``amp`` to ``u`` takes 2.92 ns at the slow corner. Our testbenches clock it at
+40 ns (``code16.spice``) and 20 ns (the trim bench).
 
 Results
 -------
 
-The figures below come from ``signoff sim`` runs of single benches at each corner, made on commit
-ef276af, whose circuits and benches are those of 14ea897. At that commit the register's netlist did
-not build yet, so these runs use the combinational decoder of 14ea897 with the code on five pins.
-The op-amp and trim DAC are drawn, and every bench runs their netlists as extracted by Magic
-(capacitance only). The column load, CDS stage and sample-and-hold stay schematic with estimated
-wire loads. The trim rows with mismatch were not run again here, and their figures are those of
-the clean-clone CI run of commit 02a1080 (8 fixed-seed samples at tt, named in the README).
-Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
-
-The runs are:
-
-* ``signoff sim -j 2 signoff/enna_column.toml read noise loop_reset loop_amplify opamp_gain
-  --corner tt,ss_cold,ff_hot``
-* ``signoff sim -j 2 signoff/enna_column.toml settle psrr --corner tt,ss_cold,ff_hot``
-* ``signoff sim -j 2 signoff/enna_column.toml inl --corner ss_cold,ff_hot``
-* ``signoff sim -j 2 signoff/enna_column.toml trim --samples 0 --corner tt,ss_cold,ff_hot``,
-  which runs the rows at 85 C and 1.7 V and at -20 C
+The figures below come from ``signoff run signoff/enna_column.toml`` in the clean-clone CI run
+of commit a59803f (``bash .ci/run``), at tt, ss_cold and ff_hot, with 8 fixed-seed mismatch samples
+at tt for the trim rows. The op-amp and trim DAC are drawn, and every bench runs their netlists
+as extracted by Magic (capacitance only). The column load, CDS stage, sample-and-hold and the
+synthesised register stay schematic, the analog blocks with estimated wire loads. Noise is an
+estimate from ``.noise``, because ngspice has no periodic noise analysis. The two rows at 85 C
+and -20 C without mismatch are from the ``signoff sim ... trim --samples 0`` runs of commit
+ef276af and the crossing runs, because in the a59803f run they stopped on an entry of their own
+configuration.
 
 Every row is the specification's unless marked as our own. "Extracted core" means the drawn
 op-amp and trim DAC as extracted, with the other blocks as schematics.
@@ -140,35 +138,53 @@ Row                                               Limit               Worst     
 ================================================  ==================  =========================  =================  ================  ================
 Read error, input-referred, typical               2 mV max            0.68 mV                    tt                 ``read``          extracted core
 Read error, input-referred                        4 mV max            0.78 mV                    ff_hot             ``read``          extracted core
-Input-referred noise (estimate)                   500 uV max          283 uV                     ff_hot             ``noise``         extracted core
+Input-referred noise (estimate)                   500 uV max          363 uV                     ff_hot             ``noise``         extracted core
 Settling, 1.0 us after a 0.8 V step               0.1% max            0.011%                     ss_cold            ``settle``        extracted core
 Op-amp DC gain over 0.5 to 1.3 V                  66 dB min           77.0 dB                    ff_hot             ``opamp_gain``    extracted op-amp
 Phase margin, reset loop                          55 deg min          70.7 deg                   ff_hot             ``loop_reset``    extracted core
 Phase margin, amplify loop                        55 deg min          85.3 deg                   ff_hot             ``loop_amplify``  extracted core
-Offset after trim, 8 samples                      1 mV max            0.51 mV                    tt                 CI, 02a1080       extracted core
-Offset before trim, reported                      16 mV max           0.96 mV                    tt                 CI, 02a1080       extracted core
-DAC span down / up, 8 samples                     16 mV min           16.88 / 17.54 mV           tt                 CI, 02a1080       extracted core
-Largest / smallest DAC step, 8 samples            1.2 mV max / 0 min  1.167 / 1.091 mV           tt                 CI, 02a1080       extracted core
+Offset after trim, 8 samples                      1 mV max            0.56 mV                    tt                 ``trim``          extracted core
+Offset before trim, reported                      16 mV max           0.95 mV                    tt                 ``trim``          extracted core
+DAC span down / up, 8 samples                     16 mV min           16.88 / 17.50 mV           tt                 ``trim``          extracted core
+Largest / smallest DAC step, 8 samples            1.2 mV max / 0 min  1.167 / 1.064 mV           tt                 ``trim``          extracted core
 Integral nonlinearity                             0.2% max            0.021%                     ss_cold            ``inl``           extracted core
 Supply current                                    250 uA max          98.5 uA                    tt                 ``read``          extracted core
-Noise, stretch                                    300 uV max          283 uV                     ff_hot             ``noise``         extracted core
+Noise, stretch                                    300 uV max          363 uV (missed)            ff_hot             ``noise``         extracted core
 PSRR at 100 kHz, stretch                          40 dB min           31.5 dB (missed)           ff_hot             ``psrr``          extracted core
-Hold pedestal, input-referred (own)               0.5 mV max          0.23 mV                    ff_hot             ``read``          extracted core
+Hold pedestal, input-referred (own)               0.5 mV max          0.22 mV                    ff_hot             ``read``          extracted core
 Lowest column level (own)                         0.45 V min          1.00 V                     ss_cold            ``read``          extracted core
 Largest column swing of the read (own)            200 mV min          202.0 mV                   ss_cold            ``read``          extracted core
 Smaller settling step (own)                       0.8 V min           0.804 V                    ss_cold            ``settle``        extracted core
 Largest DAC step, no mismatch, 85 C, 1.7 V (own)  1.2 mV max          1.256 mV (missed)          ss and ff          ``trim``          extracted core
-DAC span down / up, no mismatch, -20 C (own)      16 mV min           15.87 (missed) / 16.20 mV  ff, 1.9 V          ``trim``          extracted core
+DAC span down / up, no mismatch, -20 C (own)      16 mV min           15.87 (missed) / 16.18 mV  ff, 1.9 V          ``trim``          extracted core
 ================================================  ==================  =========================  =================  ================  ================
 
-The two missed DAC rows and the missed stretch row are listed in ``signoff/pending`` with their
-reasons, and the DAC step is discussed under hand sizing below.
+The two missed DAC rows are listed in ``signoff/pending`` with their figures, and their three
+attempts are in ``doc/dac_temperature/``. The DAC step is discussed under hand sizing below. The
+stretch rows gate nothing. The noise figure at ff_hot rose from 283 uV to 363 uV when the
+register went into the column, most of the rise in a bench pixel device that carries 3e-39 A,
+and its cause was not found (design notes, "Noise at ff_hot with the register in the column").
 
-Model results: see doc/model.rst. *The row model_agreement (3 mV) and the model's own rows are
-filled in at merge.*
+The model and the logic are judged in the same run:
 
-Register and flow rows (logic bench, reset test, routing, slack): *filled in at merge from the CI
-run.*
+===============================================  ============  ================  =================  =====================  =====================
+Row                                              Limit         Worst             Where              Run                    Source
+===============================================  ============  ================  =================  =====================  =====================
+Model against transistors, full-scale hold node  3 mV max      0.90 mV           ff_hot             ``model``              model, extracted core
+Gain of the model (own)                          3.96 to 4.04  3.9967 to 3.9983  every corner       ``model``              model
+Register read-back at sdo, wrong bits (own)      0             0                 every corner       ``register_readback``  register netlist
+Logic bench around the model, failed checks      0             0                 Icarus             ``logic``              RTL, mapped netlist
+Unknown outputs after reset                      0             0                 Icarus             ``logic``              RTL, mapped netlist
+Routing violations                               0             0                 flow               ``flow``               routed register
+Setup / hold slack, slow, 5% derate              0 ns min      6.53 / 0.58 ns    ss, 100 C, 1.60 V  ``flow``               routed register
+Setup / hold slack, fast, 5% derate              0 ns min      8.88 / 0.12 ns    ff, -40 C, 1.95 V  ``flow``               routed register
+===============================================  ============  ================  =================  =====================  =====================
+
+The model's parameters, its linearity ramp, its 1,000-frame noise record and the trim search
+proved on it over 1,000 mismatch samples are in ``doc/model.rst``. In short, the model's INL is
+0.024% at ss_cold and 0.004% at ff_hot against the transistors' 0.021% and 0.010%, the noise
+record reads 230.7 uV against the 233.3 uV it was given, and the trim leaves at most 0.65 mV on
+the model.
 
 Hand sizing against simulation
 ------------------------------
@@ -312,11 +328,11 @@ trim_dac                                                    13,839 (88.6 x 156.2
 cds                                                         about 670 (5 MIM units, 6 small transistors)  estimate
 sample_hold                                                 about 690 (5 MIM units, 6 transistors)        estimate
 column_load                                                 about 100 (6 transistors)                     estimate
-code register and decoder                                   *filled in at merge from the flow run*        OpenROAD flow
-column, without the register and the wiring between blocks  about 20,100                                  sum of the above
+code register and decoder                                   2,426 (49.25 x 49.25 um die, 162 cells)       OpenROAD flow
+column, without the wiring between blocks                   about 22,500                                  sum of the above
 ==========================================================  ============================================  =======================
 
-The trim DAC takes two thirds of the column, most of it in its 48 rows of 60 um long sink devices.
+The trim DAC takes about 60% of the column, most of it in its 48 rows of 60 um long sink devices.
 
 Plots
 -----
@@ -357,8 +373,8 @@ The extraction is capacitance only, with no wire resistance. The kit's standard-
 carry no junction areas, so every output of the synthesised logic carries an estimated load
 instead (design review DR9).
 
-Not run for this datasheet: the whole ``signoff run`` of the column, the trim rows with
-mismatch (their figures are from the CI run of 02a1080), the crossing runs (``doc/crossings.rst``
-keeps its own run), and any run with the code register in the column. The hand figures of the
-noise, the DAC step and the amplify-loop margin differ from simulation by more than rounding,
-and the reasons given above are the ones the runs support.
+Not run for this datasheet: the crossing runs with the register in the column
+(``doc/crossings.rst`` keeps its own run, on the column with code pins), and the hand sizing runs
+with the register (``make sizing`` ran at commit ef276af, whose analog blocks are those of today).
+The hand figures of the noise, the DAC step and the amplify-loop margin differ from simulation by
+more than rounding, and the reasons given above are the ones the runs support.

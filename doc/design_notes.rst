@@ -134,7 +134,7 @@ sit above the array. The first complete script passed DRC in both decks. After t
 ``signoff run -j 2 signoff/trim_dac.toml`` passed with a unique LVS match, an area of
 13,839 um² and these full-scale currents on the extracted netlist:
 
-========  ==================  ======
+========  ==================  =============
 Corner    Full scale (nA)     Unit (nA)
 ========  ==================  =============
 tt        1443.7              45.83
