@@ -138,28 +138,24 @@ input-referred). ``gain`` is the model's held output change over the column sign
      - 0.715 mV
      - 3.9979
    * - ss_cold
-     - 199.15 mV
-     - 1.298942 V
-     - 1.298289 V
-     - 0.653 mV
+     - 199.23 mV
+     - 1.299267 V
+     - 1.298613 V
+     - 0.654 mV
      - 3.9967
    * - ff_hot
-     - 200.44 mV
-     - 1.304748 V
-     - 1.303839 V
-     - 0.909 mV
+     - 199.55 mV
+     - 1.301197 V
+     - 1.300292 V
+     - 0.905 mV
      - 3.9983
 
-These come from ``signoff sim -j 2 ... model --corner X`` at commit 199da6d, run by the record
-targets below, with the extracted op-amp and DAC and the other blocks schematic. The model reads
-0.65 to 0.91 mV low at every corner. The part left is not in the finite gain, which accounts
-for about 0.3 mV of the full-scale output. The specification's limit on
-``fs_error_mv`` is 3 mV, and the own row ``model_gain`` holds the gain within 1% of 4. A bench
-takes about 30 s on an idle machine and 1 to 2 minutes on a busy one.
-
-The transistor column in this worktree still has the code pins ``code0`` to ``code4``, so
-``build/trim_logic.spice`` for these runs was synthesised from the decoder of the commit before
-the code register. The model reads through the register.
+These come from ``signoff run signoff/enna_column.toml`` in the clean-clone CI run of commit
+a59803f, with the extracted op-amp and DAC, the code register loading code 16 in the transistor
+read, and the other blocks schematic. The model reads 0.65 to 0.91 mV low at every corner. The
+part left is not in the finite gain, which accounts for about 0.3 mV of the full-scale output.
+The specification's limit on ``fs_error_mv`` is 3 mV, and the own row ``model_gain`` holds the
+gain within 1% of 4. A bench took 90 to 96 s in that run.
 
 Logic bench
 -----------
@@ -178,10 +174,8 @@ all 32 codes serially and checks, for each, that ``sdo`` shows the previous code
 output. A netlist that is missing, holds Yosys' own cells or has no kit flip-flops stops the bench
 with an error.
 
-Both views pass: ``failures = 0`` and ``unknown_outputs = 0`` (``signoff sim ... logic``, commit
-199da6d). In this worktree ``make logic`` stops on the register's flip-flops, so the
-gate-level run used a netlist mapped with ``dfflibmap`` by hand. The ``logic`` rows will read the
-netlist that ``make logic`` writes once it maps them.
+Both views pass: ``failures = 0`` and ``unknown_outputs = 0`` in the CI run of a59803f, on
+the netlist that ``make logic`` maps to the kit's flip-flops.
 
 Records
 -------
@@ -274,18 +268,14 @@ Two ``[[fault]]`` entries in ``signoff/enna_column.toml`` go with the model and 
      - ``model_gain``
      - ``model.gain`` = 2.0008 at tt, while ``model.fs_error_mv`` stays at 0.156 mV
 
-Both were checked with ``signoff sim`` on a patched copy of the worktree in ``/tmp`` (commit
-555be60), at tt only for the second. For the first, the copy's netlist was mapped by hand with
-``dfflibmap`` in place of ``make logic``. The second shows why the gain has its own row: a model
-whose parameters come from the circuit follows a wrong circuit, so the agreement row alone
-cannot catch it (design review DR14).
+Both are caught in the CI run of a59803f: ``register_lsb_first`` gives ``logic.failures`` = 96,
+and ``cds_double_feedback`` gives ``model.gain`` from 1.9996 to 2.0014 over the three corners.
+The second shows why the gain has its own row: a model whose parameters come from the circuit
+follows a wrong circuit, so the agreement row alone cannot catch it (design review DR14).
 
 What was not run
 ----------------
 
 The model bench was not run over mismatch samples, and its noise figure is a .noise estimate
 of the blocks without the pixel. The records ran outside CI, on a machine shared with other
-work, and were started by their Python recipe rather than by ``make``, because the targets
-depend on ``make logic``, which stops in this worktree. The planted faults were checked by ``signoff sim`` on patched copies in ``/tmp``, not by
-``signoff run --only faults``, because that group also runs ``make logic``, which stops in this
-worktree.
+work.
