@@ -53,9 +53,10 @@ Findings on the plan
    * - DR6
      - A combinational decoder has no clocked path, so the flow's slack rows could never fail.
      - serious
-     - The code register with its serial load comes with the flow, and the amp-to-u path is
-       constrained to 10 ns.
-     - flow rows, pending until that logic exists
+     - The code register with its serial load is clocked by ``sclk`` at 50 ns in the flow, and
+       the paths from ``amp`` and from the register to ``u`` are constrained to 10 ns.
+     - the five flow rows (``flow`` bench: setup and hold slack at the slow and fast corners,
+       routing violations)
    * - DR7
      - GBW falls near 8.7 MHz at ff_hot because gm1 falls with temperature.
      - minor
@@ -69,8 +70,12 @@ Findings on the plan
    * - DR9
      - The kit's cell netlists carry no junction areas.
      - minor
-     - Every logic output carries an estimated load in the generated netlist.
-     - ``build/trim_logic.spice``, note in the datasheet
+     - Every logic output carries an estimated load in the generated netlist. With the register
+       in, the flops' latch nodes carry so little charge that ngspice's step control let them
+       settle the wrong way, so the decks that clock the register force 0.1 ns steps at each
+       ``sclk`` edge (design notes).
+     - ``build/trim_logic.spice``, note in the datasheet, row ``register_readback`` and the
+       ``trim`` bench's check of the code that the DAC sees
    * - DR10
      - .noise at sn in reset misses the column, and a hold-state run with the switch open
        misses kT/C.
