@@ -339,7 +339,7 @@ Flops capturing the wrong bit in ngspice
    overlap capacitance, and its charge swing stays near ngspice's default chgtol of 1e-14 C,
    below which the step control ignores an error. Tightening chgtol worked only in part. At
    1e-15 ff_hot still gave 7 wrong bits, and at 1e-16 one ``signoff sim`` run at ff_hot gave 3
-   while the same deck passed when run again by hand. At 1e-17 the bench passed, but chgtol
+   while the same deck passed when run again alone in ngspice. At 1e-17 the bench passed, but chgtol
    binds every analog node too, and a trim run took 11.5 minutes a sample. A 0.1 ns step
    passed at tt and ff_hot. The kept fix holds the step short only where the flops switch.
    The sclk sources of ``code16.spice`` (now written by ``enna/stimulus.py``) and of the trim
