@@ -13,8 +13,8 @@ drives the next stage's 2 pF input. A row is read in 4 us from one supply of 1.7
            column_load                         └── rst switch ───┤    │
           (cascode sink)       vcm ── inp       opamp ── vo ─────┴────┴── out ── 2 pF next stage
  ibias 30 uA ── opamp bias diode ── vbn ── column_load, trim_dac
- sclk, sdi, load, reset ── trim_logic (code register, decoder) ── u[31:0] ── trim_dac ── d1, d2
-                               └── sdo (next column's sdi)         amp ──┘
+ sclk, sdi, load, reset, amp ── trim_logic (register, decoder) ── u[31:0] ── trim_dac ── d1, d2
+                                  └── sdo, to the next column's sdi
 ```
 
 Two choices set this design apart. The trim DAC sits in the op-amp's first-stage load but is
