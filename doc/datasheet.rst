@@ -126,9 +126,9 @@ at tt for the trim rows. The op-amp and trim DAC are drawn, and every bench runs
 as extracted by Magic (capacitance only). The column load, CDS stage, sample-and-hold and the
 synthesised register stay schematic, the analog blocks with estimated wire loads. Noise is an
 estimate from ``.noise``, because ngspice has no periodic noise analysis. The two rows at 85 C
-and -20 C without mismatch are from the ``signoff sim ... trim --samples 0`` runs of commit
-ef276af and the crossing runs, because in the a59803f run they stopped on an entry of their own
-configuration.
+and -20 C without mismatch are from the CI run of commit c656ef4, which gave every other figure
+the same as a59803f (in the a59803f run those two rows stopped on an entry of their own
+configuration).
 
 Every row is the specification's unless marked as our own. "Extracted core" means the drawn
 op-amp and trim DAC as extracted, with the other blocks as schematics.

@@ -25,8 +25,8 @@ output can swing from 0.5 to 1.3 V on 1.7 V at ss and -20 C.
 
 ## Results
 
-Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on a clean clone of
-commit a59803f, with corners tt, ss_cold and ff_hot and 8 fixed-seed mismatch samples at tt for
+Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on clean clones of
+commits a59803f and c656ef4, which gave the same figures, with corners tt, ss_cold and ff_hot and 8 fixed-seed mismatch samples at tt for
 the trim rows. The op-amp and the trim DAC are drawn, and every bench of the column runs their
 netlists as Magic extracted them from `build/layout/`. The column load, CDS stage, sample-and-hold
 and the synthesised code register stay schematic, so signoff labels most rows "met on the
@@ -80,9 +80,9 @@ The two missed DAC rows are the only entries of `signoff/pending`, which CI prin
 run` on the column ends in `SIGNOFF OPEN`. The step follows absolute temperature, because the unit
 current is a fixed share of the reference while the input pair's gm falls as 1/T (design review
 DR12). Three attempts to fix it are recorded in `doc/dac_temperature/` and named by the two rows
-as out of reach. The specification's DAC rows, at typical, are met. In the a59803f run the two
-rows stopped on their `out_of_reach` entries, which then held text where signoff wants files, so
-their figures above are those of the runs behind `doc/crossings.rst` and the datasheet.
+as out of reach. The specification's DAC rows, at typical, are met. The figures of those two rows
+are from the c656ef4 run (1.2554 mV at ss and 1.2559 mV at ff, 85 C, 1.7 V). In the a59803f run
+they stopped on their `out_of_reach` entries, which then held text where signoff wants files.
 
 The noise figure at ff_hot rose from 283 uV to 363 uV when the code register went into the
 column, and 265 uV of its reset term comes from the bench pixel's reset transistor, which carries
@@ -164,7 +164,8 @@ The logic netlist `build/trim_logic.spice` is generated from `rtl/trim_logic.sv`
 Wall time of each run in the clean-clone CI run of commit a59803f, on 8 cores shared with other
 work, with the benches running in parallel. The column's sign-off took 29 minutes 40 seconds
 (its faults 2 minutes 32 seconds of that), the op-amp's and the DAC's 6 and 5 seconds, and the
-whole of `.ci/run` 29 minutes 53 seconds, against 7 minutes before the code register. The trim
+whole of `.ci/run` 29 minutes 53 seconds, against 7 minutes before the code register. The
+run of c656ef4 took 30 minutes 28 seconds in all. The trim
 bench sets the time. Each of its 32 codes is shifted in through the register's transistors, and
 ngspice must take short steps at every one of the 192 clock edges. Its runs take 8 to 14 minutes,
 over the 10 minutes that the plan allows one bench run, so the bench carries `minutes = 25`.
