@@ -383,3 +383,10 @@ Noise at ff_hot with the register in the column
    operating point does not. A device with 3e-39 A of drain current cannot make 259 uV, so we
    take the ff_hot noise figures as a fault of the .noise run rather than of the column. Its
    cause was not found, the bench is unchanged, and the figure stands as simulated.
+
+Out-of-reach entries written as text
+   The first ``out_of_reach`` lists of ``dac_step_hot`` and ``dac_span_down_cold`` held a
+   sentence for each attempt. signoff wants the path of a file that records each attempt, so in
+   the CI run of a59803f both rows stopped with an error and printed no figure. Each attempt now
+   has its own record in ``doc/dac_temperature/``, the rows name those files, and the CI run of
+   c656ef4 printed both figures (1.2559 mV and 15.87 mV).
