@@ -101,10 +101,12 @@ Cases from a second reading of the plan
        the extracted op-amp and DAC into the column, so a schematic that settles in 0.95 us
        could pass while the drawn core takes 1.04 us.
      - serious
-     - Not built yet. When the op-amp and DAC are drawn, each gets a configuration of kind
-       analog, and the noise and settle benches take the column with both extracted netlists
-       and fail if either is missing. Until then both rows are reported as schematic figures.
-     - ``extracted_core`` in ``signoff/pending``
+     - The op-amp and the DAC are drawn, each with a configuration of kind analog, and the
+       column configuration gives both their layout keys. Every bench of the column, noise and
+       settle among them, then runs the netlists that Magic extracted from ``build/layout/``, and
+       signoff fails a run whose layout is missing.
+     - rows ``noise`` and ``settling`` on the extracted core, ``signoff/opamp.toml`` and
+       ``signoff/trim_dac.toml``; each run's ``cells.spice`` names both blocks as extracted
    * - R2-2
      - A loop broken at the op-amp output with a series source alone drives the load from the
        test source, so the load pole drops out and the margin reads high by 4 to 8 deg.
