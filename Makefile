@@ -11,7 +11,7 @@ LAYOUTS := opamp trim_dac
 BUILD := build
 
 # subcircuit pin order of trim_logic, as the column instantiates it
-LOGIC_PORTS := sclk sdi load reset amp sdo u
+LOGIC_PORTS := sclk sdi load reset amp sdo u g1 g1_n g8 g8_n
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 

@@ -5,6 +5,8 @@ enna-column inl: nine rows from 0 to 200 mV, held output against the end-point l
 
 Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column
 
+* gain mode and trim code 16, loaded through the code register
+.param gain = 4
 .include code16.spice
 Vrd vrd_in 0 {vdd-0.1}
 

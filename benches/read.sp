@@ -5,6 +5,8 @@ enna-column read: six rows of 0, 100 and 200 mV at two reset levels, trim code 1
 
 Xcol vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column
 
+* gain mode and trim code 16, loaded through the code register
+.param gain = 4
 .include code16.spice
 
 * reset level, vdd - 0.1 V for rows 0 to 2 and vdd - 0.4 V after, from row 1 in the calibration

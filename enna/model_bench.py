@@ -54,6 +54,7 @@ def read_deck(header, netlist):
         "",
         COLUMN_INSTANCE,
         "",
+        ".param gain = 4",
         include(BENCHES / "code16.spice"),
         include(BENCHES / "model_read.spice"),
         ".end",

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from enna import staircase
-from enna.stimulus import CODE_BITS, SCLK_PERIOD_US, clock_pwl, pwl_text, serial_load, step_pwl
+from enna.stimulus import REGISTER_BITS, SCLK_PERIOD_US, clock_pwl, pwl_text, serial_load, step_pwl
 from enna.trim import TrimError, search
 
 COLUMN = Path("cells/enna_column.spice")
@@ -56,12 +56,12 @@ def shift_start_us(code):
 
 
 def sclk_rise_us(code, edge):
-    """Rising sclk edges of one code, five shifts and then the load."""
+    """Rising sclk edges of one code, seven shifts and then the load."""
     return shift_start_us(code) + SCLK_PERIOD_US * (edge + 0.5)
 
 
 def load_us(code):
-    return sclk_rise_us(code, CODE_BITS)
+    return sclk_rise_us(code, REGISTER_BITS)
 
 
 def code_end_us(code):

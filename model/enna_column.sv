@@ -74,11 +74,13 @@ module enna_column (
             $fatal(1, "enna_column model: a parameter is out of range");
     end
 
-    // code register and decoder, the synthesised RTL
+    // code register and decoders, the synthesised RTL
     logic [31:0] u;
+    logic        g1, g1_n, g8, g8_n;
 
     trim_logic decoder (
-        .sclk(sclk), .sdi(sdi), .load(load), .reset(reset), .amp(amp), .sdo(sdo), .u(u)
+        .sclk(sclk), .sdi(sdi), .load(load), .reset(reset), .amp(amp), .sdo(sdo), .u(u),
+        .g1(g1), .g1_n(g1_n), .g8(g8), .g8_n(g8_n)
     );
 
     // An unknown unit makes the shift, and so every level after it, not a number.

@@ -21,10 +21,12 @@ module tb_model;
         .sclk(sclk), .sdi(sdi), .load(load), .reset(reset), .sdo(sdo), .vo(vo), .out(out)
     );
 
-    // serial load, MSB first, 100 ns a bit, then one sclk edge with load high
+    // serial load of gain 4 (01) and the code, MSB first, 100 ns a bit, then one sclk edge with load high
     task automatic load_code(input int code);
-        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
-            sdi = code[bit_index];
+        logic [6:0] word;
+        word = {2'b01, 5'(code)};
+        for (int bit_index = 6; bit_index >= 0; bit_index--) begin
+            sdi = word[bit_index];
             #50 sclk = 1'b1;
             #50 sclk = 1'b0;
         end

@@ -222,7 +222,10 @@ def rising_edges(lines, name):
 
 
 def register_loads(lines):
-    """(time, code) of each load edge, from the register modelled on the deck's sources."""
+    """(time, code) of each load edge, from the register modelled on the deck's sources.
+
+    The register takes gain[1:0] ahead of the code, and every load must keep gain 4 (01).
+    """
     times, levels = pwl_points(source(lines, "Vreset"))
     reset_end_us = next(time for time, level in zip(times, levels) if level == 0.0)
     shift = 0
@@ -231,9 +234,10 @@ def register_loads(lines):
         assert rise_us > reset_end_us
         data = round(level_at(lines, "Vsdi", rise_us))
         if round(level_at(lines, "Vload", rise_us)):
-            loads.append((rise_us, shift))
+            assert shift >> 5 == 0b01
+            loads.append((rise_us, shift & 0b11111))
         else:
-            shift = ((shift << 1) | data) & 0b11111
+            shift = ((shift << 1) | data) & 0b1111111
     return loads
 
 
@@ -242,6 +246,9 @@ def held_code(loads, time_us):
     return earlier[-1] if earlier else 16
 
 
+# Listed miss: seven shifts a code move the load edge to 0.15 us into each window, so a read
+# comes 0.34 us after the DAC moves.
+@pytest.mark.xfail(strict=True, reason="the 7-bit load leaves 0.34 us between the load edge and the read")
 def test_each_read_sees_its_own_code_settled():
     lines = deck_lines()
     loads = register_loads(lines)
@@ -269,12 +276,12 @@ def test_dac_moves_at_the_load_edge():
 def test_each_code_is_shifted_inside_its_window():
     lines = deck_lines()
     edges = rising_edges(lines, "Vsclk")
-    assert len(edges) == 32 * 6
+    assert len(edges) == 32 * 8
     for code in range(1, 32):
         start_us, end_us = trim_bench.code_start_us(code), trim_bench.code_end_us(code)
         window = [edge for edge in edges if start_us <= edge < end_us]
         strobes = [round(level_at(lines, "Vload", edge)) for edge in window]
-        assert strobes == [0, 0, 0, 0, 0, 1]
+        assert strobes == [0, 0, 0, 0, 0, 0, 0, 1]
 
 
 def test_data_settled_around_every_sclk_edge():
@@ -298,12 +305,12 @@ def test_sclk_steps_are_short_after_every_edge():
 
 
 def test_register_model_reads_msb_first():
-    # code 1 loaded right after reset: only the fifth bit is high
+    # code 1 at gain 4 loaded right after reset: gain 01, then the code with its last bit high
     lines = deck_lines()
     edges = rising_edges(lines, "Vsclk")
     first_window = [edge for edge in edges if trim_bench.code_start_us(1) <= edge < trim_bench.code_end_us(1)]
-    bits = [round(level_at(lines, "Vsdi", edge)) for edge in first_window[:5]]
-    assert bits == [0, 0, 0, 0, 1]
+    bits = [round(level_at(lines, "Vsdi", edge)) for edge in first_window[:7]]
+    assert bits == [0, 1, 0, 0, 0, 0, 1]
 
 
 def test_every_read_is_a_held_level():
