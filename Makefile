@@ -21,7 +21,7 @@ export TMPDIR := /tmp
 .PHONY: logic layout layout-plots logic-sim flow test read signoff crossings sizing plots model-ramp model-noise model-trim clean
 .DELETE_ON_ERROR:
 
-logic: $(BUILD)/trim_logic.spice
+logic: $(BUILD)/trim_logic.spice $(BUILD)/trim_logic_cosim.vvp
 
 $(BUILD)/trim_logic.json: rtl/trim_logic.sv Makefile | $(BUILD)
 	yosys -q -l $(BUILD)/trim_logic.yosys.log -p "\
@@ -41,6 +41,12 @@ $(BUILD)/trim_logic.json: rtl/trim_logic.sv Makefile | $(BUILD)
 
 $(BUILD)/trim_logic.spice: $(BUILD)/trim_logic.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(CELLS) --top trim_logic --ports $(LOGIC_PORTS) -o $@
+
+# The same mapped netlist as an Icarus image for ngspice's d_cosim, which the trim bench runs in
+# place of the register's transistors
+$(BUILD)/trim_logic_cosim.vvp: $(BUILD)/trim_logic.json benches/trim_logic_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s trim_logic_cosim -o $@ \
+	  $(CELL_MODELS) $(BUILD)/trim_logic.gl.v benches/trim_logic_cosim.v
 
 # Each script writes build/layout/NAME.gds; Magic exits 0 on a script error, so the GDS is checked.
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)

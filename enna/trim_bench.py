@@ -8,14 +8,16 @@ from pathlib import Path
 import numpy as np
 
 from enna import staircase
-from enna.stimulus import REGISTER_BITS, SCLK_PERIOD_US, clock_pwl, pwl_text, serial_load, step_pwl
+from enna.stimulus import REGISTER_BITS, SCLK_PERIOD_US, pwl_text, serial_load, step_pwl
 from enna.trim import TrimError, search
 
 COLUMN = Path("cells/enna_column.spice")
 BENCH = Path("benches/column_bench.spice")
+REGISTER_IMAGE = Path("build/trim_logic_cosim.vvp")
 
 RESET_END_US = 1.0
 AMP_RISE_US = 1.5
+READ_WINDOW_US = 2.25
 FIRST_CODE_US = 1.0
 CODE_US = 0.5
 READ_BEFORE_US = 0.01
@@ -25,10 +27,20 @@ FRAME_NOISE_MV = 0.5
 THERMOMETER_UNITS = 31
 DECODED_TOLERANCE = 0.25
 NOMINAL_SEED = 1
+RESET_CODE = 16
 
-# code register: reset released, code 0 shifted in and loaded before amp rises
+# A mode other than gain 4 moves the DAC's local bias, which needs this long to settle
+# before the first judged level (the datasheet's mode-change latency).
+MODE_SETTLE_US = 12.0
+
+# code register: reset released, then the mode and code 16 loaded as a read loads them
 REGISTER_RESET_END_US = 0.1
-FIRST_LOAD_START_US = 0.2
+FIRST_LOAD_RISE_US = 0.2
+
+# the whole staircase at gain 4, the reset code's neighbours and the two end codes elsewhere
+FULL_WALK = tuple(range(staircase.CODES))
+END_WALK = (0, staircase.CODES - 1)
+WALK_VARIABLE = "ENNA_TRIM_WALK"
 
 DECK_NAME = "trim.sp"
 LOG_NAME = "trim.log"
@@ -39,63 +51,92 @@ class BenchError(RuntimeError):
     pass
 
 
-# Code 0 gets a longer window because amp rising moves the output by the
-# whole down span (about 67 mV), where later codes move it by one step.
-def code_start_us(code):
-    if code == 0:
-        return AMP_RISE_US
-    return AMP_RISE_US + FIRST_CODE_US + CODE_US * (code - 1)
+def start_us(gain):
+    """Time added ahead of the reset so that a newly loaded mode has settled."""
+    return 0.0 if gain == 4 else MODE_SETTLE_US
 
 
-# Each later code is shifted in at the start of its own window, and the DAC
-# moves at the load edge that follows. Code 0 is loaded while amp is still low.
-def shift_start_us(code):
-    if code == 0:
-        return FIRST_LOAD_START_US
-    return code_start_us(code)
+def reset_end_us(gain):
+    return start_us(gain) + RESET_END_US
 
 
-def sclk_rise_us(code, edge):
-    """Rising sclk edges of one code, seven shifts and then the load."""
-    return shift_start_us(code) + SCLK_PERIOD_US * (edge + 0.5)
+def amp_rise_us(gain):
+    return start_us(gain) + AMP_RISE_US
 
 
-def load_us(code):
-    return sclk_rise_us(code, REGISTER_BITS)
+def reset_read_time_us(gain=4):
+    return amp_rise_us(gain) - READ_BEFORE_US
 
 
-def code_end_us(code):
-    return AMP_RISE_US + FIRST_CODE_US + CODE_US * code
+# The reset code is read with amp high at the time after rst falls at which a read takes
+# the hold node, so the offset before trim is what an untrimmed read sees.
+def first_walk_us(gain):
+    return amp_rise_us(gain) + READ_WINDOW_US
 
 
-def read_time_us(code):
-    """End of the code's window, just ahead of the next code edge."""
-    return code_end_us(code) - READ_BEFORE_US
+def read16_time_us(gain=4):
+    return first_walk_us(gain) - READ_BEFORE_US
 
 
-def reset_read_time_us():
-    return AMP_RISE_US - READ_BEFORE_US
+# The first code gets a longer window because it moves the output by a whole span, where the
+# codes after it in a full walk move it by one step. In an end walk every code is a long jump.
+def code_windows(gain=4, codes=FULL_WALK):
+    windows = {}
+    time_us = first_walk_us(gain)
+    for index, code in enumerate(codes):
+        length = FIRST_CODE_US if index == 0 or len(codes) < staircase.CODES else CODE_US
+        windows[code] = (time_us, time_us + length)
+        time_us += length
+    return windows
 
 
-def register_sources():
-    """sclk, sdi and load PWL points for the serial load of every code."""
-    rises, sdi, load = [], [], []
-    for code in range(staircase.CODES):
-        code_rises, code_sdi, code_load = serial_load(code, sclk_rise_us(code, 0))
+def code_start_us(code, gain=4, codes=FULL_WALK):
+    return code_windows(gain, codes)[code][0]
+
+
+def code_end_us(code, gain=4, codes=FULL_WALK):
+    return code_windows(gain, codes)[code][1]
+
+
+def read_time_us(code, gain=4, codes=FULL_WALK):
+    """End of the code's window, just ahead of the next code's load edge."""
+    return code_end_us(code, gain, codes) - READ_BEFORE_US
+
+
+# Each code is shifted in during the last seven sclk periods of the window before its own, while
+# the held code stays, and the load edge at the start of its window moves the DAC.
+def load_us(code, gain=4, codes=FULL_WALK):
+    return code_start_us(code, gain, codes)
+
+
+def register_sources(gain=4, codes=FULL_WALK):
+    """sclk, sdi and load levels: the mode with code 16 after reset, then one load a code."""
+    rises, sdi, load = serial_load(RESET_CODE, FIRST_LOAD_RISE_US, gain=gain)
+    for code in codes:
+        first_us = load_us(code, gain, codes) - REGISTER_BITS * SCLK_PERIOD_US
+        code_rises, code_sdi, code_load = serial_load(code, first_us, gain=gain)
         rises += code_rises
         sdi += code_sdi
         load += code_load
-    return clock_pwl(rises, SCLK_PERIOD_US / 2), step_pwl(sdi, 0), step_pwl(load, 0)
+    return clock_edges(rises), step_pwl(sdi, 0), step_pwl(load, 0)
 
 
-# The hold switch closes in every window and opens ahead of its read, so each
-# level carries the switch's pedestal as a held read does.
-def hold_pwl():
-    windows = [(RESET_END_US, AMP_RISE_US)] + [(code_start_us(code), code_end_us(code)) for code in range(staircase.CODES)]
+def clock_edges(rises_us):
     edges = []
-    for start_us, end_us in windows:
-        edges.append((start_us + HOLD_CLOSE_AFTER_US, 1))
-        edges.append((end_us - HOLD_OPEN_BEFORE_US, 0))
+    for rise_us in rises_us:
+        edges += [(rise_us, 1), (rise_us + SCLK_PERIOD_US / 2, 0)]
+    return step_pwl(edges, 0)
+
+
+# The hold switch closes in every window and opens ahead of its read, so each level carries
+# the switch's pedestal as a held read does.
+def hold_pwl(gain=4, codes=FULL_WALK):
+    windows = [(reset_end_us(gain), amp_rise_us(gain)), (amp_rise_us(gain), first_walk_us(gain))]
+    windows += list(code_windows(gain, codes).values())
+    edges = []
+    for window_start, window_end in windows:
+        edges.append((window_start + HOLD_CLOSE_AFTER_US, 1))
+        edges.append((window_end - HOLD_OPEN_BEFORE_US, 0))
     return step_pwl(edges, 0)
 
 
@@ -103,45 +144,64 @@ def decoded_name(code):
     return "decoded_reset" if code is None else f"decoded_{code:02d}"
 
 
-def decoded_names():
-    return [decoded_name(None)] + [decoded_name(code) for code in range(staircase.CODES)]
+def decoded_names(codes=FULL_WALK):
+    return [decoded_name(None), staircase.DECODED_READ_NAME] + [decoded_name(code) for code in codes]
 
 
-# The thermometer lines count the code that the DAC sees, so a code register
-# that mis-shifts in the transient fails the bench instead of bending the staircase.
-def check_decoded(measures):
-    expected = {decoded_name(None): 16}
-    expected.update({decoded_name(code): code for code in range(staircase.CODES)})
-    for name, code in expected.items():
+def mode_names():
+    return ["mode_g1", "mode_g8"]
+
+
+# The thermometer lines count the code that the DAC sees, and the mode lines the gain that the
+# column is in, so a code register that mis-shifts fails the bench instead of bending the staircase.
+def check_decoded(measures, codes=FULL_WALK, gain=4):
+    expected = {decoded_name(None): RESET_CODE, staircase.DECODED_READ_NAME: RESET_CODE}
+    expected.update({decoded_name(code): code for code in codes})
+    expected["mode_g1"] = 1 if gain == 1 else 0
+    expected["mode_g8"] = 1 if gain == 8 else 0
+    for name, value in expected.items():
         if name not in measures:
             raise BenchError(f"{name} was not measured")
-        if abs(measures[name] - code) > DECODED_TOLERANCE:
-            raise BenchError(f"the DAC saw {measures[name]:.2f} units high where code {code} was loaded ({name})")
+        if abs(measures[name] - value) > DECODED_TOLERANCE:
+            raise BenchError(f"the column saw {measures[name]:.2f} where {value} was loaded ({name})")
 
 
-def deck_text(header, netlist, column, bench):
-    stop_us = code_end_us(staircase.CODES - 1)
-    sclk, sdi, load = register_sources()
+def deck_text(header, netlist, column, bench, register_image, gain=4, codes=FULL_WALK):
+    units = " ".join(f"u{unit}" for unit in range(THERMOMETER_UNITS + 1))
+    lines_out = " ".join(["sdo"] + [f"u{unit}" for unit in range(THERMOMETER_UNITS + 1)] + ["g1", "g1_n", "g8", "g8_n"])
+    lines_digital = " ".join(f"{name}_d" for name in lines_out.split())
+    stop_us = code_end_us(codes[-1], gain, codes)
+    sclk, sdi, load = register_sources(gain, codes)
     lines = [
-        "enna-column trim bench: reset at code 16, then the DAC walked from code 0 to 31 through the code register",
+        f"enna-column trim bench: gain {gain}, reset at code 16, then the DAC walked over "
+        f"{len(codes)} codes through the code register",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{column}"',
         f'.include "{bench}"',
         "",
-        "Xcolumn vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out enna_column",
+        f"Xcolumn vdd vss ibias vcm col rst hold out vo vo sn {units} g1 g1_n g8 g8_n enna_column_analog",
+        "",
+        "* code register: the mapped netlist in Icarus through ngspice's d_cosim, because its",
+        "* transistors, stepped through every sclk edge, took five times the rest of the run",
+        "Aregister_in [sclk sdi load reset amp] [sclk_d sdi_d load_d reset_d amp_d] register_in",
+        f"Aregister [sclk_d sdi_d load_d reset_d amp_d] [{lines_digital}] register",
+        f"Aregister_out [{lines_digital}] [{lines_out}] register_out",
+        ".model register_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})",
+        f'.model register d_cosim(simulation="ivlng" sim_args=["{register_image}"])',
+        ".model register_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.1n t_fall=0.1n)",
         "",
         "* clocks: one reset, then amp high for the whole walk and hold closed in each window",
-        f"Vrst rst_in 0 {pwl_text(step_pwl([(RESET_END_US, 0)], 1))}",
-        f"Vamp amp_in 0 {pwl_text(step_pwl([(AMP_RISE_US, 1)], 0))}",
-        f"Vhold hold_in 0 {pwl_text(hold_pwl())}",
+        f"Vrst rst_in 0 {pwl_text(step_pwl([(reset_end_us(gain), 0)], 1))}",
+        f"Vamp amp_in 0 {pwl_text(step_pwl([(amp_rise_us(gain), 1)], 0))}",
+        f"Vhold hold_in 0 {pwl_text(hold_pwl(gain, codes))}",
         "",
         "* dark pixel held in reset through the whole run, so the column input never moves",
         "Vprst prst_in 0 {vdd+0.7}",
         "Vptx ptx_in 0 0",
         "Vvrd vrd_in 0 {vdd-0.1}",
         "",
-        "* code register, one serial load a code",
+        "* mode and codes, one serial load a code",
         f"Vreset reset_in 0 {pwl_text(step_pwl([(REGISTER_RESET_END_US, 0)], 1))}",
         f"Vsclk sclk_in 0 {pwl_text(sclk)}",
         f"Vsdi sdi_in 0 {pwl_text(sdi)}",
@@ -149,16 +209,22 @@ def deck_text(header, netlist, column, bench):
         "",
         ".control",
         "set num_threads=1",
-        "save out vcm vdd " + " ".join(f"xcolumn.xcore.u{unit}" for unit in range(THERMOMETER_UNITS)),
+        "save out vcm vdd g1 g8 " + " ".join(f"u{unit}" for unit in range(THERMOMETER_UNITS)),
         f"tran 10n {stop_us:g}u",
         "let shift = v(out) - v(vcm)",
-        "let decoded = (" + " + ".join(f"v(xcolumn.xcore.u{unit})" for unit in range(THERMOMETER_UNITS)) + ")/v(vdd)",
-        f"meas tran {staircase.RESET_NAME} find shift at={reset_read_time_us():g}u",
-        f"meas tran {decoded_name(None)} find decoded at={reset_read_time_us():g}u",
+        "let decoded = (" + " + ".join(f"v(u{unit})" for unit in range(THERMOMETER_UNITS)) + ")/v(vdd)",
+        "let mode_1 = v(g1)/v(vdd)",
+        "let mode_8 = v(g8)/v(vdd)",
+        f"meas tran {staircase.RESET_NAME} find shift at={reset_read_time_us(gain):g}u",
+        f"meas tran {decoded_name(None)} find decoded at={reset_read_time_us(gain):g}u",
+        f"meas tran {staircase.READ_NAME} find shift at={read16_time_us(gain):g}u",
+        f"meas tran {staircase.DECODED_READ_NAME} find decoded at={read16_time_us(gain):g}u",
+        f"meas tran mode_g1 find mode_1 at={read16_time_us(gain):g}u",
+        f"meas tran mode_g8 find mode_8 at={read16_time_us(gain):g}u",
     ]
-    for code in range(staircase.CODES):
-        lines.append(f"meas tran {staircase.level_name(code)} find shift at={read_time_us(code):g}u")
-        lines.append(f"meas tran {decoded_name(code)} find decoded at={read_time_us(code):g}u")
+    for code in codes:
+        lines.append(f"meas tran {staircase.level_name(code)} find shift at={read_time_us(code, gain, codes):g}u")
+        lines.append(f"meas tran {decoded_name(code)} find decoded at={read_time_us(code, gain, codes):g}u")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -175,6 +241,26 @@ def existing_file(path):
     if not path.is_file():
         raise BenchError(f"{path} does not exist")
     return path
+
+
+def deck_gain():
+    text = os.environ.get("SIGNOFF_GAIN") or "4"
+    try:
+        gain = int(float(text))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_GAIN {text!r} is not a number") from None
+    if gain not in (1, 4, 8) or float(text) != gain:
+        raise BenchError(f"gain {text} is not a mode; the modes are 1, 4 and 8")
+    return gain
+
+
+# In CI the whole staircase is walked at gain 4 only; the other modes read the two end codes.
+# A recorded run outside CI asks for the whole walk in every mode.
+def walk_codes(gain):
+    walk = os.environ.get(WALK_VARIABLE, "")
+    if walk not in ("", "full"):
+        raise BenchError(f"{WALK_VARIABLE}={walk!r}; it is empty or 'full'")
+    return FULL_WALK if gain == 4 or walk == "full" else END_WALK
 
 
 def run_ngspice(run_dir, deck):
@@ -210,29 +296,37 @@ def run():
     # A nominal run has no mismatch sample and leaves SIGNOFF_SEED empty, so its
     # frame noise takes a fixed seed instead.
     seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_SEED)
+    gain = deck_gain()
+    codes = walk_codes(gain)
     column = existing_file(COLUMN)
     bench = existing_file(BENCH)
+    image = existing_file(REGISTER_IMAGE)
 
-    text = run_ngspice(run_dir, deck_text(header, netlist, column, bench))
-    check_decoded(staircase.parse_measures(text, decoded_names()))
-    measures = staircase.parse_measures(text, staircase.measure_names())
-    reset_mv, levels_mv = staircase.staircase(measures)
-    figures = staircase.dac_figures(reset_mv, levels_mv)
+    text = run_ngspice(run_dir, deck_text(header, netlist, column, bench, image, gain, codes))
+    check_decoded(staircase.parse_measures(text, decoded_names(codes) + mode_names()), codes, gain)
+    measures = staircase.parse_measures(text, staircase.measure_names(codes))
+    reset_mv, read_mv, walked_mv = staircase.staircase(measures, gain, codes)
+    figures = staircase.span_figures(reset_mv, read_mv, walked_mv)
 
-    # Each frame is the code's level plus the specification's 500 uV rms of
-    # input-referred noise, because devices are silent in transient.
-    generator = np.random.default_rng(seed)
+    if codes == FULL_WALK:
+        levels_mv = staircase.full_levels(walked_mv)
+        figures.update(staircase.step_figures(walked_mv))
 
-    def read_frame(code):
-        return levels_mv[code] + generator.normal(0.0, FRAME_NOISE_MV)
+        # Each frame is the code's level plus the specification's 500 uV rms of
+        # input-referred noise, because devices are silent in transient.
+        generator = np.random.default_rng(seed)
 
-    result = search(read_frame)
-    figures["offset_mv"] = staircase.trimmed_offset_mv(levels_mv, result.code)
-    (run_dir / SEARCH_NAME).write_text(search_report(result, seed, reset_mv, levels_mv))
+        def read_frame(code):
+            return levels_mv[code] + generator.normal(0.0, FRAME_NOISE_MV)
 
-    for name in ("offset_before_mv", "offset_mv", "dac_down_mv", "dac_up_mv", "dac_step_max_mv", "dac_step_min_mv"):
-        print(f"{name} = {figures[name]:.4f}")
-    print(f"code = {result.code}")
+        result = search(read_frame)
+        figures["offset_mv"] = staircase.trimmed_offset_mv(levels_mv, result.code)
+        (run_dir / SEARCH_NAME).write_text(search_report(result, seed, reset_mv, levels_mv))
+        figures["walk_drift_mv"] = levels_mv[RESET_CODE] - read_mv
+        figures["code"] = result.code
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
 
 
 def main():

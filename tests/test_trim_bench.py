@@ -18,7 +18,15 @@ def case_text(name):
 
 def case_levels(text=None):
     measures = staircase.parse_measures(text or case_text("trim_levels.log"), staircase.measure_names())
-    return staircase.staircase(measures)
+    reset_mv, read_mv, walked_mv = staircase.staircase(measures)
+    return reset_mv, read_mv, staircase.full_levels(walked_mv)
+
+
+def dac_figures(reset_mv, levels_mv, read_mv=0.0):
+    walked = dict(enumerate(levels_mv))
+    figures = staircase.span_figures(reset_mv, read_mv, walked)
+    figures.update(staircase.step_figures(walked))
+    return figures
 
 
 def linear_staircase(reset_mv, down_mv, steps_mv):
@@ -29,17 +37,21 @@ def linear_staircase(reset_mv, down_mv, steps_mv):
 
 
 # Known staircase
-# trim_levels.log: reset state -3.2 mV, code 0 at 16.20 mV below it, steps of
-# 1.08 mV except 1.15 mV from code 5 to 6 and 1.01 mV from code 22 to 23. So
-# code 31 sits 16.20 - 33.48 = 17.28 mV above the reset state, and code 18 at
-# -19.40 + 17 * 1.08 + 1.15 = +0.11 mV, code 17 at -0.97 mV.
+# trim_levels.log: reset state -3.2 mV, the reset code read with amp high at
+# -2.65 mV, code 0 at 16.20 mV below the reset state, steps of 1.08 mV except
+# 1.15 mV from code 5 to 6 and 1.01 mV from code 22 to 23. So code 31 sits
+# 16.20 - 33.48 = 17.28 mV above the reset state, the mean step is 33.48/31 =
+# 1.08 mV, and code 18 reads -19.40 + 17 * 1.08 + 1.15 = +0.11 mV, code 17 -0.97 mV.
 
 def test_case_staircase_figures():
-    reset_mv, levels_mv = case_levels()
-    figures = staircase.dac_figures(reset_mv, levels_mv)
+    reset_mv, read_mv, levels_mv = case_levels()
+    figures = dac_figures(reset_mv, levels_mv, read_mv)
 
     assert reset_mv == pytest.approx(-3.2)
-    assert figures["offset_before_mv"] == pytest.approx(3.2)
+    assert read_mv == pytest.approx(-2.65)
+    assert figures["offset_before_mv"] == pytest.approx(2.65)
+    assert figures["amp_shift_mv"] == pytest.approx(0.55)
+    assert figures["dac_step_mean_mv"] == pytest.approx(33.48 / 31)
     assert figures["dac_down_mv"] == pytest.approx(16.20)
     assert figures["dac_up_mv"] == pytest.approx(17.28)
     assert figures["dac_step_max_mv"] == pytest.approx(1.15)
@@ -47,7 +59,7 @@ def test_case_staircase_figures():
 
 
 def test_case_staircase_trims_to_code_18():
-    _, levels_mv = case_levels()
+    _, _, levels_mv = case_levels()
     result = search(lambda code: levels_mv[code])
 
     assert result.code == 18
@@ -58,6 +70,30 @@ def test_case_staircase_trims_to_code_18():
 def test_output_shift_is_divided_by_the_cds_gain():
     assert staircase.input_referred_mv(0.008) == pytest.approx(2.0)
     assert staircase.input_referred_mv(-0.0128) == pytest.approx(-3.2)
+    assert staircase.input_referred_mv(0.008, gain=1) == pytest.approx(8.0)
+    assert staircase.input_referred_mv(0.008, gain=8) == pytest.approx(1.0)
+
+
+def test_offset_before_trim_is_the_read_not_the_reset_state():
+    # reset state and read in both orders, so a swap shows
+    for reset_mv, read_mv in ((-0.4, 1.3), (1.3, -0.4)):
+        figures = staircase.span_figures(reset_mv, read_mv, {0: -16.0, 31: 16.0})
+        assert figures["offset_before_mv"] == pytest.approx(abs(read_mv))
+        assert figures["dac_down_mv"] == pytest.approx(abs(-16.0 - reset_mv))
+        assert figures["dac_up_mv"] == pytest.approx(16.0 - reset_mv)
+
+
+def test_mean_step_from_the_end_codes_alone():
+    figures = staircase.span_figures(0.0, 0.0, {0: -17.05, 31: 16.43})
+    assert figures["dac_step_mean_mv"] == pytest.approx(33.48 / 31)
+
+
+@pytest.mark.parametrize("missing", [0, 31])
+def test_span_without_an_end_code_fails(missing):
+    levels = {0: -16.0, 31: 16.0}
+    del levels[missing]
+    with pytest.raises(LevelError):
+        staircase.span_figures(0.0, 0.0, levels)
 
 
 def test_steps_run_from_each_code_to_the_next():
@@ -71,7 +107,7 @@ def test_largest_and_smallest_step_wherever_they_are(large_at, small_at):
     steps = [1.08] * 31
     steps[large_at] = 1.19
     steps[small_at] = 0.97
-    figures = staircase.dac_figures(-1.0, linear_staircase(-1.0, 16.74, steps))
+    figures = dac_figures(-1.0, linear_staircase(-1.0, 16.74, steps))
 
     assert figures["dac_step_max_mv"] == pytest.approx(1.19)
     assert figures["dac_step_min_mv"] == pytest.approx(0.97)
@@ -80,14 +116,14 @@ def test_largest_and_smallest_step_wherever_they_are(large_at, small_at):
 def test_negative_step_is_kept_signed():
     steps = [1.08] * 31
     steps[12] = -0.25
-    figures = staircase.dac_figures(0.0, linear_staircase(0.0, 16.74, steps))
+    figures = dac_figures(0.0, linear_staircase(0.0, 16.74, steps))
 
     assert figures["dac_step_min_mv"] == pytest.approx(-0.25)
 
 
 def test_reversed_dac_gives_negative_up_span():
     steps = [-1.08] * 31
-    figures = staircase.dac_figures(2.0, linear_staircase(2.0, -16.74, steps))
+    figures = dac_figures(2.0, linear_staircase(2.0, -16.74, steps))
 
     assert figures["dac_down_mv"] == pytest.approx(16.74)
     assert figures["dac_up_mv"] == pytest.approx(-16.74)
@@ -99,7 +135,7 @@ def test_spans_use_the_end_codes():
     steps = [1.08] * 31
     steps[0] = 1.12
     steps[30] = 1.04
-    figures = staircase.dac_figures(0.5, linear_staircase(0.5, 16.0, steps))
+    figures = dac_figures(0.5, linear_staircase(0.5, 16.0, steps))
 
     assert figures["dac_down_mv"] == pytest.approx(16.0)
     assert figures["dac_up_mv"] == pytest.approx(-16.0 + 29 * 1.08 + 1.12 + 1.04)
@@ -130,8 +166,9 @@ def test_bad_level_line_fails(new_line):
         case_levels(text)
 
 
-def test_missing_reset_level_fails():
-    text = replace_line(case_text("trim_levels.log"), "level_reset", "")
+@pytest.mark.parametrize("name", ["level_reset", "level_read"])
+def test_missing_reset_or_read_level_fails(name):
+    text = replace_line(case_text("trim_levels.log"), name, "")
     with pytest.raises(LevelError):
         case_levels(text)
 
@@ -148,10 +185,10 @@ def test_clean_log_passes_the_check():
     staircase.check_log(case_text("trim_levels.log"))
 
 
-@pytest.mark.parametrize("count", [31, 33])
-def test_wrong_number_of_levels_fails(count):
+def test_short_walk_fails_the_step_figures():
+    levels = {code: float(code) for code in range(31)}
     with pytest.raises(LevelError):
-        staircase.dac_figures(0.0, [float(code) for code in range(count)])
+        staircase.step_figures(levels)
 
 
 @pytest.mark.parametrize("bad", [math.nan, None, math.inf])
@@ -159,7 +196,7 @@ def test_non_finite_level_fails(bad):
     levels = [float(code) for code in range(32)]
     levels[9] = bad
     with pytest.raises(LevelError):
-        staircase.dac_figures(0.0, levels)
+        staircase.step_figures(dict(enumerate(levels)))
     with pytest.raises(LevelError):
         staircase.trimmed_offset_mv(levels, 9)
 
@@ -188,9 +225,10 @@ def pwl_points(source_line):
     return times, levels
 
 
-def deck_lines():
+def deck_lines(gain=4, codes=trim_bench.FULL_WALK):
     """Deck lines with continuation lines joined to the line they continue."""
-    text = trim_bench.deck_text("header.spice", "netlist.spice", "column.spice", "bench.spice")
+    text = trim_bench.deck_text("header.spice", "netlist.spice", "column.spice", "bench.spice",
+                                "register.vvp", gain, codes)
     lines = []
     for line in text.splitlines():
         if line.startswith("+ "):
@@ -221,11 +259,11 @@ def rising_edges(lines, name):
     return edges
 
 
-def register_loads(lines):
-    """(time, code) of each load edge, from the register modelled on the deck's sources.
+GAIN_CODES = {1: 0b00, 4: 0b01, 8: 0b10}
 
-    The register takes gain[1:0] ahead of the code, and every load must keep gain 4 (01).
-    """
+
+def register_loads(lines):
+    """(time, gain code, trim code) of each load edge, from a register modelled on the deck's sources."""
     times, levels = pwl_points(source(lines, "Vreset"))
     reset_end_us = next(time for time, level in zip(times, levels) if level == 0.0)
     shift = 0
@@ -234,52 +272,56 @@ def register_loads(lines):
         assert rise_us > reset_end_us
         data = round(level_at(lines, "Vsdi", rise_us))
         if round(level_at(lines, "Vload", rise_us)):
-            assert shift >> 5 == 0b01
-            loads.append((rise_us, shift & 0b11111))
+            loads.append((rise_us, shift >> 5, shift & 0b11111))
         else:
             shift = ((shift << 1) | data) & 0b1111111
     return loads
 
 
 def held_code(loads, time_us):
-    earlier = [code for load_us, code in loads if load_us < time_us]
+    earlier = [code for load_us, _, code in loads if load_us < time_us]
     return earlier[-1] if earlier else 16
 
 
-# Listed miss: seven shifts a code move the load edge to 0.15 us into each window, so a read
-# comes 0.34 us after the DAC moves.
-@pytest.mark.xfail(strict=True, reason="the 7-bit load leaves 0.34 us between the load edge and the read")
-def test_each_read_sees_its_own_code_settled():
-    lines = deck_lines()
+@pytest.mark.parametrize("gain, codes", [(4, trim_bench.FULL_WALK), (8, trim_bench.END_WALK)])
+def test_each_read_sees_its_own_code_settled(gain, codes):
+    lines = deck_lines(gain, codes)
     loads = register_loads(lines)
-    for code in range(32):
-        read_us = trim_bench.read_time_us(code)
+    for code in codes:
+        read_us = trim_bench.read_time_us(code, gain, codes)
         assert held_code(loads, read_us) == code
         assert level_at(lines, "Vamp", read_us) == 1.0
-        moved_us = max(trim_bench.load_us(code), trim_bench.AMP_RISE_US)
-        assert read_us - moved_us >= 0.35
+        moved_us = trim_bench.load_us(code, gain, codes)
+        assert read_us - moved_us >= 0.45
+
+
+@pytest.mark.parametrize("gain", [1, 4, 8])
+def test_every_load_keeps_the_mode(gain):
+    codes = trim_bench.FULL_WALK if gain == 4 else trim_bench.END_WALK
+    loads = register_loads(deck_lines(gain, codes))
+    assert {gain_code for _, gain_code, _ in loads} == {GAIN_CODES[gain]}
+    assert [code for _, _, code in loads] == [16, *codes]
 
 
 def test_dac_moves_at_the_load_edge():
     lines = deck_lines()
     loads = register_loads(lines)
 
-    assert [code for _, code in loads] == list(range(32))
-    assert loads[0][0] < trim_bench.AMP_RISE_US
-    for code in range(1, 32):
+    assert loads[0][0] < trim_bench.RESET_END_US
+    for code in range(32):
         load_us = trim_bench.load_us(code)
-        assert held_code(loads, load_us - 0.001) == code - 1
+        assert held_code(loads, load_us - 0.001) == (code - 1 if code else 16)
         assert held_code(loads, load_us + 0.001) == code
         assert trim_bench.code_start_us(code) <= load_us < trim_bench.code_end_us(code)
 
 
-def test_each_code_is_shifted_inside_its_window():
+def test_each_code_is_shifted_just_before_its_window():
     lines = deck_lines()
     edges = rising_edges(lines, "Vsclk")
-    assert len(edges) == 32 * 8
-    for code in range(1, 32):
-        start_us, end_us = trim_bench.code_start_us(code), trim_bench.code_end_us(code)
-        window = [edge for edge in edges if start_us <= edge < end_us]
+    assert len(edges) == 33 * 8
+    for code in range(32):
+        start_us = trim_bench.code_start_us(code)
+        window = [edge for edge in edges if start_us - 0.2 < edge <= start_us + 0.001]
         strobes = [round(level_at(lines, "Vload", edge)) for edge in window]
         assert strobes == [0, 0, 0, 0, 0, 0, 0, 1]
 
@@ -292,31 +334,23 @@ def test_data_settled_around_every_sclk_edge():
             assert before == at == after
 
 
-def test_sclk_steps_are_short_after_every_edge():
-    lines = deck_lines()
-    times, levels = pwl_points(source(lines, "Vsclk"))
-    for start, end, before, after in zip(times, times[1:], levels, levels[1:]):
-        if before in (0.0, 1.0) and after not in (before,) and end - start > 0.0002:
-            raise AssertionError(f"sclk edge from {start} us without paced points")
-    for edge in rising_edges(lines, "Vsclk"):
-        inside = [time for time in times if edge <= time <= edge + 0.0011]
-        gaps = np.diff(inside)
-        assert len(inside) >= 11 and gaps.max() <= 0.000101
-
-
 def test_register_model_reads_msb_first():
-    # code 1 at gain 4 loaded right after reset: gain 01, then the code with its last bit high
+    # code 1 at gain 4: gain 01, then the code with its last bit high
     lines = deck_lines()
     edges = rising_edges(lines, "Vsclk")
-    first_window = [edge for edge in edges if trim_bench.code_start_us(1) <= edge < trim_bench.code_end_us(1)]
-    bits = [round(level_at(lines, "Vsdi", edge)) for edge in first_window[:7]]
+    start_us = trim_bench.code_start_us(1)
+    window = [edge for edge in edges if start_us - 0.2 < edge < start_us - 0.001]
+    bits = [round(level_at(lines, "Vsdi", edge)) for edge in window]
     assert bits == [0, 1, 0, 0, 0, 0, 1]
 
 
-def test_every_read_is_a_held_level():
-    lines = deck_lines()
-    reads = [(trim_bench.RESET_END_US, trim_bench.reset_read_time_us())]
-    reads += [(trim_bench.code_start_us(code), trim_bench.read_time_us(code)) for code in range(32)]
+@pytest.mark.parametrize("gain, codes", [(4, trim_bench.FULL_WALK), (1, trim_bench.END_WALK)])
+def test_every_read_is_a_held_level(gain, codes):
+    lines = deck_lines(gain, codes)
+    reads = [(trim_bench.reset_end_us(gain), trim_bench.reset_read_time_us(gain)),
+             (trim_bench.amp_rise_us(gain), trim_bench.read16_time_us(gain))]
+    reads += [(trim_bench.code_start_us(code, gain, codes), trim_bench.read_time_us(code, gain, codes))
+              for code in codes]
     for start_us, read_us in reads:
         assert level_at(lines, "Vhold", read_us) == 0.0
         assert level_at(lines, "Vhold", read_us - 0.05) == 0.0
@@ -334,6 +368,25 @@ def test_reset_read_after_rst_falls_and_before_amp_rises():
     assert read_us - trim_bench.RESET_END_US >= 0.45
 
 
+def test_reset_code_read_as_a_read_takes_it():
+    # a read takes the hold node 2.65 us after rst falls, with amp high and code 16 held
+    lines = deck_lines()
+    loads = register_loads(lines)
+    read_us = trim_bench.read16_time_us()
+
+    assert held_code(loads, read_us) == 16
+    assert level_at(lines, "Vamp", read_us) == 1.0
+    assert 2.6 <= read_us - trim_bench.RESET_END_US <= 2.8
+
+
+@pytest.mark.parametrize("gain", [1, 8])
+def test_a_new_mode_settles_before_the_first_judged_level(gain):
+    lines = deck_lines(gain, trim_bench.END_WALK)
+    mode_load_us = register_loads(lines)[0][0]
+    assert level_at(lines, "Vrst", trim_bench.MODE_SETTLE_US) == 1.0
+    assert trim_bench.reset_read_time_us(gain) - mode_load_us >= trim_bench.MODE_SETTLE_US
+
+
 def test_deck_measures_and_saves():
     lines = deck_lines()
     text = "\n".join(lines)
@@ -343,23 +396,34 @@ def test_deck_measures_and_saves():
     assert float(measures[-1][1]) == pytest.approx(trim_bench.read_time_us(31))
     assert "set num_threads=1" in lines
     saved = next(line for line in lines if line.startswith("save ")).split()[1:]
-    assert saved[:3] == ["out", "vcm", "vdd"]
-    assert saved[3:] == [f"xcolumn.xcore.u{unit}" for unit in range(31)]
-    decoded = re.findall(r"^meas tran (\w+) find decoded at=([\d.]+)u$", text, re.MULTILINE)
+    assert saved[:5] == ["out", "vcm", "vdd", "g1", "g8"]
+    assert saved[5:] == [f"u{unit}" for unit in range(31)]
+    decoded = re.findall(r"^meas tran (decoded_\w+) find decoded at=([\d.]+)u$", text, re.MULTILINE)
     assert [name for name, _ in decoded] == trim_bench.decoded_names()
     assert [at for _, at in decoded] == [at for _, at in measures]
     assert [line for line in lines if line.startswith(".include")] == [
         '.include "header.spice"', '.include "netlist.spice"',
         '.include "column.spice"', '.include "bench.spice"',
     ]
+    assert 'sim_args=["register.vvp"]' in text
     stop_us = float(re.search(r"^tran \S+ ([\d.]+)u$", text, re.MULTILINE).group(1))
     assert stop_us > trim_bench.read_time_us(31)
+
+
+def test_register_lines_in_the_cosim_port_order():
+    # d_cosim takes the top module's ports in order: sdo, u0 to u31, then the mode lines
+    lines = deck_lines()
+    bridge = source(lines, "Aregister_out")
+    analog = re.findall(r"\[([^\]]*)\]", bridge)[1].split()
+    assert analog == ["sdo"] + [f"u{unit}" for unit in range(32)] + ["g1", "g1_n", "g8", "g8_n"]
+    ports = re.findall(r"output (\w+)", (Path(__file__).parent.parent / "benches" / "trim_logic_cosim.v").read_text())
+    assert ports == analog
 
 
 # Code seen by the DAC
 
 def decoded_measures(**changes):
-    measures = {trim_bench.decoded_name(None): 16.0}
+    measures = {trim_bench.decoded_name(None): 16.0, "decoded_read": 16.0, "mode_g1": 0.0, "mode_g8": 0.0}
     measures.update({trim_bench.decoded_name(code): float(code) for code in range(32)})
     measures.update(changes)
     return measures
@@ -371,12 +435,20 @@ def test_decoded_codes_pass_within_a_quarter_unit():
 
 @pytest.mark.parametrize(
     "changes",
-    [{"decoded_07": 8.0}, {"decoded_reset": 0.0}, {"decoded_31": 30.6}, {"decoded_16": 15.7}],
-    ids=["one-high", "reset-not-16", "last-low", "half-swing"],
+    [{"decoded_07": 8.0}, {"decoded_reset": 0.0}, {"decoded_31": 30.6}, {"decoded_16": 15.7},
+     {"decoded_read": 15.0}, {"mode_g8": 1.0}, {"mode_g1": 0.5}],
+    ids=["one-high", "reset-not-16", "last-low", "half-swing", "read-not-16", "wrong-mode", "undefined-mode"],
 )
 def test_wrong_decoded_code_fails(changes):
     with pytest.raises(trim_bench.BenchError):
         trim_bench.check_decoded(decoded_measures(**changes))
+
+
+def test_mode_lines_follow_the_gain():
+    trim_bench.check_decoded(decoded_measures(mode_g8=1.0), gain=8)
+    trim_bench.check_decoded(decoded_measures(mode_g1=1.0), gain=1)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.check_decoded(decoded_measures(), gain=8)
 
 
 def test_missing_decoded_code_fails():
@@ -402,8 +474,10 @@ def bench_environment(monkeypatch, tmp_path):
         (tmp_path / name).write_text("* stand-in\n")
     (tmp_path / "cells").mkdir()
     (tmp_path / "benches").mkdir()
+    (tmp_path / "build").mkdir()
     (tmp_path / trim_bench.COLUMN).write_text("* stand-in\n")
     (tmp_path / trim_bench.BENCH).write_text("* stand-in\n")
+    (tmp_path / trim_bench.REGISTER_IMAGE).write_text("stand-in\n")
     run_dir = tmp_path / "run"
     run_dir.mkdir()
     monkeypatch.chdir(tmp_path)
@@ -411,6 +485,8 @@ def bench_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
     monkeypatch.setenv("SIGNOFF_SEED", "5")
+    monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    monkeypatch.delenv(trim_bench.WALK_VARIABLE, raising=False)
     return run_dir
 
 
@@ -421,8 +497,9 @@ def test_command_prints_figures(monkeypatch, tmp_path, capsys):
     assert trim_bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
-    assert float(printed["offset_before_mv"]) == pytest.approx(3.2)
+    assert float(printed["offset_before_mv"]) == pytest.approx(2.65)
     assert float(printed["dac_down_mv"]) == pytest.approx(16.2)
+    assert float(printed["dac_step_mean_mv"]) == pytest.approx(1.08)
     assert float(printed["dac_up_mv"]) == pytest.approx(17.28)
     assert float(printed["dac_step_max_mv"]) == pytest.approx(1.15)
     assert float(printed["dac_step_min_mv"]) == pytest.approx(1.01)
@@ -481,6 +558,58 @@ def test_nominal_run_uses_the_fixed_seed(monkeypatch, tmp_path, capsys, empty):
 def test_command_fails_when_ngspice_fails(monkeypatch, tmp_path, capsys):
     # The stand-in includes define nothing, so ngspice meets an unknown subcircuit
     bench_environment(monkeypatch, tmp_path)
+
+    assert trim_bench.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_other_mode_reads_the_end_codes_at_its_gain(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_GAIN", "8")
+    decks = []
+    text = replace_line(case_text("trim_levels.log"), "mode_g8", "mode_g8             =  1.000000e+00")
+
+    def run(directory, deck):
+        decks.append(deck)
+        return text
+
+    monkeypatch.setattr(trim_bench, "run_ngspice", run)
+
+    assert trim_bench.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the same output levels referred through a gain of 8 in place of 4
+    assert float(printed["dac_down_mv"]) == pytest.approx(8.1)
+    assert float(printed["dac_up_mv"]) == pytest.approx(8.64)
+    assert float(printed["dac_step_mean_mv"]) == pytest.approx(0.54)
+    assert float(printed["offset_before_mv"]) == pytest.approx(1.325)
+    assert "dac_step_max_mv" not in printed and "offset_mv" not in printed
+    assert "level_17" not in decks[0] and "level_31" in decks[0]
+
+
+def test_other_mode_with_the_gain_4_mode_lines_fails(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_GAIN", "1")
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: case_text("trim_levels.log"))
+
+    assert trim_bench.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_GAIN", "2"), ("SIGNOFF_GAIN", "four"),
+                                         ("SIGNOFF_GAIN", "4.5"), ("ENNA_TRIM_WALK", "half")])
+def test_garbled_mode_or_walk_fails(monkeypatch, tmp_path, capsys, name, value):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv(name, value)
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: case_text("trim_levels.log"))
+
+    assert trim_bench.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_missing_register_image_fails(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    (tmp_path / trim_bench.REGISTER_IMAGE).unlink()
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: case_text("trim_levels.log"))
 
     assert trim_bench.main() != 0
     assert capsys.readouterr().out == ""
