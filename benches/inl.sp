@@ -45,9 +45,15 @@ reset
 * nine reads
 tran 2n 36u
 let nreads = 9
+let first_row = 0
+let output_span = 0.8
 .include read_measure.spice
 
 .include inl_fit.spice
+if levels_ok > 0
+  let swing_max_mv = 1e3*vecmax(swing)
+  echo "swing_max_mv = $&swing_max_mv"
+end
 end
 .endc
 .end

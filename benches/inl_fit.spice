@@ -1,5 +1,5 @@
 * inl_fit: deviation of the held output from the line through the first and last rows, as a
-* share of the 0.8 V span, against the column swing, and the largest column swing
+* share of the output span in output_span, against the column swing
 let swing = vrst - vsig
 let output = vout - vref
 let last = nreads - 1
@@ -13,9 +13,7 @@ while k < nreads
   let k = k + 1
 end
 if levels_ok > 0
-  let inl_pct = 100*vecmax(abs(deviation))/0.8
+  let inl_pct = 100*vecmax(abs(deviation))/output_span
   echo "gain = $&slope"
   echo "inl_pct = $&inl_pct"
-  let swing_max_mv = 1e3*vecmax(swing)
-  echo "swing_max_mv = $&swing_max_mv"
 end

@@ -46,6 +46,8 @@ reset
 * six reads
 tran 2n 24u
 let nreads = 6
+let first_row = 0
+let cds_gain = 4
 .include read_measure.spice
 
 .include read_error.spice

@@ -1,7 +1,7 @@
-* read_error: worst input-referred error against vcm + 4 (Vrst - Vsig), the hold pedestal and the
-* largest column swing
-let error = abs(vout - vref - 4*(vrst - vsig))/4
-let pedestal = abs(vout - vtrack)/4
+* read_error: worst input-referred error against vcm + G (Vrst - Vsig), with G in cds_gain, the
+* hold pedestal and the largest column swing
+let error = abs(vout - vref - cds_gain*(vrst - vsig))/cds_gain
+let pedestal = abs(vout - vtrack)/cds_gain
 let k = 0
 while k < nreads
   let row_swing = 1e3*(vrst[k] - vsig[k])

@@ -1,5 +1,5 @@
 * read_measure: per-read levels into vectors vrst, vsig, vout, vref and vtrack
-* Needs nreads set and a finished transient. Vrst is taken just before rst falls, Vsig and the
+* Needs nreads and first_row (the row index of the first read) set and a finished transient. Vrst is taken just before rst falls, Vsig and the
 * held output after hold has fallen and its edge has settled, so the pedestal is included, and
 * vtrack is the output just before hold falls. A failed measure keeps its old value, so each
 * level starts at 1e30 and levels_ok drops to 0 if one is still there.
@@ -11,9 +11,9 @@ let vtrack = vector(nreads)
 let levels_ok = 1
 let k = 0
 while k < nreads
-  let t_rst = 4e-6*k + 0.99e-6
-  let t_track = 4e-6*k + 3.59e-6
-  let t_held = 4e-6*k + 3.65e-6
+  let t_rst = 4e-6*(k + first_row) + 0.99e-6
+  let t_track = 4e-6*(k + first_row) + 3.59e-6
+  let t_held = 4e-6*(k + first_row) + 3.65e-6
   let level_rst = 1e30
   let level_sig = 1e30
   let level_out = 1e30

@@ -38,6 +38,7 @@ reset
 * three reads
 tran 2n 12u
 let nrows = 3
+let first_row = 0
 .include settle_error.spice
 end
 .endc

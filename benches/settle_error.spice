@@ -1,13 +1,14 @@
-* settle_error: hold-node error 3.0 us into rows 1 to nrows - 1 against the level at hold's fall,
+* settle_error: hold-node error 3.0 us into rows 1 to nrows - 1, counted from first_row, against
+* the level at hold's fall,
 * as a share of the step from the previous row's held level, and the smallest step
 let worst = 0
 let least_step = 1e30
 let levels_ok = 1
 let k = 1
 while k < nrows
-  let t_before = 4e-6*k - 0.35e-6
-  let t_check = 4e-6*k + 3.0e-6
-  let t_fall = 4e-6*k + 3.599e-6
+  let t_before = 4e-6*(k + first_row) - 0.35e-6
+  let t_check = 4e-6*(k + first_row) + 3.0e-6
+  let t_fall = 4e-6*(k + first_row) + 3.599e-6
   let level_before = 1e30
   let level_check = 1e30
   let level_fall = 1e30

@@ -51,7 +51,7 @@ def run_deck(tmp_path, sources, stop_us, setup, fragments, finish=()):
 
 def read_figures(tmp_path, rows, nreads=None):
     nreads = len(rows) if nreads is None else nreads
-    return run_deck(tmp_path, read_sources(rows), ROW_US * len(rows), [f"let nreads = {nreads}"],
+    return run_deck(tmp_path, read_sources(rows), ROW_US * len(rows), [f"let nreads = {nreads}", "let first_row = 0", "let cds_gain = 4"],
                     ["read_measure.spice", "read_error.spice"])
 
 
@@ -91,7 +91,8 @@ def test_read_with_a_missing_row_gives_no_figure(tmp_path):
 def test_read_without_the_hold_node_gives_no_figure(tmp_path):
     sources = [line for line in read_sources([SMALL_ROW, LARGE_ROW]) if not line.startswith("Vout")]
     sources.append("Vother other 0 0.5")
-    figures, text = run_deck(tmp_path, sources, 8.0, ["let nreads = 2"], ["read_measure.spice", "read_error.spice"])
+    figures, text = run_deck(tmp_path, sources, 8.0, ["let nreads = 2", "let first_row = 0", "let cds_gain = 4"],
+                             ["read_measure.spice", "read_error.spice"])
     assert "error_mv" not in figures
     assert "is missing" in text
 
@@ -104,19 +105,17 @@ def inl_rows(outputs):
 def test_inl_is_the_largest_deviation_from_the_end_point_line(tmp_path, middle):
     # gain 4.02 between the ends, so the line is not the ideal one
     outputs = [(0.0, 0.0), (0.05, 4.02 * 0.05 + middle[0]), (0.15, 4.02 * 0.15 + middle[1]), (0.2, 4.02 * 0.2)]
-    figures, _ = run_deck(tmp_path, read_sources(inl_rows(outputs)), ROW_US * 4, ["let nreads = 4"],
+    figures, _ = run_deck(tmp_path, read_sources(inl_rows(outputs)), ROW_US * 4, ["let nreads = 4", "let first_row = 0", "let output_span = 0.8"],
                           ["read_measure.spice", "inl_fit.spice"])
     assert figures["gain"] == pytest.approx(4.02, abs=1e-3)
     assert figures["inl_pct"] == pytest.approx(0.1, abs=0.002)
-    assert figures["swing_max_mv"] == pytest.approx(200.0, abs=0.02)
 
 
 def test_inl_with_a_missing_row_gives_no_figure(tmp_path):
     outputs = [(0.0, 0.0), (0.1, 0.4), (0.2, 0.8)]
-    figures, text = run_deck(tmp_path, read_sources(inl_rows(outputs)), ROW_US * 3, ["let nreads = 4"],
+    figures, text = run_deck(tmp_path, read_sources(inl_rows(outputs)), ROW_US * 3, ["let nreads = 4", "let first_row = 0", "let output_span = 0.8"],
                              ["read_measure.spice", "inl_fit.spice"])
     assert "inl_pct" not in figures
-    assert "swing_max_mv" not in figures
     assert "a level of row 3 is missing" in text
 
 
@@ -128,20 +127,20 @@ SLOW_FALL = [(0.5, 0.5), (1.2996, 1.3), (0.5008, 0.5)]
 
 @pytest.mark.parametrize("levels", [SLOW_RISE, SLOW_FALL])
 def test_settling_takes_the_worse_step(tmp_path, levels):
-    figures, _ = run_deck(tmp_path, settle_sources(levels), ROW_US * 3, ["let nrows = 3"], ["settle_error.spice"])
+    figures, _ = run_deck(tmp_path, settle_sources(levels), ROW_US * 3, ["let nrows = 3", "let first_row = 0"], ["settle_error.spice"])
     assert figures["error_pct"] == pytest.approx(0.1, abs=0.002)
 
 
 # settled rows whose rise and fall differ by 10 mV, the smaller one first and then second
 @pytest.mark.parametrize("levels", [[(0.5, 0.5), (1.3, 1.3), (0.49, 0.49)], [(0.5, 0.5), (1.31, 1.31), (0.51, 0.51)]])
 def test_settle_step_is_the_smaller_step(tmp_path, levels):
-    figures, _ = run_deck(tmp_path, settle_sources(levels), ROW_US * 3, ["let nrows = 3"], ["settle_error.spice"])
+    figures, _ = run_deck(tmp_path, settle_sources(levels), ROW_US * 3, ["let nrows = 3", "let first_row = 0"], ["settle_error.spice"])
     assert figures["step_v"] == pytest.approx(0.8, abs=1e-4)
     assert figures["error_pct"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_settling_with_a_missing_row_gives_no_figure(tmp_path):
-    figures, text = run_deck(tmp_path, settle_sources(SLOW_RISE), ROW_US * 2, ["let nrows = 3"], ["settle_error.spice"])
+    figures, text = run_deck(tmp_path, settle_sources(SLOW_RISE), ROW_US * 2, ["let nrows = 3", "let first_row = 0"], ["settle_error.spice"])
     assert "error_pct" not in figures
     assert "step_v" not in figures
     assert "a level of row 2 is missing" in text
@@ -196,3 +195,42 @@ def test_calibration_out_of_range_fails(tmp_path, row):
     figures, text = calibrate(tmp_path, [LOW_GAIN, row])
     assert "first" not in figures
     assert "row 1 swing" in text and "is out of range" in text
+
+
+# Modes and later rows
+
+def test_read_error_at_another_gain_and_a_later_first_row(tmp_path):
+    # two idle rows, then reads at a gain of 8: 100 mV read 1.6 mV short at the output is 0.2 mV
+    idle = (1.6, 1.6, 0.5, 0.5)
+    rows = [idle, idle, (1.6, 1.6, 0.5008, 0.5008), (1.6, 1.5, 1.2984, 1.2984)]
+    figures, _ = run_deck(tmp_path, read_sources(rows), ROW_US * 4,
+                          ["let nreads = 2", "let first_row = 2", "let cds_gain = 8"],
+                          ["read_measure.spice", "read_error.spice"])
+    assert figures["error_mv"] == pytest.approx(0.2, abs=0.005)
+    assert figures["swing_max_mv"] == pytest.approx(100.0, abs=0.02)
+
+
+def test_read_error_at_gain_1_is_not_divided_by_4(tmp_path):
+    rows = [(1.7, 1.7, 0.5, 0.5), (1.7, 1.3, 0.898, 0.898)]
+    figures, _ = run_deck(tmp_path, read_sources(rows), ROW_US * 2,
+                          ["let nreads = 2", "let first_row = 0", "let cds_gain = 1"],
+                          ["read_measure.spice", "read_error.spice"])
+    assert figures["error_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_inl_against_the_mode_span(tmp_path):
+    # 0.4 mV off the line over a 0.4 V span is 0.1%, where the 0.8 V span would give 0.05%
+    outputs = [(0.0, 0.0), (0.2, 0.2004), (0.4, 0.4)]
+    figures, _ = run_deck(tmp_path, read_sources(inl_rows(outputs)), ROW_US * 3,
+                          ["let nreads = 3", "let first_row = 0", "let output_span = 0.4"],
+                          ["read_measure.spice", "inl_fit.spice"])
+    assert figures["inl_pct"] == pytest.approx(0.1, abs=0.002)
+
+
+def test_settling_counted_from_a_later_row(tmp_path):
+    # rows 0 and 1 idle at 0.5 V with an unsettled rise that must not be judged
+    levels = [(0.5, 0.5), (0.6, 0.5), (0.5, 0.5), (1.2992, 1.3)]
+    figures, _ = run_deck(tmp_path, settle_sources(levels), ROW_US * 4, ["let nrows = 2", "let first_row = 2"],
+                          ["settle_error.spice"])
+    assert figures["error_pct"] == pytest.approx(0.1, abs=0.002)
+    assert figures["step_v"] == pytest.approx(0.8, abs=1e-4)
