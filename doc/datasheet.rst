@@ -78,31 +78,57 @@ switch's pedestal.
 Loading the trim code
 ---------------------
 
-The code register holds the 5-bit trim code, and the decoder applies it only while ``amp`` is
-high. A new code is shifted in while ``load`` is low and then copied across with one more rising
-``sclk`` while ``load`` is high. The shift register does not move during that edge.
+The code register holds a 2-bit gain code and the 5-bit trim code. The trim decoder applies the
+code only while ``amp`` is high, and the gain decoder drives the mode lines from the held register
+whatever ``amp`` does. A new word is shifted in while ``load`` is low and then copied across with
+one more rising ``sclk`` while ``load`` is high. The shift register does not move during that edge.
 
-=============  =======  ============  ==========================================
-Register       Bits     After reset   Written by
-=============  =======  ============  ==========================================
-shift          5        0             rising ``sclk`` with ``load`` low, from ``sdi``
-code           5        16            rising ``sclk`` with ``load`` high, from shift
-=============  =======  ============  ==========================================
+=============  =======  ====================  ==========================================
+Register       Bits     After reset           Written by
+=============  =======  ====================  ==========================================
+shift          7        0                     rising ``sclk`` with ``load`` low, from ``sdi``
+held           7        gain 01, code 16      rising ``sclk`` with ``load`` high, from shift
+=============  =======  ====================  ==========================================
 
-Loading code 21 (binary 10101) into one column:
+The gain code goes in first, and each field is sent MSB first:
+
+===========  ==========  ===========  ===========
+Shift order  Held bit    Field        After reset
+===========  ==========  ===========  ===========
+1            6           gain[1]      0
+2            5           gain[0]      1
+3            4           code[4]      1
+4            3           code[3]      0
+5            2           code[2]      0
+6            1           code[1]      0
+7            0           code[0]      0
+===========  ==========  ===========  ===========
+
+=========  ========================  ====  ======  ====  ======
+gain[1:0]  Mode                      g1    g1_n    g8    g8_n
+=========  ========================  ====  ======  ====  ======
+00         gain 1                    1     0       0     1
+01         gain 4, after reset       0     1       0     1
+10         gain 8                    0     1       1     0
+11         no mode, reads as gain 4  0     1       0     1
+=========  ========================  ====  ======  ====  ======
+
+Loading gain 8 (10) and code 21 (10101) into one column:
 
 ====  ======  =====  =============================================
 Edge  load    sdi    Result after the rising sclk
 ====  ======  =====  =============================================
-1     0       1      shift = 00001
-2     0       0      shift = 00010
-3     0       1      shift = 00101
-4     0       0      shift = 01010
-5     0       1      shift = 10101, sdo = 1
-6     1       x      code = 21
+1     0       1      shift = 0000001
+2     0       0      shift = 0000010
+3     0       1      shift = 0000101
+4     0       0      shift = 0001010
+5     0       1      shift = 0010101
+6     0       0      shift = 0101010
+7     0       1      shift = 1010101, sdo = 1
+8     1       x      gain = 10 (gain 8), code = 21
 ====  ======  =====  =============================================
 
-With columns chained ``sdo`` to ``sdi``, five edges are needed a column, and the first five bits
+With columns chained ``sdo`` to ``sdi``, seven edges are needed a column, and the first seven bits
 shifted end up in the column farthest along the chain. We load while ``amp`` is low (between
 3.70 us and the next row's 1.02 us), because a code that changes while ``amp`` is high moves
 ``out`` in the middle of a read. After power-up ``reset`` must be pulsed, and the column then
