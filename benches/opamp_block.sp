@@ -9,8 +9,13 @@ Vss vss 0 0
 Ibias vdd ibias 30u
 Vcm inp 0 0.5
 
+* Mode lines
+.param gain = 4
+Vg1 g1 0 {gain == 1 ? vdd : 0}
+Vg1_n g1_n 0 {gain == 1 ? 0 : vdd}
+
 * Device under test
-Xamp inp inn out ibias vbn d1 d2 vdd vss opamp
+Xamp inp inn out ibias vbn d1 d2 g1 g1_n vdd vss opamp
 
 * DC servo
 * The servo drives inn to vcm + (out - target) through a pole near 1e-10 Hz, which holds the

@@ -6,12 +6,19 @@ Vss vss 0 0
 Ibias vdd ibias 30u
 Vcm inp 0 0.5
 
+* Mode lines
+.param gain = 4
+Vg1 g1 0 {gain == 1 ? vdd : 0}
+Vg1_n g1_n 0 {gain == 1 ? 0 : vdd}
+Vg8 g8 0 {gain == 8 ? vdd : 0}
+Vg8_n g8_n 0 {gain == 8 ? 0 : vdd}
+
 * Device under test with the trim DAC at its reset code 16
-Xamp inp inn out ibias vbn d1 d2 vdd vss opamp
+Xamp inp inn out ibias vbn d1 d2 g1 g1_n vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vss trim_dac
++ g1 g1_n g8 g8_n vdd vss trim_dac
 
 * DC servo
 * The servo drives inn to vcm + (out - target) through a pole near 1e-10 Hz, which holds the

@@ -6,7 +6,7 @@
 #   bottom      vss bus (metal 2), XMRF1/2 filter devices, NMOS bias row
 #   middle      native input pair (2 x 6, guard ring) and native cascodes beside it
 #   top         one n-well: second stage XM6, mirror load XM3/XM4, XM5P
-#   right       XRB, XRZ, out trunk, then XCC over XCF on metal 3/4
+#   right       XRB, XRZ, the gain-1 switch, out trunk, XCC over XCF, then XCX1 over XCX2
 # Layers: metal 1 runs vertically inside devices, metal 2 horizontally, metal 3 vertically.
 
 units microns
@@ -137,55 +137,60 @@ set Y1 34.7            ;# upper row of the input pair
 set Yp 52.2            ;# PMOS row
 # trunks between pair and cascodes, right of the cascodes, and on the right
 set xX1 24.5; set xX2 25.7
-set xD1 35.1; set xD2 36.3; set xVCAS 37.5
-set xOUT 47.2
+set xD1 35.1; set xD2 36.3; set xVCAS 48.3
+set xOUT 58.6
+set xVBS 59.6          ;# vbs stack up to XCF's top plate
+set RIGHT 122.5        ;# block right edge
 
 # ================================================================ NMOS bias row
-# Every vbn unit in one row: one 17-finger nfet_01v8 4/2, fingers XM7A-D, XMT0-1, XMB0-5,
-# XM7E-H, XM5N. One diffusion and one orientation for all, and the bias diode XMB0-5 in the
+# Every vbn unit in one row: one 22-finger nfet_01v8 4/2, fingers XMT2, XM7A-F, XMT0-1, XMB0-5,
+# XM7G-L, XM5N. One diffusion and one orientation for all, and the bias diode XMB0-5 in the
 # middle, so that each copy sits as near the diode as the row allows and a gradient along
-# the row shifts the copies on both sides of it in opposite directions.
-set XBc 25.845
-dev XBIAS sky130_fd_pr__nfet_01v8 $XBc $Yb w 4 l 2 nf 17 guard 1
+# the row shifts the two XM7 groups on either side of it in opposite directions. The tail
+# and XM5N each have an odd finger, which only an end of the row can hold, so drains are on
+# the even strips and sources on the odd ones.
+set XBc 31.57
+dev XBIAS sky130_fd_pr__nfet_01v8 $XBc $Yb w 4 l 2 nf 22 guard 1
 set t1 [expr {$Yb + 1.4}]   ;# out
 set t2 [expr {$Yb + 0.55}]  ;# tail (left), vcas (right)
 set t3 [expr {$Yb - 0.3}]   ;# vbn
 set t4 [expr {$Yb - 1.15}]  ;# vss
 set ySBS [expr {$Yb - 3.6}] ;# vbs track below the row
 set yVBN [expr {$Yb + 3.5}] ;# vbn track above the row
-# sources (even strips) to vss
-for {set k 0} {$k <= 16} {incr k 2} { via1 [sx XBIAS $k] $t4 }
-H m2 [sx XBIAS 0] $xOUT $t4 $W2
+# sources (odd strips) to vss
+for {set k 1} {$k <= 21} {incr k 2} { via1 [sx XBIAS $k] $t4 }
+H m2 [sx XBIAS 1] $xOUT $t4 $W2
 # drains
-foreach k {1 3 13 15} { via1 [sx XBIAS $k] $t1 }
-H m2 [sx XBIAS 1] $xOUT $t1 $W2
-via1 [sx XBIAS 5] $t2
-H m2 $xTAIL [sx XBIAS 5] $t2 $W2
-foreach k {7 9 11} {
+foreach k {2 4 6 16 18 20} { via1 [sx XBIAS $k] $t1 }
+H m2 [sx XBIAS 2] $xOUT $t1 $W2
+foreach k {0 8} { via1 [sx XBIAS $k] $t2 }
+H m2 $xTAIL [sx XBIAS 8] $t2 $W2
+foreach k {10 12 14} {
     via1 [sx XBIAS $k] $t3
     V m1 [sx XBIAS $k] [expr {$Yb + 1.8}] [padY XBIAS 1] 0.23
 }
-H m2 0 [sx XBIAS 11] $t3 $W2
-via1 [sx XBIAS 17] $t2
-H m2 $xVCAS [sx XBIAS 17] $t2 $W2
-# gates: vbn on top for fingers 4..11, vbs at the bottom for 0..3 and 12..15, 16 on top alone
+H m2 0 [sx XBIAS 14] $t3 $W2
+via1 [sx XBIAS 22] $t2
+H m2 $xVCAS [sx XBIAS 22] $t2 $W2
+# gates: vbn on top for fingers 7..14, 0 and 21 on top alone, vbs at the bottom for 1..6 and 15..20
 set h [padHalf XBIAS]
-H m1 [expr {[gx XBIAS 4]-$h}] [expr {[gx XBIAS 11]+$h}] [padY XBIAS 1] 0.23
-H m1 [expr {[gx XBIAS 0]-$h}] [expr {[gx XBIAS 3]+$h}] [padY XBIAS -1] 0.23
-H m1 [expr {[gx XBIAS 12]-$h}] [expr {[gx XBIAS 15]+$h}] [padY XBIAS -1] 0.23
-foreach k {10 16} {
+H m1 [expr {[gx XBIAS 7]-$h}] [expr {[gx XBIAS 14]+$h}] [padY XBIAS 1] 0.23
+H m1 [expr {[gx XBIAS 1]-$h}] [expr {[gx XBIAS 6]+$h}] [padY XBIAS -1] 0.23
+H m1 [expr {[gx XBIAS 15]-$h}] [expr {[gx XBIAS 20]+$h}] [padY XBIAS -1] 0.23
+foreach k {0 11 21} {
     V m1 [gx XBIAS $k] [padY XBIAS 1] $yVBN 0.3
     via1 [gx XBIAS $k] $yVBN
 }
-H m2 [gx XBIAS 10] [gx XBIAS 16] $yVBN $W2
-foreach k {1 13} {
+H m2 [gx XBIAS 0] [gx XBIAS 21] $yVBN $W2
+foreach k {1 15} {
     V m1 [gx XBIAS $k] [padY XBIAS -1] $ySBS 0.3
     via1 [gx XBIAS $k] $ySBS
 }
-# guard ring to the source at strip 0
-set xr [expr {$XBc - 20.035}]
-H m1 $xr [sx XBIAS 0] $Yb 0.3
-mcon $xr $Yb
+# guard ring onto the vss track, since strip 0 is a drain
+set xr [expr {$XBc - 25.76}]
+mcon $xr $t4
+via1 $xr $t4
+H m2 $xr [sx XBIAS 1] $t4 $W2
 
 # ================================================================ XMRF1, XMRF2
 # Two 1/20 triode segments in series in one diffusion: vbn | vbm | vbs, gates on vdd.
@@ -200,11 +205,11 @@ via2 [sx XMRF 0] $t3
 # vbs end up to the vbs track
 via1 [sx XMRF 2] $YR
 V m2 [sx XMRF 2] $YR $ySBS $W2
-H m2 [gx XBIAS 1] 48.2 $ySBS $W2
+H m2 [gx XBIAS 1] $xVBS $ySBS $W2
 # vss bus along the bottom edge and the ring onto it
-H m2 0 74.0 0.4 0.8
+H m2 0 $RIGHT 0.4 0.8
 set yrb [expr {$YR - 1.285}]
-foreach x {10 25 40} {
+foreach x {15 31 47} {
     mcon $x $yrb
     V m1 $x 0.4 $yrb 0.3
     via1 $x 0.4
@@ -333,38 +338,38 @@ via2 $xVCAS $yVP
 # The mirror load, the second stage and XM5P share one n-well and one vdd tap ring: one
 # body potential for the load and XM6, whose gate sits on the load's output d2.
 set pfl sky130_fd_pr__pfet_01v8_lvt
-# second stage, eight fingers of 12/1.5: vdd on even strips, out on odd
-dev XM6 $pfl 14.4 $Yp w 12 l 1.5 nf 8 guard 0
+# second stage, twelve fingers of 12/1.5: vdd on even strips, out on odd
+dev XM6 $pfl 18.0 $Yp w 12 l 1.5 nf 12 guard 0
 # mirror load interdigitated ABBA (XM3A XM4A XM4B XM3B): XM3 and XM4 share one centroid,
 # so a gradient along the row moves both sides alike; drain on the left strip of each
-set MX {25.0 29.6 34.2 38.8}
-foreach n {XM3A XM4A XM4B XM3B} x $MX { dev $n $pfl $x $Yp w 6 l 3 nf 1 guard 0 }
+set MX {32.2 36.8 41.4 46.0}
+foreach n {XM3A XM4A XM4B XM3B} x $MX { dev $n $pfl $x $Yp w 9 l 3 nf 1 guard 0 }
 # cascode bias diode
-dev XM5P $pfl 43.6 [expr {$Yp+0.5}] w 4 l 2 nf 1 guard 0
+dev XM5P $pfl 50.8 [expr {$Yp+0.5}] w 4 l 2 nf 1 guard 0
 
 set yVDD [expr {$Yp + 2.0}]
 set yO6 [expr {$Yp + 4.5}]
 set yD1 [expr {$Yp + 0.7}]
 set yD2 [expr {$Yp - 0.6}]
 set yG6 [expr {$Yp - 7.2}]
-for {set k 0} {$k <= 8} {incr k} {
+for {set k 0} {$k <= 12} {incr k} {
     if {$k % 2 == 0} { via1 [sx XM6 $k] $yVDD } else { via1 [sx XM6 $k] $yO6 }
 }
 H m2 [sx XM6 1] $xOUT $yO6 $W2
 via2 $xOUT $yO6
 set h [padHalf XM6]
 set ypg [padY XM6 -1 1]
-H m1 [expr {[gx XM6 0]-$h}] [expr {[gx XM6 7]+$h}] $ypg 0.23
-V m1 [gx XM6 7] $ypg $yG6 0.3
-via1 [gx XM6 7] $yG6
-H m2 [gx XM6 7] $xD2 $yG6 $W2
+H m1 [expr {[gx XM6 0]-$h}] [expr {[gx XM6 11]+$h}] $ypg 0.23
+V m1 [gx XM6 11] $ypg $yG6 0.3
+via1 [gx XM6 11] $yG6
+H m2 [gx XM6 11] $xD2 $yG6 $W2
 via2 $xD2 $yG6
 foreach n {XM3A XM4A XM4B XM3B} {
     via1 [sx $n 1] $yVDD
     if {[string match XM3* $n]} { via1 [sx $n 0] $yD1 } else { via1 [sx $n 0] $yD2 }
 }
 H m2 [sx XM3A 0] [sx XM3B 0] $yD1 $W2
-H m2 [sx XM4A 0] $xD2 $yD2 $W2
+H m2 [sx XM4A 0] [sx XM4B 0] $yD2 $W2
 via2 $xD1 $yD1; via2 $xD2 $yD2
 set h [padHalf XM3A]
 set ypm [padY XM3A -1 1]
@@ -376,8 +381,8 @@ via1 [sx XM5P 0] $yVP
 H m2 $xVCAS [sx XM5P 0] $yVP $W2
 R m1 [expr {[sx XM5P 0]-0.115}] [expr {$Yp+0.5+1.8}] [expr {[sx XM5P 0]+0.45}] [expr {[padY XM5P 1 1]+0.115}]
 # n-well and its vdd tap ring with metal 1 all round
-R nwell 5.6 [expr {$Y1+9.0}] 47.1 [expr {$TOP-0.4}]
-set nr [ring 5.78 [expr {$Y1+9.18}] 46.92 [expr {$TOP-0.58}] 0.29 nsubdiff nsubdiffcont 2]
+R nwell 5.6 [expr {$Y1+9.0}] 54.3 [expr {$TOP-0.4}]
+set nr [ring 5.78 [expr {$Y1+9.18}] 54.12 [expr {$TOP-0.58}] 0.29 nsubdiff nsubdiffcont 2]
 H m2 [lindex $nr 0] [lindex $nr 2] $yVDD $W2
 via1 [lindex $nr 0] $yVDD
 via1 [lindex $nr 2] $yVDD
@@ -397,18 +402,65 @@ V m2 42.5 $yVBN 16.5 $W2
 via12 44.5 20.5
 V m3 44.5 0 20.5 $W3
 # XRZ: zero-setting resistor, d2 below, mz on top
-dev XRZ sky130_fd_pr__res_high_po_0p35 40.0 36.0 l 6
-sq m1 40.0 32.0 0.16
-via1 40.0 32.0
-H m2 $xD2 40.0 32.0 $W2
-via2 $xD2 32.0
+dev XRZ sky130_fd_pr__res_high_po_0p35 40.0 35.5 l 7
+sq m1 40.0 31.0 0.16
+via1 40.0 31.0
+H m2 $xD2 40.0 31.0 $W2
+via2 $xD2 31.0
 sq m1 40.0 40.0 0.16
 via1 40.0 40.0; via2 40.0 40.0; via3 40.0 40.0; sq m3 40.0 40.0 0.25
 # guard rings of both to the bias row's ring
 V m1 40.0 [expr {$Yb+2.785}] 15.44 0.3
 mcon 40.0 [expr {$Yb+2.785}]; mcon 40.0 15.44
-V m1 40.0 21.645 30.44 0.3
-mcon 40.0 21.645; mcon 40.0 30.44
+V m1 40.0 21.645 29.44 0.3
+mcon 40.0 21.645; mcon 40.0 29.44
+
+# ================================================================ gain-1 switch
+# XMXN and XMXP between out and mx, below the n-well and left of the out trunk, each in a ring
+# of its own. The left strip of each is mx, which runs down and along y = 15 under XCF to the
+# XCX column; the right strip is out. g1 and g1_n come up from the bottom edge on metal 3, and
+# keep 1.2 um from the out trunk, which counts as XCC's bottom plate (capm.2b_a).
+set XTx 54.0
+set yTN 24.0
+set yTP 35.5
+set xG1 55.0; set xG1N 56.2; set xMX 51.0; set yMX 15.0
+dev XMXN sky130_fd_pr__nfet_01v8 $XTx $yTN w 2 l 0.15 nf 1 guard 0
+R nwell 51.6 [expr {$yTP-3.1}] 56.4 [expr {$yTP+3.1}]
+dev XMXP $pfl $XTx $yTP w 2 l 0.35 nf 1 guard 0
+set tn [ring 52.0 [expr {$yTN-2.8}] 56.0 [expr {$yTN+2.8}] 0.29 psubdiff psubdiffcont 1]
+set tp [ring 51.78 [expr {$yTP-2.92}] 56.22 [expr {$yTP+2.92}] 0.29 nsubdiff nsubdiffcont 1]
+# strips: mx on the left, out on the right, vias staggered since the strips are close
+via1 [sx XMXN 0] [expr {$yTN+0.5}]
+via1 [sx XMXN 1] [expr {$yTN-0.5}]
+via1 [sx XMXP 0] [expr {$yTP+0.5}]
+via1 [sx XMXP 1] [expr {$yTP-0.5}]
+H m2 $xMX [sx XMXN 0] [expr {$yTN+0.5}] $W2
+H m2 $xMX [sx XMXP 0] [expr {$yTP+0.5}] $W2
+V m2 $xMX $yMX [expr {$yTP+0.5}] $W2
+H m2 [sx XMXN 1] $xOUT [expr {$yTN-0.5}] $W2
+H m2 [sx XMXP 1] $xOUT [expr {$yTP-0.5}] $W2
+via2 $xOUT [expr {$yTN-0.5}]
+via2 $xOUT [expr {$yTP-0.5}]
+# gates: g1 from below the NMOS, g1_n from above the PMOS; the unused pads get metal 1 up to
+# the minimum area
+R m1 [expr {[gx XMXN 0]-0.115}] [padY XMXN 1] [expr {[gx XMXN 0]+0.115}] [expr {[padY XMXN 1]+0.5}]
+R m1 [expr {[gx XMXP 0]-0.115}] [expr {[padY XMXP -1 1]-0.5}] [expr {[gx XMXP 0]+0.115}] [padY XMXP -1 1]
+set yg1 [expr {$yTN-3.6}]
+set yg1n [expr {$yTP+3.8}]
+V m1 [gx XMXN 0] [padY XMXN -1] $yg1 0.3
+via1 [gx XMXN 0] $yg1
+H m2 [gx XMXN 0] $xG1 $yg1 $W2
+via2 $xG1 $yg1
+V m3 $xG1 0 $yg1 $W3
+V m1 [gx XMXP 0] [padY XMXP 1 1] $yg1n 0.3
+via1 [gx XMXP 0] $yg1n
+H m2 [gx XMXP 0] $xG1N $yg1n $W2
+via2 $xG1N $yg1n
+V m3 $xG1N 0 $yg1n $W3
+# rings: the NMOS's down to the bias row's ring, the PMOS's up to the n-well ring
+V m1 [lindex $tn 0] [expr {$Yb+2.785}] [lindex $tn 1] 0.29
+mcon [lindex $tn 0] [expr {$Yb+2.785}]
+V m1 [lindex $tp 0] [lindex $tp 3] [lindex $nr 1] 0.29
 
 # ================================================================ capacitors
 # Beside the devices on metal 3/4. XCC: bottom plate (metal 3) abuts the out trunk.
@@ -416,17 +468,34 @@ set mim sky130_fd_pr__cap_mim_m3_1
 set bbC [place_ll XCC $mim [expr {$xOUT + $W3/2.0}] [expr {$TOP - 29.7}] w 29.2 l 29.2]
 # XCF: capm at least 1.34 from unrelated metal 3 (capm.11); its plate reaches the vss bus
 # below the capm, since a via2 may not sit under it (capm.8)
-set bbF [place_ll XCF $mim 49.9 1.3 w 22.2 l 22.2]
+set bbF [place_ll XCF $mim 61.3 1.3 w 22.2 l 22.2]
 V m3 $xOUT $t1 $TOP $W3
 via2 $xOUT $t1
 # mz: metal 4 from XRZ into XCC's top plate
 H m4 40.0 [expr {[lindex $bbC 0] + 4.0}] 40.0 1.0
 # vbs: metal 4 into XCF's top plate
-via2 48.2 $ySBS; via3 48.2 $ySBS; sq m3 48.2 $ySBS 0.25
-H m4 48.2 [expr {[lindex $bbF 0] + 4.0}] $ySBS 1.0
+via2 $xVBS $ySBS; via3 $xVBS $ySBS; sq m3 $xVBS $ySBS 0.25
+H m4 $xVBS [expr {[lindex $bbF 0] + 4.0}] $ySBS 1.0
 # XCF's bottom plate onto the vss bus
 R m3 [expr {[lindex $bbF 0]+0.6}] 0.1 [expr {[lindex $bbF 2]-2.0}] [expr {[lindex $bbF 1]+0.2}]
-foreach x {51 54 57 60 63 66 69} { via2 [expr {$x+0.6}] 0.4 }
+foreach x {62.4 65.4 68.4 71.4 74.4 77.4 80.4} { via2 $x 0.4 }
+
+# XCX1 over XCX2, right of XCC: top plates on mz, bottom plates on mx.
+set xX [expr {[lindex $bbC 2] + 1.4}]
+set bbX1 [place_ll XCX1 $mim $xX [expr {$TOP - 29.7}] w 29.2 l 29.2]
+set bbX2 [place_ll XCX2 $mim $xX [expr {[lindex $bbX1 1] - 30.6}] w 29.2 l 29.2]
+# mz: metal 4 from the XRZ strap down and under XCC into XCX2's top plate, and up into XCX1's.
+# Every top plate is entered from its left, because the kit's cell brings the bottom plate up to
+# metal 4 along its right edge.
+V m4 57.0 27.4 40.0 1.0
+H m4 57.0 [expr {$xX + 4.0}] 27.4 1.0
+V m4 [expr {$xX + 4.0}] [expr {[lindex $bbX2 3] - 4.0}] [expr {[lindex $bbX1 1] + 4.0}] 1.0
+# mx: the two bottom plates joined across their whole width, since two plates closer than
+# 1.2 um fail capm.2b even on one net, and the track from the switch
+R m3 $xX [expr {[lindex $bbX2 3] - 0.5}] [lindex $bbX1 2] [expr {[lindex $bbX1 1] + 0.5}]
+H m2 $xMX [expr {$xX - 2.4}] $yMX $W2
+via2 [expr {$xX - 2.4}] $yMX
+H m3 [expr {$xX - 2.6}] [expr {$xX + 1.0}] $yMX 0.6
 
 # ================================================================ ports
 pin inn m2 0 [expr {$Y1+8.0}] 0.5 [expr {$Y1+8.4}]
@@ -438,6 +507,8 @@ pin vdd m3 [expr {$xVDD-0.3}] [expr {$TOP-0.6}] [expr {$xVDD+0.3}] $TOP
 pin d1 m3 [expr {$xD1-0.3}] [expr {$TOP-0.6}] [expr {$xD1+0.3}] $TOP
 pin d2 m3 [expr {$xD2-0.3}] [expr {$TOP-0.6}] [expr {$xD2+0.3}] $TOP
 pin out m3 [expr {$xOUT-0.3}] [expr {$TOP-0.6}] [expr {$xOUT+0.3}] $TOP
+pin g1 m3 [expr {$xG1-0.3}] 0 [expr {$xG1+0.3}] 0.6
+pin g1_n m3 [expr {$xG1N-0.3}] 0 [expr {$xG1N+0.3}] 0.6
 
 select top cell
 puts "opamp bbox [box values]"
