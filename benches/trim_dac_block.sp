@@ -17,13 +17,20 @@ XMB3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XMB4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB5 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Mode lines
+.param gain = 4
+Vg1 g1 0 {gain == 1 ? vdd : 0}
+Vg1_n g1_n 0 {gain == 1 ? 0 : vdd}
+Vg8 g8 0 {gain == 8 ? vdd : 0}
+Vg8_n g8_n 0 {gain == 8 ? 0 : vdd}
+
 * Every thermometer input on one level
 Vu u 0 0
 
 Xdac d1 d2 vbn
 + u u u u u u u u u u u u u u u u
 + u u u u u u u u u u u u u u u u
-+ vdd vss trim_dac
++ g1 g1_n g8 g8_n vdd vss trim_dac
 
 .control
 set num_threads=1

@@ -28,28 +28,38 @@ XMn ub u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 XMp ub u vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in the full unit
 .ends trim_dac_half
 
-.subckt trim_dac d1 d2 vbn u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 vdd vss
+* local diode sink that a mode switches in or out
+* The switch is on the drain, where vbu leaves it a full volt of drive at ss_cold, and its few
+* kohm are nothing beside the sink's 2 Mohm. An open switch lets the sink's drain fall to vss.
+.subckt trim_dac_mode_diode vbu on vss
+Xsink top vbu vss vss trim_dac_sink
+XMs vbu on top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+.ends trim_dac_mode_diode
+
+.subckt trim_dac d1 d2 vbn u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 g1 g1_n g8 g8_n vdd vss
 
 * bias copy from vbn
-XMb1 pgate vbn nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn unit device, seven in series give about 0.6 uA and follow the tail over corners
+XMb1 pgate vbn nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn unit device, five in series give about 0.85 uA and follow the tail over corners
 XMb2 nb1 vbn nb2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
 XMb3 nb2 vbn nb3 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
 XMb4 nb3 vbn nb4 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
-XMb5 nb4 vbn nb5 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
-XMb6 nb5 vbn nb6 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
-XMb7 nb6 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
+XMb5 nb4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
 
 * PMOS mirror into the local diode
-* The unit sits below the 54 nA of the budget because the op-amp's gm1 is about 110 uS at 27 C
-* and the noise gain with the summing-node parasitic is 5.3. 45.9 nA gives a 1.11 mV step at the column,
-* the middle of the 1.032 to 1.2 mV window that the spans and the largest step allow.
+* The unit follows the op-amp's gm1, about 155 uS at 27 C as the units see it with the 15 uA tail.
+* With the noise gain of 5.3, 63 nA gives a 1.09 mV step at the column at gain 4, near the
+* middle of the 1.032 to 1.2 mV window that the spans and the largest step allow.
 XMpd1 pgate pgate pmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=40 in two segments, gm/Id near 4 keeps the mirror error near 0.4 %
 XMpd2 pmid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so |Vgs| stays near 1 V and the vbn stack keeps its headroom at 1.7 V
-XMpo1 vbu pgate pout vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=20 ad=1.13 as=1.13 pd=8.38 ps=8.38 $ 3.9/4 of XMpd1 sets the unit to 45.9 nA, unit current follows this width
-XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=20 ad=1.13 as=1.13 pd=8.38 ps=8.38 $ as XMpo1
+XMpo1 vbu pgate pout vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=20 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ 3.8/4 of XMpd1 sets the unit to 63 nA at gain 4, unit current follows this width
+XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=20 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ as XMpo1
 
-* local bias diode, thirteen unit sinks, so each unit takes 1/13 of the copy
-* vbu needs no filter capacitor. The 45 long sink gates hold about 13 pF, which puts the
+* local bias diode
+* Thirteen sinks at gain 4. The unit current is the copy over the number of diode sinks, so
+* gain 1 switches in seven more (20) and gain 8 switches two out (11), which keeps the step
+* at the column's input within 3% of gain 4's in each mode. g1_n and g8 are not needed here.
+* Each change moves vbu, which takes up to 16 us to settle within 0.1% (trim_dac_mode).
+* vbu needs no filter capacitor. The long sink gates hold about 15 pF, which puts the
 * bias noise pole near 80 kHz and keeps switching kicks on vbu to some 10 uV.
 Xdiode1 vbu vbu vss vss trim_dac_sink
 Xdiode2 vbu vbu vss vss trim_dac_sink
@@ -62,8 +72,15 @@ Xdiode8 vbu vbu vss vss trim_dac_sink
 Xdiode9 vbu vbu vss vss trim_dac_sink
 Xdiode10 vbu vbu vss vss trim_dac_sink
 Xdiode11 vbu vbu vss vss trim_dac_sink
-Xdiode12 vbu vbu vss vss trim_dac_sink
-Xdiode13 vbu vbu vss vss trim_dac_sink
+Xdiode12 vbu g8_n vss trim_dac_mode_diode
+Xdiode13 vbu g8_n vss trim_dac_mode_diode
+Xdiode14 vbu g1 vss trim_dac_mode_diode
+Xdiode15 vbu g1 vss trim_dac_mode_diode
+Xdiode16 vbu g1 vss trim_dac_mode_diode
+Xdiode17 vbu g1 vss trim_dac_mode_diode
+Xdiode18 vbu g1 vss trim_dac_mode_diode
+Xdiode19 vbu g1 vss trim_dac_mode_diode
+Xdiode20 vbu g1 vss trim_dac_mode_diode
 
 * steered units
 Xu0 d1 d2 vbu u0 vdd vss trim_dac_unit
