@@ -13,11 +13,12 @@ Ibias vdd ibias 30u
 Vcm vcm 0 0.5
 
 Xcds col sn vo rst vdd vss cds
-Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
+* mode lines at gain 4, g1 and g8 low
+Xamp vcm sn vo ibias vbn d1 d2 vss vdd vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd
-+ vdd vss trim_dac
++ vss vdd vss vdd vdd vss trim_dac
 
 .control
 set num_threads=1

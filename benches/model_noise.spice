@@ -12,11 +12,12 @@ XCline col vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 Xload col vbn vdd vss column_load
 Xcds col sn vo rst vdd vss cds
-Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
+* mode lines at gain 4, g1 and g8 low
+Xamp vcm sn vo ibias vbn d1 d2 vss vdd vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss amp
-+ vdd vss trim_dac
++ vss vdd vss vdd vdd vss trim_dac
 Xsh vo out hold vdd vss sample_hold
 XCnext out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

@@ -12,11 +12,12 @@ Vcol col_src 0 pwl(0 1.2 4.5u 1.2 4.8u 1.1 5.5u 1.1 5.8u 1.0)
 Rcol col_src col 1k noisy=0
 
 Xcds col sn vo rst vdd vss cds
-Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
+* mode lines at gain 4, g1 and g8 low
+Xamp vcm sn vo ibias vbn d1 d2 vss vdd vdd vss opamp
 Xdac d1 d2 vbn
 + ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow
 + uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh amp
-+ vdd vss trim_dac
++ vss vdd vss vdd vdd vss trim_dac
 Xsh vo out hold vdd vss sample_hold
 XCnext out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

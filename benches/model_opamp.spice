@@ -10,11 +10,12 @@ Vhold hold 0 {vdd}
 
 * op-amp with the DAC at code 16 after amp rises, the summing node's capacitors, the hold switch
 * closed onto the hold capacitor and the next stage
-Xamp inp inn out ibias vbn d1 d2 vdd vss opamp
+* mode lines at gain 4, g1 and g8 low
+Xamp inp inn out ibias vbn d1 d2 vss vdd vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd
-+ vdd vss trim_dac
++ vss vdd vss vdd vdd vss trim_dac
 Vcol col 0 1.2
 Vrst rst 0 0
 Xcds col inn out rst vdd vss cds
