@@ -29,9 +29,9 @@ DECODED_TOLERANCE = 0.25
 NOMINAL_SEED = 1
 RESET_CODE = 16
 
-# A mode other than gain 4 moves the DAC's local bias, which needs this long to settle
-# before the first judged level (the datasheet's mode-change latency).
-MODE_SETTLE_US = 12.0
+# A change of mode moves the DAC's local bias, which needs this long to settle before the first
+# judged level (the datasheet's mode-change latency).
+MODE_SETTLE_US = 16.0
 
 # code register: reset released, then the mode and code 16 loaded as a read loads them
 REGISTER_RESET_END_US = 0.1
@@ -51,9 +51,12 @@ class BenchError(RuntimeError):
     pass
 
 
+# Every mode, gain 4 too, waits the latency: ngspice's bridges hold every register line at 0 V in
+# the operating point, which is not the reset state's mode, and the lines take their levels only
+# at the first time step.
 def start_us(gain):
-    """Time added ahead of the reset so that a newly loaded mode has settled."""
-    return 0.0 if gain == 4 else MODE_SETTLE_US
+    """Time added ahead of the reset so that the loaded mode has settled."""
+    return MODE_SETTLE_US
 
 
 def reset_end_us(gain):

@@ -307,7 +307,7 @@ def test_dac_moves_at_the_load_edge():
     lines = deck_lines()
     loads = register_loads(lines)
 
-    assert loads[0][0] < trim_bench.RESET_END_US
+    assert loads[0][0] < trim_bench.reset_end_us(4)
     for code in range(32):
         load_us = trim_bench.load_us(code)
         assert held_code(loads, load_us - 0.001) == (code - 1 if code else 16)
@@ -365,7 +365,7 @@ def test_reset_read_after_rst_falls_and_before_amp_rises():
     assert level_at(lines, "Vrst", 0.5) == 1.0
     assert level_at(lines, "Vrst", read_us) == 0.0
     assert level_at(lines, "Vamp", read_us) == 0.0
-    assert read_us - trim_bench.RESET_END_US >= 0.45
+    assert read_us - trim_bench.reset_end_us(4) >= 0.45
 
 
 def test_reset_code_read_as_a_read_takes_it():
@@ -376,12 +376,12 @@ def test_reset_code_read_as_a_read_takes_it():
 
     assert held_code(loads, read_us) == 16
     assert level_at(lines, "Vamp", read_us) == 1.0
-    assert 2.6 <= read_us - trim_bench.RESET_END_US <= 2.8
+    assert 2.6 <= read_us - trim_bench.reset_end_us(4) <= 2.8
 
 
-@pytest.mark.parametrize("gain", [1, 8])
+@pytest.mark.parametrize("gain", [1, 4, 8])
 def test_a_new_mode_settles_before_the_first_judged_level(gain):
-    lines = deck_lines(gain, trim_bench.END_WALK)
+    lines = deck_lines(gain, trim_bench.FULL_WALK if gain == 4 else trim_bench.END_WALK)
     mode_load_us = register_loads(lines)[0][0]
     assert level_at(lines, "Vrst", trim_bench.MODE_SETTLE_US) == 1.0
     assert trim_bench.reset_read_time_us(gain) - mode_load_us >= trim_bench.MODE_SETTLE_US
