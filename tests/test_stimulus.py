@@ -99,3 +99,16 @@ def test_code16_stops_on_a_gain_that_is_no_mode():
     for gain in (0, 2, 5):
         with pytest.raises(ZeroDivisionError):
             eval(expression, {}, {"gain": gain})
+
+
+def test_mode_change_loads_gain_1_then_gain_4_at_code_0():
+    text = stimulus.mode_change_text()
+    assert text == (ROOT / "benches" / "mode_change_load.spice").read_text()
+    rises, bits = [], []
+    for first_us, gain in stimulus.MODE_CHANGE_LOADS_US:
+        load_rises, _, _ = stimulus.serial_load(stimulus.MODE_CHANGE_CODE, first_us, stimulus.CODE16_PERIOD_US, gain=gain)
+        rises.append(load_rises[-1])
+        bits.append(stimulus.register_bits(stimulus.MODE_CHANGE_CODE, gain))
+    assert bits == [[0, 0, 0, 0, 0, 0, 0], [0, 1, 0, 0, 0, 0, 0]]
+    # the change lands in the reset of row 4, 16 us after its row starts
+    assert 16.0 < rises[1] < 17.0
