@@ -381,8 +381,42 @@ Noise at ff_hot with the register in the column
    device's share (259 uV), and moved the amplify and hold terms to 140.8 and 9.6 uV, so the
    split between the three states at ff_hot changes from one deck to the next while the
    operating point does not. A device with 3e-39 A of drain current cannot make 259 uV, so we
-   take the ff_hot noise figures as a fault of the .noise run rather than of the column. Its
-   cause was not found, the bench is unchanged, and the figure stands as simulated.
+   take the ff_hot noise figures as a fault of the .noise run rather than of the column. The
+   cause, a failed operating point in every noise analysis at ff_hot, is in the next note.
+
+Noise analyses on a transient operating point
+   At ff_hot each of the three ``noise`` analyses of ``benches/noise.sp`` failed dynamic gmin,
+   true gmin and source stepping for its own operating point, and ngspice fell back to a
+   transient from zero ("Transient op started" three times in the log), while the deck's ``op``
+   and ``ac`` lines of the same states converged. In that fallback the 1e12 H DC closures carry
+   no current, so the floating diffusion sat at 0.68 V and the pixel's reset device, off at the
+   true point, conducted and was booked 265 uV of the reset term. That is the 363 uV of the note
+   above, and the flat 6.3 nV/rtHz amplify spectrum at ff_hot. Node-sets on all 311 nodes from
+   a converged ``op``, more gmin or source steps, ``itl1`` of 2000 and a 1e13 ohm shunt on every
+   node all left the fallback in place (scratch runs of the ff_hot deck). With ngspice's gmin
+   raised from 1e-12 to 1e-11 S every state converges by dynamic gmin stepping at tt, ss_cold
+   and ff_hot, and a run at 3e-12 S gives the same terms within 0.01% (ff_hot: 229.1, 140.1 and
+   88.8 uV, 282.9 uV in all; tt 252.8 uV and ss_cold 221.0 uV, as before). The deck now sets
+   ``.option gmin=1e-11``, and its post step (``enna/noise_report.py``) fails the run when the log
+   holds a fallback, prints the count for the own row ``noise_operating_point`` and lists the
+   five largest device contributors of each state in ``post.log``. The noise stretch row, missed
+   at ff_hot with the fallback, is met there on the converged point.
+
+Offset before trim read in a state that no read passes through
+   The trim bench took the offset before trim in the window after rst falls and before amp
+   rises, with the DAC at code 16 and its half unit still low. A read at the reset code sees the
+   half unit high and the hold node 2.65 us after rst falls. The bench now reads the reset code
+   that way (``level_read``, amp high, hold falling 2.64 us after rst) and reports its magnitude
+   as ``offset_before_mv``. The spans are still taken from the reset-state reading. The extra
+   0.3 mV is not the half unit, which carries 0.49 of a unit's current at -20, 27 and 85 C (the
+   DAC schematic's operating points at tt, d1 and d2 at 1.1 V). It is the amplify loop still
+   recovering from the reset switch's charge kick when the hold switch opens 0.4 us after rst
+   falls: at tt, -20 C and 1.7 V, vo was 52 mV high at 1.05 us, 3 mV low at 1.3 us and still
+   0.2 mV from its settled value at 1.49 us, so the held reset-state level sat 0.3 mV
+   (input-referred) below the settled one (probe transient of the trim deck, commit 5de8f03). The
+   reset-code read minus the reset-state reading (``amp_shift_mv``) was 0.80 mV at -20 C and
+   0.49 mV at 85 C on that column, where half a step is 0.53 and 0.62 mV. A real read reads
+   2.65 us after rst falls and sees the settled level.
 
 Out-of-reach entries written as text
    The first ``out_of_reach`` lists of ``dac_step_hot`` and ``dac_span_down_cold`` held a
