@@ -124,11 +124,11 @@ Undriven outputs after synthesis
 
 Trim reads closer to the load edge
    Seven shifts a code put the trim bench's load edge 0.15 us into each 0.5 us window, where
-   five shifts put it at 0.11 us. A level now has 0.25 us to settle before the hold switch opens
-   and is read 0.34 us after the DAC moves. The test that asks for 0.35 us
-   (``test_each_read_sees_its_own_code_settled``) fails and stays in as a listed miss, marked
-   as expected to fail, until the trim bench's windows are set again. The trim bench was not
-   rerun with the 7-bit load, so its effect on the trim rows is not known yet.
+   five shifts put it at 0.11 us, so a level was read 0.34 us after the DAC moved and the test
+   that asks for 0.35 us (``test_each_read_sees_its_own_code_settled``) failed. Each code is
+   now shifted in during the last seven sclk periods of the window before its own, while the held
+   code stays, and its load edge opens its window. A level is read 0.49 us after the DAC moves,
+   and the test passes at gain 4 and on the end-code walk.
 
 Read-back bench slower with 7-bit registers
    With seven stages a register the pattern needs 30 sclk edges in place of 26. With its step
