@@ -12,7 +12,7 @@ Vrd vrd_in 0 {vdd-0.1}
 
 * Reads start after settle_rows idle rows, because a new mode moves the DAC's local bias, which
 * needs the mode-change latency to settle.
-.param settle_rows = 4
+.param settle_rows = 5
 Vsettle_rows settle_rows_level 0 {settle_rows}
 Vgain gain_level 0 {gain}
 

@@ -127,7 +127,7 @@ def code16_text():
 
 
 # a change from gain 1 to gain 4, both at code 0, for the mode-change bench
-MODE_CHANGE_LOADS_US = ((0.2, 1), (16.2, 4))
+MODE_CHANGE_LOADS_US = ((0.2, 1), (20.2, 4))
 MODE_CHANGE_CODE = 0
 
 

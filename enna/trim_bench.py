@@ -31,7 +31,7 @@ RESET_CODE = 16
 
 # A change of mode moves the DAC's local bias, which needs this long to settle before the first
 # judged level (the datasheet's mode-change latency).
-MODE_SETTLE_US = 16.0
+MODE_SETTLE_US = 20.0
 
 # code register: reset released, then the mode and code 16 loaded as a read loads them
 REGISTER_RESET_END_US = 0.1

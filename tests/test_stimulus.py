@@ -110,5 +110,5 @@ def test_mode_change_loads_gain_1_then_gain_4_at_code_0():
         rises.append(load_rises[-1])
         bits.append(stimulus.register_bits(stimulus.MODE_CHANGE_CODE, gain))
     assert bits == [[0, 0, 0, 0, 0, 0, 0], [0, 1, 0, 0, 0, 0, 0]]
-    # the change lands in the reset of row 4, 16 us after its row starts
-    assert 16.0 < rises[1] < 17.0
+    # the change lands in the reset of row 5, once gain 1 has held for the 20 us latency
+    assert 20.2 < rises[1] < 21.0
