@@ -17,8 +17,9 @@ set num_threads=1
 save out vcm
 
 * Row 10 is the first whose hold falls 20 us or more after the change's load edge at 20.48 us,
-* and row 15 reads the same level once the DAC's bias has settled.
-tran 2n 64u
+* and row 15 reads the same level once the DAC's bias has settled. Only settled levels are
+* read, so the run takes 10 ns steps.
+tran 10n 64u
 let first_read = 1e30
 let settled_read = 1e30
 let first_vcm = 1e30
