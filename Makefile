@@ -18,7 +18,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: logic layout layout-plots logic-sim flow test read signoff crossings sizing plots model-ramp model-noise model-trim clean
+.PHONY: logic layout layout-plots logic-sim flow test read signoff crossings sizing plots model-ramp model-noise model-trim trim-modes clean
 .DELETE_ON_ERROR:
 
 logic: $(BUILD)/trim_logic.spice $(BUILD)/trim_logic_cosim.vvp
@@ -126,6 +126,19 @@ model-noise: logic layout
 
 model-trim: logic layout
 	$(PYTHON) -m enna.model_records trim
+
+# Once, outside CI: the whole trim search at gains 1 and 8 on the eight mismatch samples, on
+# transistors, recorded in doc/trim_modes.rst. The record is written even when a sample misses.
+TRIM_MODES := 1 8
+
+trim-modes: logic layout
+	status=0; \
+	for gain in $(TRIM_MODES); do \
+	  ENNA_TRIM_WALK=full signoff sim -j 3 --out $(BUILD)/signoff/trim.gain$$gain $(COLUMN) trim \
+	    --corner tt --samples 8 --at gain=$$gain || status=1; \
+	done; \
+	$(PYTHON) doc/trim_modes.py $(foreach gain,$(TRIM_MODES),$(gain)=$(BUILD)/signoff/trim.gain$(gain)) \
+	  -o doc/trim_modes.rst && exit $$status
 
 $(BUILD) $(BUILD)/layout:
 	mkdir -p $@
