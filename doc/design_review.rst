@@ -221,3 +221,62 @@ Cases from the review of the plan for the drawn core
        a short bench shifts a pattern through it at every corner and reads it back at ``sdo``.
      - own row ``register_readback``, the ``trim`` bench's check of the code the DAC sees, and
        the ``logic`` bench's reset test (``logic_reset``)
+
+Cases from the review of the plan for the gain modes
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - Feedback groups out of use with a plate on vo, the gain-8 column load and a Miller
+       capacitor cut to 1.3 pF take the reset-loop margin at ff_hot to 46 to 56 deg at gain 4.
+     - serious
+     - A group out of use is cut at both plates by static switches and its free plates are
+       tied to vss. The op-amp keeps Cc at 1.7 pF and gets its gain-8 bandwidth from a 15 uA
+       tail and a 60 uA second stage, with the DAC unit scaled with the tail.
+     - row ``pm_reset`` (gain 4) and own rows ``pm_reset_modes`` and ``pm_amplify_modes``
+       (gains 1 and 8), every corner
+   * - DR19
+     - Gain 1's wide loop samples white op-amp noise that grows as the square root of the noise
+       gain over the signal gain, about 580 uV input-referred with the gain-4 op-amp.
+     - serious
+     - A transmission gate on g1 and g1_n switches 3.4 pF beside the Miller capacitor at gain
+       1, on the output side, so at gains 4 and 8 the output sees only its junctions. Each noise
+       term is taken from ``.noise`` of the closed loop in its mode and referred by that mode's
+       gain.
+     - own row ``mode_noise`` (gains 1 and 8, every corner), which prints the three terms
+   * - DR20
+     - Scaling the unit current by the number of local diode units moves vbu, whose 13 to 15 pF
+       of sink gates settle in microseconds, so a read soon after a mode change carries part of
+       the old mode's DAC shift.
+     - serious
+     - A mode takes effect for the trim 20 us after its load edge (vbu within 0.1% in 17.8 us
+       at ff_hot). The mode benches load the mode that long before their first judged level,
+       and the datasheet states the latency.
+     - row ``mode_latency`` in ``signoff/trim_dac.toml``, own row ``mode_change`` (first read
+       after a change from gain 1 to gain 4 at code 0, tt), ``mode_read`` and ``trim``
+   * - DR21
+     - Listing one extracted strip in place of its five children breaks the loop probe, the block
+       decks and the circuit faults.
+     - serious
+     - Not built yet: the strip is later work. The column configuration lists the leaf blocks,
+       and the column netlist now keeps the analog blocks in ``enna_column_analog`` apart from
+       the register.
+     - nothing yet
+   * - DR22
+     - The modes take CI to about 50 minutes, set by the trim bench's serial loads through the
+       register's transistors.
+     - serious
+     - The trim bench runs the register's mapped netlist in Icarus through ngspice's d_cosim,
+       which cut a staircase run from 453 s to 90 s with the levels within 11 uV of the
+       transistor register's. Each other mode walks code 16 and the two end codes, the per-mode
+       search is proved on the model in CI and on transistors by ``make trim-modes``, and the
+       budget is kept in core-seconds per bench.
+     - the CI budget in the design notes, ``doc/trim_modes.rst`` and the run times in the README
