@@ -47,12 +47,12 @@ XMb5 nb4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 
 * PMOS mirror into the local diode
 * The unit follows the op-amp's gm1, about 155 uS at 27 C as the units see it with the 15 uA tail.
-* With the noise gain of 5.3, 63 nA gives a 1.09 mV step at the column at gain 4, near the
-* middle of the 1.032 to 1.2 mV window that the spans and the largest step allow.
+* With the noise gain of 5.3, 64.6 nA gives a 1.12 mV step at the column at gain 4, above the
+* middle of the 1.032 to 1.2 mV window, so the spans at -20 C hold 16 mV at ff.
 XMpd1 pgate pgate pmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=40 in two segments, gm/Id near 4 keeps the mirror error near 0.4 %
 XMpd2 pmid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so |Vgs| stays near 1 V and the vbn stack keeps its headroom at 1.7 V
-XMpo1 vbu pgate pout vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=20 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ 3.8/4 of XMpd1 sets the unit to 63 nA at gain 4, unit current follows this width
-XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=20 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ as XMpo1
+XMpo1 vbu pgate pout vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=20 ad=1.13 as=1.13 pd=8.38 ps=8.38 $ 3.9/4 of XMpd1 sets the unit to 64.6 nA at gain 4, unit current follows this width
+XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=20 ad=1.13 as=1.13 pd=8.38 ps=8.38 $ as XMpo1
 
 * local bias diode
 * Thirteen sinks at gain 4. The unit current is the copy over the number of diode sinks, so

@@ -236,12 +236,12 @@ via1 4.145 [ty 147.5]
 
 # PMOS mirror, L=40 in two segments as in the schematic
 # XMpd1 XMpo1 XMpo2 XMpd2 from left to right, so the diode pair and the output
-# pair share one centroid and an x gradient leaves the 3.8/4 ratio alone.
-# The diffusion tops are aligned, so the 3.8 and 4 um gate strips meet.
+# pair share one centroid and an x gradient leaves the 3.9/4 ratio alone.
+# The diffusion tops are aligned, so the 3.9 and 4 um gate strips meet.
 rect nwell 0.4 [ty 150.0] 88.6 [ty 156.2]
 tap nsubdiff nsc 0.8 [ty 150.3] 88.3 [ty 150.71]
 set mirror {
-    XMpd1 4 XMpo1 3.8 XMpo2 3.8 XMpd2 4
+    XMpd1 4 XMpo1 3.9 XMpo2 3.9 XMpd2 4
 }
 set x 4.0
 foreach {name width} $mirror {
