@@ -1,4 +1,4 @@
-* model_capacitors: Cs, Cf and the rest of the summing node, by .ac at 1 MHz
+* model_capacitors: Cs, Cf and the rest of the summing node, by .ac at 1 MHz, in the mode of gain
 * The op-amp is biased with its output held at vcm, so that its input pair loads the summing node
 * as in the amplify state; the DAC sits at code 16.
 
@@ -12,7 +12,8 @@ Vvo vo 0 dc 0.5 ac 0
 Ibias vdd ibias 30u
 Vcm vcm 0 0.5
 
-Xcds col sn vo rst vdd vss cds
+.include mode_levels.spice
+Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
 Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
