@@ -1,4 +1,4 @@
-enna-column loop_amplify: amplify-loop phase margin with hold open and closed, loop broken at the op-amp output
+enna-column loop_amplify: amplify-loop phase margin in the mode of gain, hold open and closed, loop broken at the op-amp output
 .include column_bench.spice
 .include loop_probe.spice
 .include ../cells/enna_column.spice
@@ -18,7 +18,11 @@ Vhold_in hold_in 0 0
 Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
-.include register_reset.spice
+
+* mode through the code register, with nodesets for the first Newton solve
+.param gain = 4
+.include register_mode.spice
+.include column_nodesets.spice
 
 .control
 set num_threads=1
@@ -26,6 +30,8 @@ op
 set supply = "$&v(vdd)"
 echo "sn_v = $&v(sn)"
 echo "vo_v = $&v(vo)"
+.include mode_check.spice
+set open_mode_ok = "$&mode_ok"
 
 set drive = vo_amp
 set load = vo
@@ -37,14 +43,20 @@ echo "pm_open_deg = $pm_open"
 
 * hold closed onto the hold capacitor and the next stage
 alter vhold_in dc = $supply
+op
+.include mode_check.spice
+set closed_mode_ok = "$&mode_ok"
 .include loop_gain.spice
 set pm_closed = "$&pm_deg"
 echo "pm_closed_deg = $pm_closed"
 
-let pm_deg = $pm_closed
-if $pm_open < $pm_closed
-  let pm_deg = $pm_open
+* A figure taken in another mode than the deck's is not printed.
+if $open_mode_ok > 0 and $closed_mode_ok > 0
+  let pm_deg = $pm_closed
+  if $pm_open < $pm_closed
+    let pm_deg = $pm_open
+  end
+  echo "pm_deg = $&pm_deg"
 end
-echo "pm_deg = $&pm_deg"
 .endc
 .end

@@ -1,4 +1,4 @@
-enna-column loop_reset: reset-loop phase margin, loop broken at the op-amp output
+enna-column loop_reset: reset-loop phase margin in the mode of gain, loop broken at the op-amp output
 .include column_bench.spice
 .include loop_probe.spice
 .include ../cells/enna_column.spice
@@ -16,19 +16,27 @@ Vhold_in hold_in 0 0
 Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
-.include register_reset.spice
+
+* mode through the code register, with nodesets for the first Newton solve
+.param gain = 4
+.include register_mode.spice
+.include column_nodesets.spice
 
 .control
 set num_threads=1
 op
 echo "sn_v = $&v(sn)"
 echo "vo_v = $&v(vo)"
+.include mode_check.spice
 
-set drive = vo_amp
-set load = vo
-.include loop_gain.spice
-let dc_loop_gain_db = tloop_db[0]
-echo "dc_loop_gain_db = $&dc_loop_gain_db"
-echo "pm_deg = $&pm_deg"
+* A figure taken in another mode than the deck's is not printed.
+if mode_ok > 0
+  set drive = vo_amp
+  set load = vo
+  .include loop_gain.spice
+  let dc_loop_gain_db = tloop_db[0]
+  echo "dc_loop_gain_db = $&dc_loop_gain_db"
+  echo "pm_deg = $&pm_deg"
+end
 .endc
 .end

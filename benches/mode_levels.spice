@@ -1,4 +1,5 @@
 * mode_levels: the decoder's mode lines held at the levels of the mode of gain (1, 4 or 8)
+.csparam deck_gain = {gain}
 Vg1 g1 0 {gain == 1 ? vdd : 0}
 Vg1_n g1_n 0 {gain == 1 ? 0 : vdd}
 Vg8 g8 0 {gain == 8 ? vdd : 0}

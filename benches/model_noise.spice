@@ -1,4 +1,5 @@
-* model_noise: .noise of the column load and amplifier blocks in the reset, amplify and hold states
+* model_noise: .noise of the column load and amplifier blocks in the reset, amplify and hold states,
+* in the mode of gain
 * The pixel is left out; a noiseless 10 kohm stands for its follower's output resistance.
 
 Vdd vdd 0 {vdd}
@@ -11,7 +12,8 @@ Rcol col_src col 10k noisy=0
 XCline col vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 Xload col vbn vdd vss column_load
-Xcds col sn vo rst vdd vss cds
+.include mode_levels.spice
+Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
 Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -61,9 +63,9 @@ noise v(out) vcm dec 20 1k 1G
 set hold_raw = "$&onoise_total"
 
 * input-referred terms, uV rms, as the noise bench takes them
-let reset_uv = 1e6*$reset_raw*($noise_gain - 1)/4
-let amplify_uv = 1e6*$amplify_raw/4
-let hold_uv = 1e6*$hold_raw/4
+let reset_uv = 1e6*$reset_raw*($noise_gain - 1)/deck_gain
+let amplify_uv = 1e6*$amplify_raw/deck_gain
+let hold_uv = 1e6*$hold_raw/deck_gain
 let noise_uv = sqrt(reset_uv^2 + amplify_uv^2 + hold_uv^2)
 echo "noise_gain = $noise_gain"
 echo "reset_uv = $&reset_uv"

@@ -1,17 +1,19 @@
-* model_offset: the amplifier blocks without pixel or column load, through one reset, the DAC at
-* codes 16, 0 and 31 with amp high, and two 100 mV column steps that take vo to the middle and the
-* top of the span. Levels are read on vo just before the hold switch opens, and the pedestal on out
-* after it.
+* model_offset: the amplifier blocks without pixel or column load in the mode of gain, through one
+* reset, the DAC at codes 16, 0 and 31 with amp high, and two column steps that take vo to the
+* middle and the top of the mode's span (vcm + 0.4 V at gain 1, vcm + 0.8 V at gains 4 and 8).
+* Levels are read on vo just before the hold switch opens, and the pedestal on out after it.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias 30u
 Vcm vcm_src 0 0.5
 Rcm vcm_src vcm 1k noisy=0
-Vcol col_src 0 pwl(0 1.2 4.5u 1.2 4.8u 1.1 5.5u 1.1 5.8u 1.0)
+.param column_step = {gain == 1 ? 0.2 : 0.4/gain}
+Vcol col_src 0 pwl(0 1.2 4.5u 1.2 4.8u {1.2 - column_step} 5.5u {1.2 - column_step} 5.8u {1.2 - 2*column_step})
 Rcol col_src col 1k noisy=0
 
-Xcds col sn vo rst vdd vss cds
+.include mode_levels.spice
+Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
 Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
 Xdac d1 d2 vbn
 + ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow

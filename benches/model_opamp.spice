@@ -1,6 +1,6 @@
 * model_opamp: op-amp open-loop gain at both ends of the output span, and the amplify loop's
 * crossover with its loads
-* Needs the parameter feedback, the amplify loop's feedback factor.
+* Needs the parameters feedback, the amplify loop's feedback factor, and gain.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -17,7 +17,8 @@ Xdac d1 d2 vbn
 + vdd vss trim_dac
 Vcol col 0 1.2
 Vrst rst 0 0
-Xcds col inn out rst vdd vss cds
+.include mode_levels.spice
+Xcds col inn out rst g1 g1_n g8 g8_n vdd vss cds
 Xsh out held hold vdd vss sample_hold
 XCnext held vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

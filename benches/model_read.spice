@@ -1,8 +1,12 @@
-* model_read: one full-scale read of the column, the pixel calibrated for 200 mV on the column line
-* Needs the column, its bench and clocks, and the code pins set, as in read.sp.
+* model_read: one full-scale read of the column in the mode of gain, the pixel calibrated for the
+* mode's full scale on the column line (400, 200 and 100 mV at gains 1, 4 and 8)
+* Needs the column, its bench and clocks, and the register loaded, as in read.sp.
 
-* pixel reset level and transfer; ptx_full starts as the calibration's trial step
-.param ptx_full = 0.29
+* pixel reset level and transfer; ptx_full starts as the calibration's trial step, about right for
+* the mode's swing, because a distant trial overshoots
+.param full_scale = {gain == 1 ? 0.4 : 0.8/gain}
+.csparam swing_target = {full_scale}
+.param ptx_full = {1.45*full_scale}
 Vrd vrd_in 0 {vdd-0.1}
 Vtx ptx_in 0 pulse(0 {-ptx_full} 1.1u 0.3u 0.3u 2.7u 0)
 
@@ -14,7 +18,6 @@ save col ptx out vcm
 * calibration on one trial transfer, settled levels only
 tran 10n 2u
 let ncal = 1
-let swing_target = 0.2
 .include swing_calibration.spice
 if calibration_ok > 0
   let step = ptx_step[0]

@@ -4,7 +4,7 @@
 * loop, noise and supply benches can break the loop or close it at DC
 .subckt enna_column_core vdd vss ibias vcm col rst amp hold sclk sdi load reset sdo out vo_amp vo sn
 Xload col vbn vdd vss column_load
-Xcds col sn vo rst vdd vss cds
+Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
 Xamp vcm sn vo_amp ibias vbn d1 d2 vdd vss opamp
 Xdac d1 d2 vbn u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 vdd vss trim_dac
 Xlogic sclk sdi load reset amp sdo u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 g1 g1_n g8 g8_n vdd vss trim_logic

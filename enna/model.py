@@ -10,6 +10,9 @@ MODEL = ROOT / "model" / "enna_column.sv"
 MODEL_BENCH = ROOT / "model" / "tb_model.sv"
 TRIM_LOGIC = ROOT / "rtl" / "trim_logic.sv"
 
+# gain modes, chosen by the code register; reset gives gain 4
+GAINS = (1, 4, 8)
+RESET_GAIN = 4
 CDS_GAIN = 4.0
 SPAN_V = 0.8
 
@@ -115,12 +118,15 @@ def model_parameters(capacitors, opamp, offset, noise):
     }
 
 
-def plusargs(parameters, noise=False, seed=1):
+def plusargs(parameters, noise=False, seed=1, gain=RESET_GAIN):
+    """Plusargs of the model; gain is the mode whose block decks gave the parameters."""
     missing = [name for name in PARAMETERS if name not in parameters]
     if missing:
         raise ModelError("missing model parameters: " + ", ".join(missing))
+    if gain not in GAINS:
+        raise ModelError(f"gain {gain} is not a mode")
     arguments = [f"+{name}={parameters[name]:.10g}" for name in PARAMETERS]
-    return arguments + [f"+noise={1 if noise else 0}", f"+seed={int(seed)}"]
+    return arguments + [f"+noise={1 if noise else 0}", f"+seed={int(seed)}", f"+gain={gain}"]
 
 
 def compile_model(work_dir, name="model.vvp", logic=(TRIM_LOGIC,), testbench=MODEL_BENCH, defines=()):

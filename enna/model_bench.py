@@ -36,6 +36,19 @@ def include(path):
     return f'.include "{existing_file(path)}"'
 
 
+def mode_gain(value):
+    """The gain mode of a run, from SIGNOFF_GAIN; a run without it reads at gain 4, the reset mode."""
+    if value is None or value == "":
+        return model.RESET_GAIN
+    try:
+        gain = float(value)
+    except ValueError:
+        raise ModelError(f"gain {value!r} is not a number") from None
+    if gain not in model.GAINS:
+        raise ModelError(f"gain {value} is not a mode; the modes are " + ", ".join(map(str, model.GAINS)))
+    return int(gain)
+
+
 def block_deck(title, header, netlist, fragment, parameters=()):
     lines = [title, include(header), include(netlist)]
     lines += [f".param {name} = {value:.10g}" for name, value in parameters]
@@ -43,7 +56,7 @@ def block_deck(title, header, netlist, fragment, parameters=()):
     return "\n".join(lines)
 
 
-def read_deck(header, netlist):
+def read_deck(header, netlist, gain):
     lines = [
         "enna-column model bench: full-scale read of the column on transistors",
         include(header),
@@ -54,7 +67,7 @@ def read_deck(header, netlist):
         "",
         COLUMN_INSTANCE,
         "",
-        ".param gain = 4",
+        f".param gain = {gain}",
         include(BENCHES / "code16.spice"),
         include(BENCHES / "model_read.spice"),
         ".end",
@@ -79,22 +92,23 @@ def run_ngspice(run_dir, name, deck):
     return text
 
 
-def block_parameters(run_dir, header, netlist):
+def block_parameters(run_dir, header, netlist, gain):
+    mode = [("gain", gain)]
     capacitors = model.parse_figures(
         run_ngspice(run_dir, "capacitors", block_deck("model bench: cds capacitors", header, netlist,
-                                                      "model_capacitors.spice")),
+                                                      "model_capacitors.spice", mode)),
         model.CAPACITOR_FIGURES)
     opamp = model.parse_figures(
         run_ngspice(run_dir, "opamp", block_deck("model bench: op-amp gain and loop crossover", header, netlist,
-                                                 "model_opamp.spice", [("feedback", capacitors["feedback"])])),
+                                                 "model_opamp.spice", mode + [("feedback", capacitors["feedback"])])),
         model.OPAMP_FIGURES)
     offset = model.parse_figures(
         run_ngspice(run_dir, "offset", block_deck("model bench: offset, DAC step and pedestal", header, netlist,
-                                                  "model_offset.spice")),
+                                                  "model_offset.spice", mode)),
         model.OFFSET_FIGURES)
     noise = model.parse_figures(
         run_ngspice(run_dir, "noise", block_deck("model bench: noise of the blocks", header, netlist,
-                                                 "model_noise.spice")),
+                                                 "model_noise.spice", mode)),
         model.NOISE_FIGURES)
     return model.model_parameters(capacitors, opamp, offset, noise)
 
@@ -104,24 +118,26 @@ def run():
     netlist = existing_file(required_environment("SIGNOFF_NETLIST"))
     run_dir = Path(required_environment("SIGNOFF_DIR")).resolve()
     seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_SEED)
+    gain = mode_gain(os.environ.get("SIGNOFF_GAIN"))
 
-    parameters = block_parameters(run_dir, header, netlist)
-    arguments = model.plusargs(parameters, noise=False, seed=seed)
+    parameters = block_parameters(run_dir, header, netlist, gain)
+    arguments = model.plusargs(parameters, noise=False, seed=seed, gain=gain)
     (run_dir / PARAMETER_FILE).write_text("\n".join(arguments) + "\n")
 
-    read = model.parse_figures(run_ngspice(run_dir, "read", read_deck(header, netlist)), model.READ_FIGURES)
+    read = model.parse_figures(run_ngspice(run_dir, "read", read_deck(header, netlist, gain)), model.READ_FIGURES)
 
     program = model.compile_model(run_dir)
     levels = model.parse_figures(model.run_model(program, arguments + model.read_arguments(read), run_dir),
                                  ("zero_out_v", "full_out_v"))
-    error_mv, gain = model.agreement(read, levels)
+    error_mv, model_gain = model.agreement(read, levels)
 
+    print(f"mode_gain = {gain}")
     for name in model.PARAMETERS:
         print(f"{name} = {parameters[name]:.6g}")
     print(f"swing_mv = {read['swing_mv']:.4f}")
     print(f"transistor_out_v = {read['out_v']:.6f}")
     print(f"model_out_v = {levels['full_out_v']:.6f}")
-    print(f"gain = {gain:.5f}")
+    print(f"gain = {model_gain:.5f}")
     print(f"fs_error_mv = {error_mv:.4f}")
 
 

@@ -24,16 +24,26 @@ NOISE_FRAMES = 1000
 NOISE_CODE = 16
 TRIM_SAMPLES = 1000
 TRIM_FRAMES = 2 * trim.FRAMES_PER_DECISION
+TRIM_LIMIT_MV = 1.0
 SPREAD_SAMPLES = 30
 SPREAD_FIGURES = ("offset_mv", "step_mv", "half_step_mv")
 SEED = 1
 JOBS = 2
 
+# block figures of each mode's trim record, which the tests run the search on again
+CASES = model.ROOT / "tests" / "cases"
 
-def signoff_sim(bench, corner, out, samples=None):
+
+def trim_case_path(gain):
+    return CASES / f"model_trim_gain{gain}.txt"
+
+
+def signoff_sim(bench, corner, out, samples=None, gain=None):
     command = ["signoff", "sim", "-j", str(JOBS), "--out", str(out), CONFIG, bench, "--corner", corner]
     if samples:
         command += ["--samples", str(samples)]
+    if gain is not None:
+        command += ["--at", f"gain={gain}"]
     print("$ " + " ".join(command), flush=True)
     completed = subprocess.run(command, cwd=model.ROOT, stdin=subprocess.DEVNULL)
     if completed.returncode != 0:
@@ -50,8 +60,20 @@ def parameter_file(path):
     return model.parse_figures(text, model.PARAMETERS)
 
 
-def model_run(corner):
-    run_dir = signoff_sim("model", corner, BUILD / "signoff" / f"model_{corner}") / corner
+def run_folder(bench_dir, corner, gain=None):
+    """A run's folder: CORNER alone, or CORNER_gain_G.0 for a run with a gain."""
+    if gain is None:
+        return bench_dir / corner
+    folders = [folder for folder in bench_dir.glob(f"{corner}_gain_*")
+               if float(folder.name.rsplit("_", 1)[1]) == gain]
+    if len(folders) != 1:
+        raise ModelError(f"{len(folders)} run folders for {corner} at gain {gain} in {bench_dir}")
+    return folders[0]
+
+
+def model_run(corner, gain=None):
+    out = BUILD / "signoff" / (f"model_{corner}" if gain is None else f"model_{corner}_gain{gain}")
+    run_dir = run_folder(signoff_sim("model", corner, out, gain=gain), corner, gain)
     parameters = parameter_file(run_dir / "model_parameters.txt")
     figures = model.parse_figures((run_dir / "command.log").read_text(), ("gain",))
     return parameters, figures["gain"]
@@ -144,32 +166,32 @@ def draw_samples(figure_spread, count, seed=SEED):
     return list(zip(*columns))
 
 
-def frame_record(text):
-    """Frames by (sample, code), input-referred in mV, in the order they were read."""
+def frame_record(text, gain=model.RESET_GAIN):
+    """Frames by (sample, code), input-referred in mV at the mode's gain, in the order they were read."""
     frames = defaultdict(list)
     for line in text.splitlines():
         fields = line.split()
         if len(fields) != 3:
             raise ModelError(f"garbled record line: {line}")
-        frames[(int(fields[0]), int(fields[1]))].append(1e3 * float(fields[2]) / model.CDS_GAIN)
+        frames[(int(fields[0]), int(fields[1]))].append(1e3 * float(fields[2]) / gain)
     return frames
 
 
-def record_frames(program, parameters, samples, frames, noisy, name):
+def record_frames(program, parameters, samples, frames, noisy, name, work_dir=RECORDS, gain=model.RESET_GAIN):
     """Run the trim mode on `samples` in JOBS parts and join their records."""
     parts = [samples[index::JOBS] for index in range(JOBS)]
     paths = []
     for index, part in enumerate(parts):
-        path = RECORDS / f"{name}_samples_{index}.txt"
+        path = Path(work_dir) / f"{name}_samples_{index}.txt"
         path.write_text("".join(f"{offset:.6f} {step:.6f} {half:.6f}\n" for offset, step, half in part))
         paths.append(path)
 
     def run_part(index):
-        record = RECORDS / f"{name}_record_{index}.txt"
-        model.run_model(program, model.plusargs(parameters, noise=noisy, seed=SEED + index) + [
+        record = Path(work_dir) / f"{name}_record_{index}.txt"
+        model.run_model(program, model.plusargs(parameters, noise=noisy, seed=SEED + index, gain=gain) + [
             "+mode=trim", f"+vcm_v={VCM_V}", f"+col_rst_v={COLUMN_RESET_V}", f"+frames={frames}",
-            f"+samples={paths[index]}", f"+record={record}"], RECORDS)
-        return frame_record(record.read_text())
+            f"+samples={paths[index]}", f"+record={record}"], work_dir)
+        return frame_record(record.read_text(), gain)
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         records = list(pool.map(run_part, range(JOBS)))
@@ -195,7 +217,7 @@ def trim_sample(levels, noisy_frames):
     return result.code, abs(levels[result.code])
 
 
-def trim_summary(residuals, limit_mv=1.0):
+def trim_summary(residuals, limit_mv=TRIM_LIMIT_MV):
     if not residuals:
         raise ModelError("no trimmed samples")
     worst = max(residuals)
@@ -203,36 +225,80 @@ def trim_summary(residuals, limit_mv=1.0):
     return worst, within
 
 
-def trim_on_model():
-    sample_dir = signoff_sim("model_offset", "tt", BUILD / "signoff" / "model_offset_mc", samples=SPREAD_SAMPLES) / "tt"
-    logs = sorted(sample_dir.parent.glob("tt_sample_*/run.log"))
-    if len(logs) != SPREAD_SAMPLES:
-        raise ModelError(f"{len(logs)} mismatch sample logs, expected {SPREAD_SAMPLES}")
-    figure_spread = spread(logs)
-    parameters, _ = model_run("tt")
-    samples = draw_samples(figure_spread, TRIM_SAMPLES)
-
-    program = compiled_model("trim")
-    noiseless = record_frames(program, parameters, samples, 1, False, "levels")
-    noisy = record_frames(program, parameters, samples, TRIM_FRAMES, True, "frames")
+def prove_trim(parameters, figure_spread, gain, count, work_dir, seed=SEED):
+    """Search `count` model samples drawn from the spread; offsets before trim and residuals, mV input-referred."""
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    samples = draw_samples(figure_spread, count, seed)
+    program = model.compile_model(work_dir, f"trim_gain{gain}.vvp")
+    noiseless = record_frames(program, parameters, samples, 1, False, f"levels_gain{gain}", work_dir, gain)
+    noisy = record_frames(program, parameters, samples, TRIM_FRAMES, True, f"frames_gain{gain}", work_dir, gain)
 
     residuals, before = [], []
-    for sample in range(TRIM_SAMPLES):
-        levels = [noiseless[(sample, code)][0] for code in range(trim.TOP_CODE + 1)]
-        frames = {code: noisy[(sample, code)] for code in range(trim.TOP_CODE + 1)}
+    for sample in range(count):
+        try:
+            levels = [noiseless[(sample, code)][0] for code in range(trim.TOP_CODE + 1)]
+            frames = {code: noisy[(sample, code)] for code in range(trim.TOP_CODE + 1)}
+        except KeyError:
+            raise ModelError(f"the record has no frames of sample {sample} at every code") from None
         _, residual = trim_sample(levels, frames)
         residuals.append(residual)
         before.append(abs(levels[16]))
-    worst, within = trim_summary(residuals)
+    return before, residuals
 
-    lines = [f"spread over {SPREAD_SAMPLES} mismatch samples of model_offset at tt:"]
-    lines += [f"  {name} mean {mean:.4f} sd {sd:.4f}" for name, (mean, sd) in figure_spread.items()]
-    lines += [
-        f"{TRIM_SAMPLES} model samples, {trim.FRAMES_PER_DECISION} frames a decision, "
-        f"frame noise {parameters['noise_uv']:.1f} uV rms",
-        f"offset at code 16 before trim: worst {max(before):.3f} mV",
-        f"after trim: worst residual {worst:.3f} mV, {100 * within:.1f}% within 1 mV",
-    ]
+
+# each mode's trim record keeps its block figures as a test case
+
+def write_trim_case(path, gain, parameters, figure_spread, source):
+    lines = [f"* {source}", f"gain = {gain}"]
+    lines += [f"{name} = {parameters[name]:.10g}" for name in model.PARAMETERS]
+    for name, (mean, sd) in figure_spread.items():
+        lines += [f"{name}_mean = {mean:.10g}", f"{name}_sd = {sd:.10g}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_trim_case(path):
+    """Mode, model parameters and spread of a trim case file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} does not exist")
+    spread_names = [f"{name}_{part}" for name in SPREAD_FIGURES for part in ("mean", "sd")]
+    figures = model.parse_figures(path.read_text(), ("gain", *model.PARAMETERS, *spread_names))
+    gain = figures["gain"]
+    if gain not in model.GAINS:
+        raise ModelError(f"{path}: gain {gain} is not a mode")
+    parameters = {name: figures[name] for name in model.PARAMETERS}
+    figure_spread = {name: (figures[f"{name}_mean"], figures[f"{name}_sd"]) for name in SPREAD_FIGURES}
+    for name, (_, sd) in figure_spread.items():
+        if sd < 0:
+            raise ModelError(f"{path}: {name} has a negative spread")
+    return int(gain), parameters, figure_spread
+
+
+def trim_on_model(gains):
+    lines = []
+    for gain in gains:
+        out = BUILD / "signoff" / f"model_offset_mc_gain{gain}"
+        bench_dir = signoff_sim("model_offset", "tt", out, samples=SPREAD_SAMPLES, gain=gain)
+        logs = sorted(bench_dir.glob("tt_sample_*/run.log"))
+        if len(logs) != SPREAD_SAMPLES:
+            raise ModelError(f"{len(logs)} mismatch sample logs at gain {gain}, expected {SPREAD_SAMPLES}")
+        figure_spread = spread(logs)
+        parameters, _ = model_run("tt", gain)
+        write_trim_case(trim_case_path(gain), gain, parameters, figure_spread,
+                        f"make model-trim: model bench and {SPREAD_SAMPLES} samples of model_offset at tt, "
+                        f"gain {gain}")
+
+        before, residuals = prove_trim(parameters, figure_spread, gain, TRIM_SAMPLES, RECORDS)
+        worst, within = trim_summary(residuals)
+        lines += [f"gain {gain}: spread over {SPREAD_SAMPLES} mismatch samples of model_offset at tt:"]
+        lines += [f"  {name} mean {mean:.4f} sd {sd:.4f}" for name, (mean, sd) in figure_spread.items()]
+        lines += [
+            f"  {TRIM_SAMPLES} model samples, {trim.FRAMES_PER_DECISION} frames a decision, "
+            f"frame noise {parameters['noise_uv']:.1f} uV rms",
+            f"  offset at code 16 before trim: worst {max(before):.3f} mV",
+            f"  after trim: worst residual {worst:.3f} mV, {100 * within:.1f}% within {TRIM_LIMIT_MV:g} mV",
+        ]
     return lines
 
 
@@ -240,6 +306,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("ramp", "noise", "trim"))
     parser.add_argument("--corners", nargs="+", default=["ss_cold", "ff_hot"])
+    parser.add_argument("--gains", nargs="+", type=int, default=list(model.GAINS))
     arguments = parser.parse_args(argv)
     try:
         if arguments.record == "ramp":
@@ -247,7 +314,7 @@ def main(argv=None):
         elif arguments.record == "noise":
             lines = noise()
         else:
-            lines = trim_on_model()
+            lines = trim_on_model(arguments.gains)
     except (ModelError, trim.TrimError, ValueError, OSError) as error:
         print(f"model {arguments.record} failed: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,8 @@
 // then on vo moves to vcm + offset + G (Vrst - Vcol) plus the trim DAC's shift, with one time
 // constant. G is Cs/Cf reduced by the op-amp's finite gain, which we interpolate between the two
 // ends of the output span, and hold falling copies vo with its level-dependent pedestal onto out.
+// The parameters belong to one gain mode (+gain), and a frame that starts with the register in
+// another mode reads as not a number, since the model has no figures for it.
 `timescale 1ns / 1ps
 
 module enna_column (
@@ -40,6 +42,7 @@ module enna_column (
     real noise_uv;
     integer noise_on;
     integer seed;
+    integer gain_mode;
 
     task automatic required(input string name, output real value);
         if (!$value$plusargs({name, "=%f"}, value))
@@ -68,6 +71,10 @@ module enna_column (
             $fatal(1, "enna_column model: +noise=0 or +noise=1 is missing");
         if (!$value$plusargs("seed=%d", seed))
             $fatal(1, "enna_column model: +seed is missing");
+        if (!$value$plusargs("gain=%d", gain_mode))
+            $fatal(1, "enna_column model: +gain, the mode of the parameters, is missing");
+        if (gain_mode != 1 && gain_mode != 4 && gain_mode != 8)
+            $fatal(1, "enna_column model: +gain=%0d is not a mode", gain_mode);
         if (cap_ratio <= 0.0 || feedback <= 0.0 || feedback >= 1.0 || tau_ns <= 0.0
                 || span_hi_v <= span_lo_v || pedestal_mid_v <= pedestal_lo_v || pedestal_hi_v <= pedestal_mid_v
                 || noise_uv < 0.0)
@@ -82,6 +89,13 @@ module enna_column (
         .sclk(sclk), .sdi(sdi), .load(load), .reset(reset), .amp(amp), .sdo(sdo), .u(u),
         .g1(g1), .g1_n(g1_n), .g8(g8), .g8_n(g8_n)
     );
+
+    // mode that the register holds, 0 when its lines are unknown or contradict each other
+    function automatic integer register_mode();
+        if ($isunknown({g1, g1_n, g8, g8_n}) || g1 === g1_n || g8 === g8_n || (g1 && g8))
+            return 0;
+        return g1 ? 1 : (g8 ? 8 : 4);
+    endfunction
 
     // An unknown unit makes the shift, and so every level after it, not a number.
     function automatic real full_units(input logic [31:0] word);
@@ -162,10 +176,12 @@ module enna_column (
     real units_at_reset;
     real halves_at_reset;
     real rest_level;
+    bit  frame_in_mode;
 
     initial begin
         sampled_col = 0.0;
         frame_noise = 0.0;
+        frame_in_mode = 1'b1;
         units_at_reset = 16.0;
         halves_at_reset = 0.0;
         out = 0.0;
@@ -176,6 +192,7 @@ module enna_column (
         sampled_col = col;
         units_at_reset = full_units(u);
         halves_at_reset = half_units(u);
+        frame_in_mode = register_mode() == gain_mode;
         frame_noise = noise_on ? 1e-12 * noise_uv * $dist_normal(seed, 0, 1000000) : 0.0;
     end
 
@@ -183,6 +200,8 @@ module enna_column (
         #0;
         if (rst === 1'b1) begin
             move_to(vcm);
+        end else if (rst === 1'b0 && !frame_in_mode) begin
+            move_to(0.0 / 0.0);
         end else if (rst === 1'b0) begin
             rest_level = vcm + 1e-3 * offset_mv;
             move_to(rest_level

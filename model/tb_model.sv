@@ -21,10 +21,23 @@ module tb_model;
         .sclk(sclk), .sdi(sdi), .load(load), .reset(reset), .sdo(sdo), .vo(vo), .out(out)
     );
 
-    // serial load of gain 4 (01) and the code, MSB first, 100 ns a bit, then one sclk edge with load high
+    // gain code of a mode, 00 for gain 1, 01 for gain 4 and 10 for gain 8
+    function automatic logic [1:0] gain_code(input int gain);
+        case (gain)
+            1: return 2'b00;
+            4: return 2'b01;
+            8: return 2'b10;
+            default: $fatal(1, "tb_model: gain %0d is not a mode", gain);
+        endcase
+    endfunction
+
+    // serial load of the register's gain and the code, MSB first, 100 ns a bit, then one sclk edge
+    // with load high
+    int register_gain;
+
     task automatic load_code(input int code);
         logic [6:0] word;
-        word = {2'b01, 5'(code)};
+        word = {gain_code(register_gain), 5'(code)};
         for (int bit_index = 6; bit_index >= 0; bit_index--) begin
             sdi = word[bit_index];
             #50 sclk = 1'b1;
@@ -86,6 +99,12 @@ module tb_model;
             $fatal(1, "tb_model: +mode is missing");
         vcm = required_real("vcm_v");
         reset_level = required_real("col_rst_v");
+
+        // The register is loaded with the mode of the parameters unless +register_gain says
+        // otherwise.
+        register_gain = required_int("gain");
+        if ($value$plusargs("register_gain=%d", register_gain))
+            $display("register gain %0d", register_gain);
 
         reset = 1'b1;
         #100 reset = 1'b0;
