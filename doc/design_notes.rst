@@ -125,22 +125,25 @@ Undriven outputs after synthesis
 Trim DAC layout
 ---------------
 
-The DAC is drawn by ``layout/trim_dac.tcl`` as one column of 48 sink rows at a 3 um pitch,
+The DAC is drawn by ``layout/trim_dac.tcl`` as one column of 55 sink rows at a 3 um pitch,
 each row three W=1, L=20 devices in series with a substrate tap strip between rows. The 31
-units, the half unit's two sinks and the 13 local diodes share the array, with a dummy row at
-each end. The switch pairs and local inverters sit on the left of their unit's row, the
-inverter pfets in one n-well strip with its own vdd tap, and the vbn stack and the PMOS mirror
-sit above the array. The first complete script passed DRC in both decks. After the fix below,
-``signoff run -j 2 signoff/trim_dac.toml`` passed with a unique LVS match, an area of
-13,839 um² and these full-scale currents on the extracted netlist:
+units, the half unit's two sinks and the 20 local diodes share the array, with a dummy row at
+each end. Eleven diodes are always on, two more are on except at gain 8 and seven more only at
+gain 1, and the diodes of each mode have their centroid within a quarter row of the array's
+centre. A diode's mode switch sits where a unit's d2 switch would, and the two mode lines run
+up the switch side on metal 3. The switch pairs and local inverters sit on the left of their
+unit's row, the inverter pfets in one n-well strip with its own vdd tap, and the vbn stack and
+the PMOS mirror sit above the array. ``signoff run -j 2 signoff/trim_dac.toml`` passes with a
+unique LVS match and an area of 15,700 um² (commit 85960bc). The full-scale current on the
+extracted netlist is:
 
-========  ==================  =============
-Corner    Full scale (nA)     Unit (nA)
-========  ==================  =============
-tt        1443.7              45.83
-ss_cold   1448.5              45.98
-ff_hot    1443.0              45.81
-========  ==================  =============
+========  ==============  ==============  ==============
+Corner    Gain 1 (nA)     Gain 4 (nA)     Gain 8 (nA)
+========  ==============  ==============  ==============
+tt        1292.0          1983.4          2342.3
+ss_cold   1291.5          1983.8          2343.0
+ff_hot    1294.1          1985.8          2344.7
+========  ==============  ==============  ==============
 
 Estimated wire loads refused by LVS
    The first LVS run stopped before matching, because the schematic held ideal capacitors
@@ -158,9 +161,11 @@ Block bench lost its first state
 Op-amp layout
 -------------
 
-The op-amp is drawn by ``layout/opamp.tcl`` (78.56 x 60.6 um, 4760.7 um²) and signed
-off alone by ``signoff/opamp.toml``: the ``opamp_block`` bench gives 84.1, 83.0 and 78.6 dB
-of least DC gain at tt, ss_cold and ff_hot on the extracted block (limit 66 dB).
+The op-amp is drawn by ``layout/opamp.tcl`` (122.5 x 60.6 um, 7423.5 um²) and signed
+off alone by ``signoff/opamp.toml``: the ``opamp_block`` bench gives 83.6, 82.5 and 78.4 dB
+of least DC gain at tt, ss_cold and ff_hot on the extracted block (limit 66 dB, commit
+88f110c). The gain-1 Miller capacitor (XCX1 and XCX2) takes the column to the right of XCC,
+which accounts for most of the growth from 4760.7 um².
 
 Devices drawn wrong under micron units
    The first Magic check of the full rules gave 569 errors, among them diff/tap.2, licon.11
@@ -206,6 +211,88 @@ Ideal wiring capacitors in the schematic
    it is supply to supply (105 fF) or parallel to a capacitor (76 fF from mz to out beside XCC,
    60 fF from vbs to vss), but d2 carries 38 fF against the 8 fF estimated, 16 fF of it to vdd
    from the d2 trunk's run up through the n-well, and out 46 fF against 40 fF without mz.
+
+Op-amp and DAC in the gain modes
+--------------------------------
+
+Gain 8 needs 12 MHz of GBW at ff_hot under the amplify load, and the Miller capacitor stays
+at 1.7 pF for the reset loop's margin, so gm1 went up. The tail is three vbn units (15 uA),
+the second stage twelve (60 uA, XM6 at twelve fingers of 12/1.5), and the mirror load grew to
+18/3 a side to keep its |Vgs| and the cascodes' headroom. The vbn unit stays at 5 uA, so the
+column load is unchanged. At gain 1 a transmission gate on g1 and g1_n adds XCX1 and XCX2
+(3.4 pF) beside XCC, which narrows the loop about threefold. The gate sits on the out side,
+so at gains 4 and 8 out sees only its junctions, and the free bottom plates (mx) couple only
+to mz, which moves by millivolts. With the DAC unit scaled with the tail (63 nA at gain 4), the
+runs of commit 885929e on the extracted op-amp and DAC gave:
+
+=============================  ========  ========  ========
+Figure (gain 4)                tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+Reset-loop margin (deg)        85.2      87.2      77.9
+Amplify-loop margin (deg)      92.8      97.1      88.4
+Amplify-loop crossover (MHz)   2.56      2.48      2.55
+Least DC gain (dB)                       82.1      77.0
+=============================  ========  ========  ========
+
+The crossover at ff_hot times the noise gain of 5.25 puts the GBW near 13.4 MHz under the
+amplify load. Settling at ff_hot was 0.0088% (``settle``), noise at tt 292.8 uV
+(``noise``), and the supply current at tt 125.2 uA with a read error of 0.82 mV (``read``). The DAC unit moves with the number of local diode sinks (20 at gain 1, 13 at
+gain 4, 11 at gain 8), and vbu then needs up to 13.5 us to come within 0.5% of its final
+value and 17.8 us within 0.1% (``trim_dac_mode`` at ff_hot, commit 85960bc), so a mode must be
+loaded five rows (20 us) before a trimmed read.
+
+Gain 8 below the step window with twelve diodes
+   The first DAC followed the plan's 21 and 12 diode sinks. With the summing node's parasitic
+   near 0.23 of a unit (noise gain 5.229 at tt, ``noise``), the factor from the op-amp's input
+   to the column's is 2.057 at gain 1, 1.307 at gain 4 and 1.154 at gain 8. Against a gain-4
+   step of 1.09 mV, twelve diodes give 1.03 mV at gain 8, on the 1.032 mV floor. Eleven
+   diodes at gain 8 and twenty at gain 1 put both near 1.11 mV.
+
+DAC step above 2 Iu / gm1
+   In a scratch copy of the ``opamp_gain`` servo at tt, moving one unit from d1 to d2 moved
+   the op-amp's input by 809 uV, where 2 Iu / gm1 from the operating point gives 755 uV (ratio
+   1.072, and 1.090 at ss_cold, 1.065 at ff_hot). The previous op-amp gave 1.068 at tt. The
+   units act at d1 and d2, above the native cascodes, which pass only about 93% of the pair's
+   signal current at a gm/gds near 20. The full-scale bands of ``signoff/trim_dac.toml``
+   therefore take gm1 as 155 uS rather than the 167 uS of the pair.
+
+Mode latency read through an ideal source
+   ``trim_dac_mode`` on the extracted DAC at ff_hot found no 0.1% crossing for two of the six
+   changes, and at tt reached 0.1% before 0.5% for others. The 2 uA read through Vd2 wandered
+   by about 1% over tens of microseconds with the default tolerances, while the schematic run
+   settled cleanly. With reltol 1e-5, abstol 1e-14 and gear integration the extracted run gives
+   12.5 us and 16.5 us at tt, next to 11.4 us and 15.0 us on the schematic.
+
+Top plates entered from the right
+   The first match of the drawn op-amp with XCX merged mz into out. The metal 4 strap from
+   XCC's top plate into XCX1 crossed XCC's right edge, where the kit's MIM cell brings the
+   bottom plate up to metal 4. mz now runs from the XRZ strap down and under XCC into XCX2,
+   and every top plate is entered from its left.
+
+Capacitor rules around the new column
+   DRC gave capm.2b between XCX1's and XCX2's bottom plates, 1 um apart although on one net,
+   and capm.2b_a and capm.11 where the g1_n trunk ran 0.4 um from the out trunk, which counts
+   as XCC's bottom plate. The two bottom plates are now joined across their width, and the
+   g1 and g1_n trunks keep 1.2 um from the out trunk.
+
+Unused gate pads under minimum area
+   The gain-1 switch devices' unused gate pads failed met1.6. Turning the unused contact off
+   with ``topc`` or ``botc`` moved the device off the origin that the script assumes, and the
+   gate came out open in LVS. The contacts stay on both sides and the unused pad gets 0.5 um
+   more metal 1.
+
+Fault patch after the mirror moved
+   The mirror now sits right of the d1 and d2 trunks, so the old fault (XM3B's gate bar joined
+   to the d2 trunk beside it) no longer described a slip in this layout. The fault now drops
+   the mirror's gate via on the d2 trunk, 1.2 um from d1, and LVS still catches it
+   (``signoff run signoff/opamp.toml``).
+
+Noise at tt with the wider loops
+   ``noise`` at tt gave 292.8 uV on the extracted core, against 252.8 uV with the 10 uA tail.
+   The reset term went from 199 to 238 uV and the amplify term from 131 to 146 uV, because the
+   reset loop's crossover rose from about 9 MHz to 14 to 20 MHz and the sampled white noise
+   rises with the square root of the bandwidth. The 500 uV row keeps its margin, and the
+   300 uV stretch row is close at tt.
 
 Benches
 -------
