@@ -5,12 +5,12 @@ Vss vss 0 0
 Ibias vdd ibias 30u
 Vcm inp 0 0.5
 
-* op-amp with the trim DAC at its reset code 16
-Xamp inp inn out ibias vbn d1 d2 vdd vss opamp
+* op-amp with the trim DAC at its reset code 16, mode lines at gain 4
+Xamp inp inn out ibias vbn d1 d2 vss vdd vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vss trim_dac
++ vss vdd vss vdd vdd vss trim_dac
 
 * The servo holds the output at 0.9 V at DC and leaves the loop open at 1 Hz, as in opamp_gain.
 Esense sense 0 out 0 1
@@ -30,17 +30,17 @@ XCnext shout vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 set num_threads=1
 
 op
-let tail_ua = 1e6*(@m.xamp.xmt0.msky130_fd_pr__nfet_01v8[id] + @m.xamp.xmt1.msky130_fd_pr__nfet_01v8[id])
+let tail_ua = 1e6*(@m.xamp.xmt0.msky130_fd_pr__nfet_01v8[id] + @m.xamp.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xamp.xmt2.msky130_fd_pr__nfet_01v8[id])
 let id1_ua = 1e6*(@m.xamp.xm1a.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xamp.xm1b.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xamp.xm1c.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xamp.xm1d.msky130_fd_pr__nfet_03v3_nvt[id])
 let gm1_us = 1e6*(@m.xamp.xm1a.msky130_fd_pr__nfet_03v3_nvt[gm] + @m.xamp.xm1b.msky130_fd_pr__nfet_03v3_nvt[gm] + @m.xamp.xm1c.msky130_fd_pr__nfet_03v3_nvt[gm] + @m.xamp.xm1d.msky130_fd_pr__nfet_03v3_nvt[gm])
 let gm2_us = 1e6*(@m.xamp.xm2a.msky130_fd_pr__nfet_03v3_nvt[gm] + @m.xamp.xm2b.msky130_fd_pr__nfet_03v3_nvt[gm] + @m.xamp.xm2c.msky130_fd_pr__nfet_03v3_nvt[gm] + @m.xamp.xm2d.msky130_fd_pr__nfet_03v3_nvt[gm])
 let gm3_us = 1e6*(@m.xamp.xm3a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm3b.msky130_fd_pr__pfet_01v8_lvt[gm])
 let gds4_us = 1e6*(@m.xamp.xm4a.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm4b.msky130_fd_pr__pfet_01v8_lvt[gds])
-let id6_ua = 1e6*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6h.msky130_fd_pr__pfet_01v8_lvt[id])
-let gm6_us = 1e6*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6b.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6c.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6d.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6e.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6f.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6g.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6h.msky130_fd_pr__pfet_01v8_lvt[gm])
-let gds6_us = 1e6*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6b.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6c.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6d.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6e.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6f.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6g.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6h.msky130_fd_pr__pfet_01v8_lvt[gds])
-let cgg6_ff = 1e15*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6b.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6c.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6d.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6e.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6f.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6g.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6h.msky130_fd_pr__pfet_01v8_lvt[cgg])
-let gds7_us = 1e6*(@m.xamp.xm7a.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7b.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7c.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7d.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7e.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7f.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7g.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7h.msky130_fd_pr__nfet_01v8[gds])
+let id6_ua = 1e6*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6h.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6i.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6j.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6k.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xamp.xm6l.msky130_fd_pr__pfet_01v8_lvt[id])
+let gm6_us = 1e6*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6b.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6c.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6d.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6e.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6f.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6g.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6h.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6i.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6j.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6k.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm6l.msky130_fd_pr__pfet_01v8_lvt[gm])
+let gds6_us = 1e6*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6b.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6c.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6d.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6e.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6f.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6g.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6h.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6i.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6j.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6k.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xamp.xm6l.msky130_fd_pr__pfet_01v8_lvt[gds])
+let cgg6_ff = 1e15*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6b.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6c.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6d.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6e.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6f.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6g.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6h.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6i.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6j.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6k.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xamp.xm6l.msky130_fd_pr__pfet_01v8_lvt[cgg])
+let gds7_us = 1e6*(@m.xamp.xm7a.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7b.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7c.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7d.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7e.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7f.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7g.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7h.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7i.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7j.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7k.msky130_fd_pr__nfet_01v8[gds] + @m.xamp.xm7l.msky130_fd_pr__nfet_01v8[gds])
 let vov1_mv = 1e3*(@m.xamp.xm1a.msky130_fd_pr__nfet_03v3_nvt[vgs] - @m.xamp.xm1a.msky130_fd_pr__nfet_03v3_nvt[vth])
 * the PMOS vgs and vth print as magnitudes
 let vov6_mv = 1e3*(@m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[vgs] - @m.xamp.xm6a.msky130_fd_pr__pfet_01v8_lvt[vth])
