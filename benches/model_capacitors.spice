@@ -14,11 +14,11 @@ Vcm vcm 0 0.5
 
 .include mode_levels.spice
 Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
-Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
+Xamp vcm sn vo ibias vbn d1 d2 g1 g1_n vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd
-+ vdd vss trim_dac
++ g1 g1_n g8 g8_n vdd vss trim_dac
 
 .control
 set num_threads=1

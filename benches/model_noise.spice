@@ -14,11 +14,11 @@ XCline col vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Xload col vbn vdd vss column_load
 .include mode_levels.spice
 Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
-Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
+Xamp vcm sn vo ibias vbn d1 d2 g1 g1_n vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss amp
-+ vdd vss trim_dac
++ g1 g1_n g8 g8_n vdd vss trim_dac
 Xsh vo out hold vdd vss sample_hold
 XCnext out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

@@ -14,11 +14,11 @@ Rcol col_src col 1k noisy=0
 
 .include mode_levels.spice
 Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
-Xamp vcm sn vo ibias vbn d1 d2 vdd vss opamp
+Xamp vcm sn vo ibias vbn d1 d2 g1 g1_n vdd vss opamp
 Xdac d1 d2 vbn
 + ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow ulow
 + uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh uhigh amp
-+ vdd vss trim_dac
++ g1 g1_n g8 g8_n vdd vss trim_dac
 Xsh vo out hold vdd vss sample_hold
 XCnext out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
