@@ -17,13 +17,15 @@ Vprst_in prst_in 0 0
 Vtx ptx_in 0 0
 Vrd vrd_in 0 {vdd-0.1}
 
-* mode through the code register, with nodesets for the first Newton solve
+* mode through the code register; a first op in reset gives the levels for the second
 .param gain = 4
 .include register_mode.spice
 .include column_nodesets.spice
 
 .control
 set num_threads=1
+op
+.include column_levels.spice
 op
 echo "sn_v = $&v(sn)"
 echo "vo_v = $&v(vo)"

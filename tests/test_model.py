@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from enna import logic_bench, model, model_records
+from enna import logic_bench, model, model_bench, model_records
 from enna.model import ModelError
 
 CASES = Path(__file__).parent / "cases"
@@ -297,3 +297,99 @@ def test_model_pedestal_bends_through_its_middle_point(tmp_path):
     level = 0.90225
     weight = (level - 0.5) * (level - 1.3) / ((0.9 - 0.5) * (0.9 - 1.3))
     assert levels["full_out_v"] == pytest.approx(level - 0.3e-3 * weight, abs=1e-9)
+
+
+# Gain modes
+
+@pytest.mark.parametrize("value, gain", [(None, 4), ("", 4), ("8.0", 8), ("1", 1), ("4.0", 4)])
+def test_mode_of_a_run(value, gain):
+    assert model_bench.mode_gain(value) == gain
+
+
+@pytest.mark.parametrize("value", ["2", "8.5", "eight", "0"])
+def test_run_in_no_mode_fails(value):
+    with pytest.raises(ModelError):
+        model_bench.mode_gain(value)
+
+
+def test_plusargs_carry_the_mode():
+    assert model.plusargs(case_parameters())[-1] == "+gain=4"
+    assert model.plusargs(case_parameters(), gain=8)[-1] == "+gain=8"
+    with pytest.raises(ModelError):
+        model.plusargs(case_parameters(), gain=2)
+
+
+def run_mode_read(tmp_path, parameters, gain, signal, register_gain=None):
+    program = model.compile_model(tmp_path)
+    extra = [f"+register_gain={register_gain}"] if register_gain else []
+    text = model.run_model(program, model.plusargs(parameters, gain=gain) + extra + model.read_arguments(
+        {"vcm_v": 0.5, "col_rst_v": 1.6, "col_sig_v": 1.6 - signal}), tmp_path)
+    return model.parse_figures(text, ("zero_out_v", "full_out_v"))
+
+
+@pytest.mark.parametrize("gain, cap_ratio, signal", [(8, 8.0, 0.1), (1, 1.0, 0.4), (4, 4.0, 0.2)])
+def test_model_reads_in_each_mode(tmp_path, gain, cap_ratio, signal):
+    # with 200 dB the swing is the capacitor ratio times the signal; code 16 adds a half step of 2.25 mV
+    parameters = ideal_parameters(cap_ratio=cap_ratio, gain_lo_db=200.0, gain_hi_db=200.0)
+    levels = run_mode_read(tmp_path, parameters, gain, signal)
+    assert levels["zero_out_v"] == pytest.approx(0.50225, abs=1e-9)
+    assert levels["full_out_v"] - levels["zero_out_v"] == pytest.approx(cap_ratio * signal, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain, register_gain", [(8, 1), (1, 4), (4, 8)])
+def test_model_read_in_another_mode_is_not_a_number(tmp_path, gain, register_gain):
+    with pytest.raises(ModelError, match="nan"):
+        run_mode_read(tmp_path, ideal_parameters(), gain, 0.1, register_gain)
+
+
+def test_frames_are_referred_by_the_mode_gain():
+    frames = model_records.frame_record("0 16 0.008\n0 17 -0.004\n", gain=8)
+    assert frames[(0, 16)] == pytest.approx([1.0])
+    assert frames[(0, 17)] == pytest.approx([-0.5])
+
+
+@pytest.mark.parametrize("gain, residual, before", [(4, 0.35, 1.45), (8, 0.175, 0.725)])
+def test_trim_on_a_known_model(tmp_path, gain, residual, before):
+    # offset -8.0 mV and steps of 4.4 mV at vo, a half step of 2.2: code 16 sits at -5.8 mV, code 17
+    # at -1.4 mV and code 18 at +3.0 mV, so the search keeps 17; all referred to the input by the gain
+    parameters = ideal_parameters(noise_uv=0.0)
+    spread = {"offset_mv": (-8.0, 0.0), "step_mv": (4.4, 0.0), "half_step_mv": (2.2, 0.0)}
+    before_mv, residuals = model_records.prove_trim(parameters, spread, gain, 2, tmp_path)
+    assert residuals == pytest.approx([residual] * 2, abs=1e-6)
+    assert before_mv == pytest.approx([before] * 2, abs=1e-6)
+
+
+def test_trim_case_round_trip(tmp_path):
+    spread = {"offset_mv": (-1.2, 2.5), "step_mv": (4.5, 0.06), "half_step_mv": (4.0, 0.08)}
+    path = tmp_path / "case.txt"
+    model_records.write_trim_case(path, 8, case_parameters(), spread, "test")
+    gain, parameters, read_spread = model_records.read_trim_case(path)
+    assert gain == 8
+    assert parameters["cap_ratio"] == pytest.approx(3.99373, abs=1e-5)
+    for name, values in spread.items():
+        assert read_spread[name] == pytest.approx(values)
+
+
+@pytest.mark.parametrize("change", [("gain = 8", "gain = 2"), ("step_mv_sd = 0.06", "step_mv_sd = -0.06"),
+                                    ("half_step_mv_mean = 4", "")])
+def test_garbled_trim_case_fails(tmp_path, change):
+    spread = {"offset_mv": (-1.2, 2.5), "step_mv": (4.5, 0.06), "half_step_mv": (4.0, 0.08)}
+    path = tmp_path / "case.txt"
+    model_records.write_trim_case(path, 8, case_parameters(), spread, "test")
+    path.write_text(path.read_text().replace(*change))
+    with pytest.raises(ModelError):
+        model_records.read_trim_case(path)
+
+
+def test_missing_trim_case_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model_records.read_trim_case(tmp_path / "model_trim_gain8.txt")
+
+
+def test_run_folder_of_a_mode(tmp_path):
+    for name in ("tt_gain_1.0", "tt_gain_8.0", "ss_cold_gain_8.0"):
+        (tmp_path / name).mkdir()
+    assert model_records.run_folder(tmp_path, "tt", 8) == tmp_path / "tt_gain_8.0"
+    assert model_records.run_folder(tmp_path, "tt") == tmp_path / "tt"
+    with pytest.raises(ModelError):
+        model_records.run_folder(tmp_path, "ff_hot", 8)
