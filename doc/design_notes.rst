@@ -294,6 +294,77 @@ Noise at tt with the wider loops
    rises with the square root of the bandwidth. The 500 uV row keeps its margin, and the
    300 uV stretch row is close at tt.
 
+CDS stage in the gain modes
+---------------------------
+
+The gain 8 group (four Cs units) and the gain 1 group (three Cf units) each sit behind an NMOS
+switch at sn and a transmission gate at col or vo, and both free plates of a group out of use
+are tied to vss. The capacitor deck gives Cs/Cf of 0.99982, 3.9975 and 7.9939 at gains 1, 4
+and 8 and feedback factors of 0.471, 0.185 and 0.105 (``signoff sim ... model --corner tt
+--at gain=1,4,8``, commit 192d259). The two off switches add 6.6 fF to sn at gain 4 (84.4 fF
+against 77.8 fF before the groups, scratch run of ``model_capacitors.spice`` at tt on the
+previous op-amp), which raises the noise gain by 0.6% and the DAC step with it.
+
+The loop margins in each mode, with the extracted op-amp and DAC (``signoff sim ...
+loop_reset loop_amplify --corner tt,ss_cold,ff_hot --at gain=1,4,8``, commit 06ac970):
+
+==============  ======  ========  ========  ========
+Loop            Gain    tt        ss_cold   ff_hot
+==============  ======  ========  ========  ========
+Reset           1       121.1     115.6     112.1
+Reset           4       84.9      86.8      77.6
+Reset           8       79.5      83.4      72.6
+Amplify         1       109.9     117.9     101.7
+Amplify         4       92.7      97.0      88.1
+Amplify         8       96.9      99.5      93.8
+==============  ======  ========  ========  ========
+
+The reset loop is least at gain 8, where four more units hang from sn towards the column, and
+the amplify loop at gain 4.
+
+Column gate dead at 0.9 V
+   A gate of a standard NMOS (2/0.15) and PMOS (4/0.15) measured 36 to 80 kohm between 0.9 and
+   1.0 V at ss_cold (scratch .op sweep of the pair), where neither device has gate drive left.
+   The column never goes below 1.0 V at gain 8, but the gate at vo must pass 0.5 to 0.9 V at
+   gain 1. Both gates now use ``pfet_01v8_lvt``, and the vo gate an lvt NMOS too: the col gate
+   (NMOS 2/0.15, PMOS 10/0.35) measures 1.0 kohm at 1.1 V and the vo gate (4/0.15, 8/0.35)
+   at most 1.8 kohm over 0.5 to 0.9 V, both at ss_cold, which is 0.8 and 1.1 ns with their
+   groups.
+
+Leakage off sn at ff_hot
+   The reset switch leaks little, because its gate is 0.5 V below its source on sn. A group
+   switch at sn has its other end on a plate tied to vss, so it sits at Vgs = 0 with 0.5 V
+   across it. A 3/0.15 device leaked 44 pA at ff_hot, a 3/0.3 one 11 pA (9 pA of it channel)
+   and a 3/0.5 one no less (scratch .op of single devices). The switches are 3/0.3 and the
+   ties 0.42/1 (3.6 pA). The CDS stage alone then takes 24.9 pA out of sn at gain 4 and
+   21.1 pA at gains 1 and 8, against 2.5 pA before the groups (scratch .op at ff_hot, vo at
+   0.5 and 1.3 V). Over the 2.6 us from rst falling to hold falling, 24.9 pA moves vo by
+   0.31 mV at gain 4, 0.08 mV at the input. It is the same in every row, so the trim takes it
+   out. The ``cds_leakage`` row holds it under 50 pA at ff_hot in every mode.
+
+Guard on the gain in a bench fragment
+   An ``.if`` on the gain in ``mode_levels.spice`` stopped every kit model with "Undefined
+   parameter" once the fragment was included after the kit's libraries. The fragment now gives
+   a resistor the value 1k over the number of modes that match, so a gain that is no mode makes
+   it infinite and ngspice stops on it.
+
+Mode lost in the loop decks' operating point
+   With the register released and a nodeset on each flip-flop's slave latch, ``loop_reset`` at
+   ss_cold and gain 8 read the mode lines of gain 1 and the DAC at code 0. The op did not
+   converge at once and went on to dynamic gmin stepping, which starts with 1 mS from every
+   node to ground and pulls every latch low, so the register came out as all zeros. At gain 1
+   the mode lines happened to be right, so a check of g1 and g8 alone passed with the DAC at
+   code 0. The column's own nets as nodesets did not help at ss_cold. The op-amp's inner nets
+   (tail, vcas, x1, x2, y1, y2, vbs, vbm, mz) were also needed. The loop decks now run a first
+   op with the register in reset, take 24 analog levels from it into the nodesets
+   (``column_levels.spice``), release the register and run the op again, which converges
+   at once in every mode and corner. The check after each op covers the mode lines and the
+   DAC lines at code 16, and a deck whose register is not in its mode prints no margin.
+
+Planted fault named as a new unit
+   ``cds_double_feedback`` added ``XCf2``, which is now the first unit of the gain 1 group.
+   The patch adds ``XCf1`` instead.
+
 Benches
 -------
 

@@ -33,7 +33,10 @@ PARAMETERS = ("cap_ratio", "feedback", "gain_lo_db", "gain_hi_db", "span_lo_v", 
 MISSED_GAIN_DB = -999.0
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-_FAILURE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix|fatal", re.IGNORECASE)
+# A failed operating point that ngspice replaced by a transient from zero gives figures that are not
+# of the circuit, so it fails the run too.
+_FAILURE = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|singular matrix|fatal|transient op started",
+                      re.IGNORECASE)
 
 
 class ModelError(RuntimeError):

@@ -280,7 +280,8 @@ def trim_on_model(gains):
     for gain in gains:
         out = BUILD / "signoff" / f"model_offset_mc_gain{gain}"
         bench_dir = signoff_sim("model_offset", "tt", out, samples=SPREAD_SAMPLES, gain=gain)
-        logs = sorted(bench_dir.glob("tt_sample_*/run.log"))
+        logs = sorted(log for log in bench_dir.glob("tt_gain_*_sample_*/run.log")
+                      if float(log.parent.name.split("_")[2]) == gain)
         if len(logs) != SPREAD_SAMPLES:
             raise ModelError(f"{len(logs)} mismatch sample logs at gain {gain}, expected {SPREAD_SAMPLES}")
         figure_spread = spread(logs)

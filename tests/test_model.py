@@ -78,7 +78,8 @@ def test_missing_or_garbled_figure_fails(text, message):
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector level_out", "meas tran level_out failed!",
-                                  "doAnalyses: TRAN:  Timestep too small", "FATAL: model/tb_model.sv:80: +mode is missing"])
+                                  "doAnalyses: TRAN:  Timestep too small", "FATAL: model/tb_model.sv:80: +mode is missing",
+                                  "Note: Transient op started"])
 def test_simulator_failure_lines_fail(line):
     with pytest.raises(ModelError):
         model.check_log(f"cs_ff = 824\n{line}\n")
