@@ -142,22 +142,25 @@ Read-back bench slower with 7-bit registers
 Trim DAC layout
 ---------------
 
-The DAC is drawn by ``layout/trim_dac.tcl`` as one column of 48 sink rows at a 3 um pitch,
+The DAC is drawn by ``layout/trim_dac.tcl`` as one column of 55 sink rows at a 3 um pitch,
 each row three W=1, L=20 devices in series with a substrate tap strip between rows. The 31
-units, the half unit's two sinks and the 13 local diodes share the array, with a dummy row at
-each end. The switch pairs and local inverters sit on the left of their unit's row, the
-inverter pfets in one n-well strip with its own vdd tap, and the vbn stack and the PMOS mirror
-sit above the array. The first complete script passed DRC in both decks. After the fix below,
-``signoff run -j 2 signoff/trim_dac.toml`` passed with a unique LVS match, an area of
-13,839 um² and these full-scale currents on the extracted netlist:
+units, the half unit's two sinks and the 20 local diodes share the array, with a dummy row at
+each end. Eleven diodes are always on, two more are on except at gain 8 and seven more only at
+gain 1, and the diodes of each mode have their centroid within a quarter row of the array's
+centre. A diode's mode switch sits where a unit's d2 switch would, and the two mode lines run
+up the switch side on metal 3. The switch pairs and local inverters sit on the left of their
+unit's row, the inverter pfets in one n-well strip with its own vdd tap, and the vbn stack and
+the PMOS mirror sit above the array. ``signoff run -j 2 signoff/trim_dac.toml`` passes with a
+unique LVS match and an area of 15,700 um² (commit 85960bc). The full-scale current on the
+extracted netlist is:
 
-========  ==================  =============
-Corner    Full scale (nA)     Unit (nA)
-========  ==================  =============
-tt        1443.7              45.83
-ss_cold   1448.5              45.98
-ff_hot    1443.0              45.81
-========  ==================  =============
+========  ==============  ==============  ==============
+Corner    Gain 1 (nA)     Gain 4 (nA)     Gain 8 (nA)
+========  ==============  ==============  ==============
+tt        1292.0          1983.4          2342.3
+ss_cold   1291.5          1983.8          2343.0
+ff_hot    1294.1          1985.8          2344.7
+========  ==============  ==============  ==============
 
 Estimated wire loads refused by LVS
    The first LVS run stopped before matching, because the schematic held ideal capacitors
@@ -175,9 +178,11 @@ Block bench lost its first state
 Op-amp layout
 -------------
 
-The op-amp is drawn by ``layout/opamp.tcl`` (78.56 x 60.6 um, 4760.7 um²) and signed
-off alone by ``signoff/opamp.toml``: the ``opamp_block`` bench gives 84.1, 83.0 and 78.6 dB
-of least DC gain at tt, ss_cold and ff_hot on the extracted block (limit 66 dB).
+The op-amp is drawn by ``layout/opamp.tcl`` (122.5 x 60.6 um, 7423.5 um²) and signed
+off alone by ``signoff/opamp.toml``: the ``opamp_block`` bench gives 83.6, 82.5 and 78.4 dB
+of least DC gain at tt, ss_cold and ff_hot on the extracted block (limit 66 dB, commit
+88f110c). The gain-1 Miller capacitor (XCX1 and XCX2) takes the column to the right of XCC,
+which accounts for most of the growth from 4760.7 um².
 
 Devices drawn wrong under micron units
    The first Magic check of the full rules gave 569 errors, among them diff/tap.2, licon.11
@@ -223,6 +228,159 @@ Ideal wiring capacitors in the schematic
    it is supply to supply (105 fF) or parallel to a capacitor (76 fF from mz to out beside XCC,
    60 fF from vbs to vss), but d2 carries 38 fF against the 8 fF estimated, 16 fF of it to vdd
    from the d2 trunk's run up through the n-well, and out 46 fF against 40 fF without mz.
+
+Op-amp and DAC in the gain modes
+--------------------------------
+
+Gain 8 needs 12 MHz of GBW at ff_hot under the amplify load, and the Miller capacitor stays
+at 1.7 pF for the reset loop's margin, so gm1 went up. The tail is three vbn units (15 uA),
+the second stage twelve (60 uA, XM6 at twelve fingers of 12/1.5), and the mirror load grew to
+18/3 a side to keep its |Vgs| and the cascodes' headroom. The vbn unit stays at 5 uA, so the
+column load is unchanged. At gain 1 a transmission gate on g1 and g1_n adds XCX1 and XCX2
+(3.4 pF) beside XCC, which narrows the loop about threefold. The gate sits on the out side,
+so at gains 4 and 8 out sees only its junctions, and the free bottom plates (mx) couple only
+to mz, which moves by millivolts. With the DAC unit scaled with the tail (63 nA at gain 4), the
+runs of commit 885929e on the extracted op-amp and DAC gave:
+
+=============================  ========  ========  ========
+Figure (gain 4)                tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+Reset-loop margin (deg)        85.2      87.2      77.9
+Amplify-loop margin (deg)      92.8      97.1      88.4
+Amplify-loop crossover (MHz)   2.56      2.48      2.55
+Least DC gain (dB)                       82.1      77.0
+=============================  ========  ========  ========
+
+The crossover at ff_hot times the noise gain of 5.25 puts the GBW near 13.4 MHz under the
+amplify load. Settling at ff_hot was 0.0088% (``settle``), noise at tt 292.8 uV
+(``noise``), and the supply current at tt 125.2 uA with a read error of 0.82 mV (``read``). The DAC unit moves with the number of local diode sinks (20 at gain 1, 13 at
+gain 4, 11 at gain 8), and vbu then needs up to 13.5 us to come within 0.5% of its final
+value and 17.8 us within 0.1% (``trim_dac_mode`` at ff_hot, commit 85960bc), so a mode must be
+loaded five rows (20 us) before a trimmed read.
+
+Gain 8 below the step window with twelve diodes
+   The first DAC followed the plan's 21 and 12 diode sinks. With the summing node's parasitic
+   near 0.23 of a unit (noise gain 5.229 at tt, ``noise``), the factor from the op-amp's input
+   to the column's is 2.057 at gain 1, 1.307 at gain 4 and 1.154 at gain 8. Against a gain-4
+   step of 1.09 mV, twelve diodes give 1.03 mV at gain 8, on the 1.032 mV floor. Eleven
+   diodes at gain 8 and twenty at gain 1 put both near 1.11 mV.
+
+DAC step above 2 Iu / gm1
+   In a scratch copy of the ``opamp_gain`` servo at tt, moving one unit from d1 to d2 moved
+   the op-amp's input by 809 uV, where 2 Iu / gm1 from the operating point gives 755 uV (ratio
+   1.072, and 1.090 at ss_cold, 1.065 at ff_hot). The previous op-amp gave 1.068 at tt. The
+   units act at d1 and d2, above the native cascodes, which pass only about 93% of the pair's
+   signal current at a gm/gds near 20. The full-scale bands of ``signoff/trim_dac.toml``
+   therefore take gm1 as 155 uS rather than the 167 uS of the pair.
+
+Mode latency read through an ideal source
+   ``trim_dac_mode`` on the extracted DAC at ff_hot found no 0.1% crossing for two of the six
+   changes, and at tt reached 0.1% before 0.5% for others. The 2 uA read through Vd2 wandered
+   by about 1% over tens of microseconds with the default tolerances, while the schematic run
+   settled cleanly. With reltol 1e-5, abstol 1e-14 and gear integration the extracted run gives
+   12.5 us and 16.5 us at tt, next to 11.4 us and 15.0 us on the schematic.
+
+Top plates entered from the right
+   The first match of the drawn op-amp with XCX merged mz into out. The metal 4 strap from
+   XCC's top plate into XCX1 crossed XCC's right edge, where the kit's MIM cell brings the
+   bottom plate up to metal 4. mz now runs from the XRZ strap down and under XCC into XCX2,
+   and every top plate is entered from its left.
+
+Capacitor rules around the new column
+   DRC gave capm.2b between XCX1's and XCX2's bottom plates, 1 um apart although on one net,
+   and capm.2b_a and capm.11 where the g1_n trunk ran 0.4 um from the out trunk, which counts
+   as XCC's bottom plate. The two bottom plates are now joined across their width, and the
+   g1 and g1_n trunks keep 1.2 um from the out trunk.
+
+Unused gate pads under minimum area
+   The gain-1 switch devices' unused gate pads failed met1.6. Turning the unused contact off
+   with ``topc`` or ``botc`` moved the device off the origin that the script assumes, and the
+   gate came out open in LVS. The contacts stay on both sides and the unused pad gets 0.5 um
+   more metal 1.
+
+Fault patch after the mirror moved
+   The mirror now sits right of the d1 and d2 trunks, so the old fault (XM3B's gate bar joined
+   to the d2 trunk beside it) no longer described a slip in this layout. The fault now drops
+   the mirror's gate via on the d2 trunk, 1.2 um from d1, and LVS still catches it
+   (``signoff run signoff/opamp.toml``).
+
+Noise at tt with the wider loops
+   ``noise`` at tt gave 292.8 uV on the extracted core, against 252.8 uV with the 10 uA tail.
+   The reset term went from 199 to 238 uV and the amplify term from 131 to 146 uV, because the
+   reset loop's crossover rose from about 9 MHz to 14 to 20 MHz and the sampled white noise
+   rises with the square root of the bandwidth. The 500 uV row keeps its margin, and the
+   300 uV stretch row is close at tt.
+
+CDS stage in the gain modes
+---------------------------
+
+The gain 8 group (four Cs units) and the gain 1 group (three Cf units) each sit behind an NMOS
+switch at sn and a transmission gate at col or vo, and both free plates of a group out of use
+are tied to vss. The capacitor deck gives Cs/Cf of 0.99982, 3.9975 and 7.9939 at gains 1, 4
+and 8 and feedback factors of 0.471, 0.185 and 0.105 (``signoff sim ... model --corner tt
+--at gain=1,4,8``, commit 192d259). The two off switches add 6.6 fF to sn at gain 4 (84.4 fF
+against 77.8 fF before the groups, scratch run of ``model_capacitors.spice`` at tt on the
+previous op-amp), which raises the noise gain by 0.6% and the DAC step with it.
+
+The loop margins in each mode, with the extracted op-amp and DAC (``signoff sim ...
+loop_reset loop_amplify --corner tt,ss_cold,ff_hot --at gain=1,4,8``, commit 06ac970):
+
+==============  ======  ========  ========  ========
+Loop            Gain    tt        ss_cold   ff_hot
+==============  ======  ========  ========  ========
+Reset           1       121.1     115.6     112.1
+Reset           4       84.9      86.8      77.6
+Reset           8       79.5      83.4      72.6
+Amplify         1       109.9     117.9     101.7
+Amplify         4       92.7      97.0      88.1
+Amplify         8       96.9      99.5      93.8
+==============  ======  ========  ========  ========
+
+The reset loop is least at gain 8, where four more units hang from sn towards the column, and
+the amplify loop at gain 4.
+
+Column gate dead at 0.9 V
+   A gate of a standard NMOS (2/0.15) and PMOS (4/0.15) measured 36 to 80 kohm between 0.9 and
+   1.0 V at ss_cold (scratch .op sweep of the pair), where neither device has gate drive left.
+   The column never goes below 1.0 V at gain 8, but the gate at vo must pass 0.5 to 0.9 V at
+   gain 1. Both gates now use ``pfet_01v8_lvt``, and the vo gate an lvt NMOS too: the col gate
+   (NMOS 2/0.15, PMOS 10/0.35) measures 1.0 kohm at 1.1 V and the vo gate (4/0.15, 8/0.35)
+   at most 1.8 kohm over 0.5 to 0.9 V, both at ss_cold, which is 0.8 and 1.1 ns with their
+   groups.
+
+Leakage off sn at ff_hot
+   The reset switch leaks little, because its gate is 0.5 V below its source on sn. A group
+   switch at sn has its other end on a plate tied to vss, so it sits at Vgs = 0 with 0.5 V
+   across it. A 3/0.15 device leaked 44 pA at ff_hot, a 3/0.3 one 11 pA (9 pA of it channel)
+   and a 3/0.5 one no less (scratch .op of single devices). The switches are 3/0.3 and the
+   ties 0.42/1 (3.6 pA). The CDS stage alone then takes 24.9 pA out of sn at gain 4 and
+   21.1 pA at gains 1 and 8, against 2.5 pA before the groups (scratch .op at ff_hot, vo at
+   0.5 and 1.3 V). Over the 2.6 us from rst falling to hold falling, 24.9 pA moves vo by
+   0.31 mV at gain 4, 0.08 mV at the input. It is the same in every row, so the trim takes it
+   out. The ``cds_leakage`` row holds it under 50 pA at ff_hot in every mode.
+
+Guard on the gain in a bench fragment
+   An ``.if`` on the gain in ``mode_levels.spice`` stopped every kit model with "Undefined
+   parameter" once the fragment was included after the kit's libraries. The fragment now gives
+   a resistor the value 1k over the number of modes that match, so a gain that is no mode makes
+   it infinite and ngspice stops on it.
+
+Mode lost in the loop decks' operating point
+   With the register released and a nodeset on each flip-flop's slave latch, ``loop_reset`` at
+   ss_cold and gain 8 read the mode lines of gain 1 and the DAC at code 0. The op did not
+   converge at once and went on to dynamic gmin stepping, which starts with 1 mS from every
+   node to ground and pulls every latch low, so the register came out as all zeros. At gain 1
+   the mode lines happened to be right, so a check of g1 and g8 alone passed with the DAC at
+   code 0. The column's own nets as nodesets did not help at ss_cold. The op-amp's inner nets
+   (tail, vcas, x1, x2, y1, y2, vbs, vbm, mz) were also needed. The loop decks now run a first
+   op with the register in reset, take 24 analog levels from it into the nodesets
+   (``column_levels.spice``), release the register and run the op again, which converges
+   at once in every mode and corner. The check after each op covers the mode lines and the
+   DAC lines at code 16, and a deck whose register is not in its mode prints no margin.
+
+Planted fault named as a new unit
+   ``cds_double_feedback`` added ``XCf2``, which is now the first unit of the gain 1 group.
+   The patch adds ``XCf1`` instead.
 
 Benches
 -------
