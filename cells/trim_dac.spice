@@ -2,14 +2,14 @@
 
 * unit sink, three long devices in series (W=1, L=60 in all)
 .subckt trim_dac_sink d g s vss
-XM1 d g n1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=60 in all keeps 45 nA in strong inversion (gm/Id about 10), so 3.4 mV um of Vt matching gives 0.6 % in current
+XM1 d g n1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=60 in all keeps 41 to 74 nA in strong inversion (gm/Id about 10), so 3.4 mV um of Vt matching gives 0.6 % in current
 XM2 n1 g n2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 20 um segment, the longest model bin
 XM3 n2 g s vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W=1 avoids the narrow-width mismatch penalty below 1 um
 .ends trim_dac_sink
 
 * unit with its switch pair, u high steers the current to d2
 * The switch pair is also the unit's cascode. ub lags u by one inverter delay, so on a falling u
-* both switches are nearly off for about 0.2 ns, in which 45 nA moves the tail node by a few mV.
+* both switches are nearly off for about 0.2 ns, in which 63 nA moves the tail node by a few mV.
 .subckt trim_dac_unit d1 d2 vbu u vdd vss
 Xsink tail vbu vss vss trim_dac_sink
 XMs1 d1 ub tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, least gate charge kicked into d1
