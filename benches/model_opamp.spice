@@ -1,6 +1,6 @@
 * model_opamp: op-amp open-loop gain at both ends of the output span, and the amplify loop's
 * crossover with its loads
-* Needs the parameter feedback, the amplify loop's feedback factor.
+* Needs the parameters feedback, the amplify loop's feedback factor, and gain.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -9,16 +9,16 @@ Vcm inp 0 0.5
 Vhold hold 0 {vdd}
 
 * op-amp with the DAC at code 16 after amp rises, the summing node's capacitors, the hold switch
-* closed onto the hold capacitor and the next stage
-* mode lines at gain 4, g1 and g8 low
-Xamp inp inn out ibias vbn d1 d2 vss vdd vdd vss opamp
+* closed onto the hold capacitor and the next stage, in the mode of gain
+.include mode_levels.spice
+Xamp inp inn out ibias vbn d1 d2 g1 g1_n vdd vss opamp
 Xdac d1 d2 vbn
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd
-+ vss vdd vss vdd vdd vss trim_dac
++ g1 g1_n g8 g8_n vdd vss trim_dac
 Vcol col 0 1.2
 Vrst rst 0 0
-Xcds col inn out rst vdd vss cds
+Xcds col inn out rst g1 g1_n g8 g8_n vdd vss cds
 Xsh out held hold vdd vss sample_hold
 XCnext held vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
