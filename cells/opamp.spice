@@ -89,15 +89,18 @@ XM7L out vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 
 * Compensation
 * The bottom plate goes to out, where its parasitic adds to a load that is already large.
-XRZ d2 mz vss sky130_fd_pr__res_high_po_0p35 l=7 $ about 7.6 kohm, 5x 1/gm6: LHP zero near 15 MHz for the reset loop's margin at gain 8
+XRZ d2 mz vss sky130_fd_pr__res_high_po_0p35 l=7 $ about 6.8 kohm, 4.5x 1/gm6: LHP zero near 18 MHz for the reset loop's margin at gain 8
 XCC mz out sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 $ 1.7 pF: gm1/(2 pi Cc) = 15 MHz with gm1 near 165 uS; less costs the reset loop its margin
 
 * Gain-1 Miller capacitor
 * The switch sits on the out side, so at gains 4 and 8 out sees only its junctions. The free
-* plate mx is then coupled to mz alone, which moves by millivolts, so it stays between the rails
-* while out swings, and mz carries only mx's own parasitic in series with the capacitor.
-XCX1 mz mx sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 $ same as XCC, top plate on mz
-XCX2 mz mx sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 $ with XCX1, 3x the Miller capacitor: loop a third as wide
+* plate mx is then coupled to mc alone, which moves by millivolts, so it stays between the rails
+* while out swings, and d2 carries only mx's own parasitic in series with the capacitor.
+* The capacitor has its own small resistor to d2. Through XRZ its zero fell below the gain-1
+* reset loop's crossover, which then barely narrowed, and XRZ's noise reached out through 5.1 pF.
+XRX d2 mc vss sky130_fd_pr__res_high_po_0p35 l=1 $ about 1.3 kohm, with the switch near 1/gm6, so the branch adds no zero of note
+XCX1 mc mx sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 $ same as XCC, top plate on mc
+XCX2 mc mx sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 $ with XCX1, 3x the Miller capacitor: loop a third as wide
 XMXN out g1 mx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes out at 0.5 to 0.9 V, about 1 kohm with XMXP
 XMXP out g1_n mx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt needs L 0.35; helps at the top of gain 1's span
 

@@ -405,11 +405,19 @@ V m3 44.5 0 20.5 $W3
 dev XRZ sky130_fd_pr__res_high_po_0p35 40.0 35.5 l 7
 sq m1 40.0 31.0 0.16
 via1 40.0 31.0
-H m2 $xD2 40.0 31.0 $W2
+H m2 $xD2 46.5 31.0 $W2
 via2 $xD2 31.0
 sq m1 40.0 40.0 0.16
 via1 40.0 40.0; via2 40.0 40.0; via3 40.0 40.0; sq m3 40.0 40.0 0.25
-# guard rings of both to the bias row's ring
+# XRX: the gain-1 capacitor's resistor beside XRZ, d2 below, mc on top
+dev XRX sky130_fd_pr__res_high_po_0p35 46.5 32.5 l 1
+sq m1 46.5 31.0 0.16
+via1 46.5 31.0
+sq m1 46.5 34.0 0.16
+via1 46.5 34.0; via2 46.5 34.0; via3 46.5 34.0; sq m3 46.5 34.0 0.25
+V m1 46.5 [expr {$Yb+2.785}] 29.44 0.3
+mcon 46.5 [expr {$Yb+2.785}]; mcon 46.5 29.44
+# guard rings of XRB and XRZ to the bias row's ring
 V m1 40.0 [expr {$Yb+2.785}] 15.44 0.3
 mcon 40.0 [expr {$Yb+2.785}]; mcon 40.0 15.44
 V m1 40.0 21.645 29.44 0.3
@@ -480,15 +488,15 @@ H m4 $xVBS [expr {[lindex $bbF 0] + 4.0}] $ySBS 1.0
 R m3 [expr {[lindex $bbF 0]+0.6}] 0.1 [expr {[lindex $bbF 2]-2.0}] [expr {[lindex $bbF 1]+0.2}]
 foreach x {62.4 65.4 68.4 71.4 74.4 77.4 80.4} { via2 $x 0.4 }
 
-# XCX1 over XCX2, right of XCC: top plates on mz, bottom plates on mx.
+# XCX1 over XCX2, right of XCC: top plates on mc, bottom plates on mx.
 set xX [expr {[lindex $bbC 2] + 1.4}]
 set bbX1 [place_ll XCX1 $mim $xX [expr {$TOP - 29.7}] w 29.2 l 29.2]
 set bbX2 [place_ll XCX2 $mim $xX [expr {[lindex $bbX1 1] - 30.6}] w 29.2 l 29.2]
-# mz: metal 4 from the XRZ strap down and under XCC into XCX2's top plate, and up into XCX1's.
+# mc: metal 4 from XRX down and under XCC into XCX2's top plate, and up into XCX1's.
 # Every top plate is entered from its left, because the kit's cell brings the bottom plate up to
 # metal 4 along its right edge.
-V m4 57.0 27.4 40.0 1.0
-H m4 57.0 [expr {$xX + 4.0}] 27.4 1.0
+V m4 46.5 27.4 34.0 1.0
+H m4 46.5 [expr {$xX + 4.0}] 27.4 1.0
 V m4 [expr {$xX + 4.0}] [expr {[lindex $bbX2 3] - 4.0}] [expr {[lindex $bbX1 1] + 4.0}] 1.0
 # mx: the two bottom plates joined across their whole width, since two plates closer than
 # 1.2 um fail capm.2b even on one net, and the track from the switch
