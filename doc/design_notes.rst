@@ -164,7 +164,7 @@ Op-amp layout
 The op-amp is drawn by ``layout/opamp.tcl`` (122.5 x 60.6 um, 7423.5 um²) and signed
 off alone by ``signoff/opamp.toml``: the ``opamp_block`` bench gives 83.6, 82.5 and 78.4 dB
 of least DC gain at tt, ss_cold and ff_hot on the extracted block (limit 66 dB, commit
-88f110c). The gain-1 Miller capacitor (XCX1 and XCX2) takes the column to the right of XCC,
+68c5fc4). The gain-1 Miller capacitor (XCX1 and XCX2) takes the column to the right of XCC,
 which accounts for most of the growth from 4760.7 um².
 
 Devices drawn wrong under micron units
@@ -220,26 +220,39 @@ at 1.7 pF for the reset loop's margin, so gm1 went up. The tail is three vbn uni
 the second stage twelve (60 uA, XM6 at twelve fingers of 12/1.5), and the mirror load grew to
 18/3 a side to keep its |Vgs| and the cascodes' headroom. The vbn unit stays at 5 uA, so the
 column load is unchanged. At gain 1 a transmission gate on g1 and g1_n adds XCX1 and XCX2
-(3.4 pF) beside XCC, which narrows the loop about threefold. The gate sits on the out side,
-so at gains 4 and 8 out sees only its junctions, and the free bottom plates (mx) couple only
-to mz, which moves by millivolts. With the DAC unit scaled with the tail (63 nA at gain 4), the
-runs of commit 885929e on the extracted op-amp and DAC gave:
+(3.4 pF, with XRX of about 1.3 kohm to d2) beside XCC, which narrows both loops about
+threefold. The gate sits on the out side, so at gains 4 and 8 out sees only its junctions, and
+the free bottom plates (mx) couple only to mc, which moves by millivolts. With the DAC unit
+scaled with the tail (63 nA at gain 4), ``loop_reset`` and ``loop_amplify`` on the extracted
+op-amp and DAC gave these margins in degrees, with the loop's crossover in MHz (commit 68c5fc4):
 
-=============================  ========  ========  ========
-Figure (gain 4)                tt        ss_cold   ff_hot
-=============================  ========  ========  ========
-Reset-loop margin (deg)        85.2      87.2      77.9
-Amplify-loop margin (deg)      92.8      97.1      88.4
-Amplify-loop crossover (MHz)   2.56      2.48      2.55
-Least DC gain (dB)                       82.1      77.0
-=============================  ========  ========  ========
+=========  ==============  ==============  ==============  ==============  ==============  ==============
+Corner     Reset, gain 1   Reset, gain 4   Reset, gain 8   Amplify, 1      Amplify, 4      Amplify, 8
+=========  ==============  ==============  ==============  ==============  ==============  ==============
+tt         78.3 at 4.27    84.3 at 15.9    78.8 at 14.6    84.7 at 2.11    92.3 at 2.54    96.7 at 1.44
+ss_cold    83.7 at 4.08    87.2 at 19.3    83.3 at 16.5    88.2 at 2.01    96.6 at 2.46    99.3 at 1.38
+ff_hot     73.0 at 4.38    76.5 at 13.4    71.6 at 12.7    81.3 at 2.14    87.7 at 2.52    93.5 at 1.46
+=========  ==============  ==============  ==============  ==============  ==============  ==============
 
-The crossover at ff_hot times the noise gain of 5.25 puts the GBW near 13.4 MHz under the
-amplify load. Settling at ff_hot was 0.0088% (``settle``), noise at tt 292.8 uV
-(``noise``), and the supply current at tt 125.2 uA with a read error of 0.82 mV (``read``). The DAC unit moves with the number of local diode sinks (20 at gain 1, 13 at
-gain 4, 11 at gain 8), and vbu then needs up to 13.5 us to come within 0.5% of its final
-value and 17.8 us within 0.1% (``trim_dac_mode`` at ff_hot, commit 85960bc), so a mode must be
-loaded five rows (20 us) before a trimmed read.
+The amplify crossover at gain 8 and ff_hot times the noise gain of about 9.3 puts the GBW near
+13.5 MHz under the amplify load, and gain 1's amplify loop has a time constant of 74 to 79 ns.
+At gain 4 the least DC gain was 82.1 dB at ss_cold and 77.0 dB at ff_hot (``opamp_gain``),
+settling at ff_hot 0.018% (``settle``), noise at tt 293.4 uV (``noise``) and the supply
+current at tt 125.2 uA with a read error of 0.83 mV (``read``). The DAC unit moves
+with the number of local diode sinks (20 at gain 1, 13 at gain 4, 11 at gain 8), and vbu then
+needs up to 13.5 us to come within 0.5% of its final value and 17.8 us within 0.1%
+(``trim_dac_mode`` at ff_hot, commit 85960bc), so a mode must be loaded five rows (20 us)
+before a trimmed read. At tt without mismatch the trim bench gave spans of 16.90 mV down and
+17.04 mV up at gain 4, with steps of 1.067 to 1.107 mV (``trim --samples 0``, commit 94451ec).
+
+Gain-1 loop barely narrowed through XRZ
+   XCX1 and XCX2 first shared XRZ with XCC. At gain 1 the reset loop's crossover came only to
+   9.4 MHz at tt and 16.1 MHz at ss_cold, against 16.5 and 20.3 MHz at gain 4, because XRZ
+   with 5.1 pF puts the compensation zero near 3 MHz, below the crossover. XRZ's noise also
+   reached out through the whole 5.1 pF. A copy of ``noise`` taking the deck's gain through
+   the register gave 485 uV at gain 1 and tt, 394 uV of it in the amplify term and most of that
+   above 10 MHz. With the gain-1 capacitor on its own 1.3 kohm to d2, the gain-1 reset loop
+   crosses at 4.1 to 4.4 MHz and the same copy gives 304 uV at tt and 272 uV at ss_cold.
 
 Gain 8 below the step window with twelve diodes
    The first DAC followed the plan's 21 and 12 diode sinks. With the summing node's parasitic
@@ -288,9 +301,9 @@ Fault patch after the mirror moved
    (``signoff run signoff/opamp.toml``).
 
 Noise at tt with the wider loops
-   ``noise`` at tt gave 292.8 uV on the extracted core, against 252.8 uV with the 10 uA tail.
-   The reset term went from 199 to 238 uV and the amplify term from 131 to 146 uV, because the
-   reset loop's crossover rose from about 9 MHz to 14 to 20 MHz and the sampled white noise
+   ``noise`` at tt gave 293.4 uV on the extracted core, against 252.8 uV with the 10 uA tail.
+   The reset term went from 199 to 237 uV and the amplify term from 131 to 148 uV, because the
+   reset loop's crossover rose from about 9 MHz to 13 to 19 MHz and the sampled white noise
    rises with the square root of the bandwidth. The 500 uV row keeps its margin, and the
    300 uV stretch row is close at tt.
 
