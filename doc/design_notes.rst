@@ -259,7 +259,24 @@ Gain 8 below the step window with twelve diodes
    near 0.23 of a unit (noise gain 5.229 at tt, ``noise``), the factor from the op-amp's input
    to the column's is 2.057 at gain 1, 1.307 at gain 4 and 1.154 at gain 8. Against a gain-4
    step of 1.09 mV, twelve diodes give 1.03 mV at gain 8, on the 1.032 mV floor. Eleven
-   diodes at gain 8 and twenty at gain 1 put both near 1.11 mV.
+   diodes at gain 8 and twenty at gain 1 put both near 1.11 mV. With the gain groups in the
+   column the noise gains came to 2.084, 5.261 and 9.337 at tt (the copy of ``noise`` that
+   takes the deck's gain), and the estimate below, scaled to the trim bench's 1.095 mV at
+   gain 4, gives 1.13 mV at gain 1 and 1.15 mV at gain 8.
+
+   ========  ===========  ===========  ===========
+   Corner    Gain 1 (mV)  Gain 4 (mV)  Gain 8 (mV)
+   ========  ===========  ===========  ===========
+   tt        1.130        1.095        1.147
+   ss_cold   1.071        1.041        1.091
+   ff_hot    1.222        1.178        1.234
+   ========  ===========  ===========  ===========
+
+   Each figure is 2 Iu k NG / (G gm1) times 1.033, with Iu from ``trim_dac_block``, gm1 from
+   an operating point of the column in the amplify state (167.5, 179.1 and 154.9 uS), k the
+   cascode loss below and 1.033 the ratio of the trim bench to this estimate at gain 4 and tt.
+   The corners differ by the step's known temperature dependence, so only tt is held to the
+   window.
 
 DAC step above 2 Iu / gm1
    In a scratch copy of the ``opamp_gain`` servo at tt, moving one unit from d1 to d2 moved
