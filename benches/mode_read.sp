@@ -16,9 +16,14 @@ Vrd vrd_in 0 {vdd-0.1}
 Vsettle_rows settle_rows_level 0 {settle_rows}
 Vgain gain_level 0 {gain}
 
-* Full scale is 400 mV at gain 1 and 100 mV at gain 8, each aimed 1% high as at gain 4.
-.param swing_full = {gain == 1 ? 0.404 : 0.808/gain}
+* Full scale is 400 mV at gain 1 and 100 mV at gain 8, for an output span of 0.4 V and 0.8 V.
+* The target is 1% high at gain 8, as at gain 4, and 2.5% high at gain 1, because the pixel's
+* gain falls over a 400 mV swing and the calibration scales its trial linearly (401.7 mV for a
+* 1% target at tt).
+.param swing_full = {gain == 1 ? 0.41 : 0.101}
+.param span_out = {gain == 1 ? 0.4 : 0.8}
 Vswing swing_level 0 {swing_full}
+Vspan span_level 0 {span_out}
 
 * Rows 0 to 8 step by an eighth of full scale for the linearity fit, row 9 falls back to zero
 * and row 10 rises to full scale for the settling. ptx_full starts as a trial step scaled from
@@ -40,7 +45,7 @@ Vtx10 tx10 0 pulse(0 {-ptx_full} {row0 + 41.1e-6} 0.3u 0.3u 2.7u 0)
 
 .control
 set num_threads=1
-save col ptx out vcm settle_rows_level gain_level swing_level
+save col ptx out vcm settle_rows_level gain_level swing_level span_level
 
 * calibration, one full transfer in row 0
 * Only settled levels are read, so the trial runs with 10 ns steps. Vectors do not outlive the
@@ -62,6 +67,7 @@ reset
 tran 2n $stop_time
 meas tran swing_target find v(swing_level) at=1u
 meas tran cds_gain find v(gain_level) at=1u
+meas tran output_span find v(span_level) at=1u
 meas tran first_row find v(settle_rows_level) at=1u
 let nreads = 11
 .include read_measure.spice
@@ -70,7 +76,6 @@ meas tran col_min_v min v(col) from=0.9u to=$stop_time
 
 * linearity over rows 0 to 8
 let nreads = 9
-let output_span = cds_gain*swing_target/1.01
 .include read_measure.spice
 .include inl_fit.spice
 
