@@ -2,33 +2,35 @@ enna-column datasheet
 =====================
 
 enna-column reads one pixel column of a SKY130 CMOS image sensor with a correlated double
-sampling (CDS) amplifier of gain 4. A row is read in 4 us from one supply of 1.7 to 1.9 V over
--20 to 85 C. The pixel, the clocks, the common-mode voltage and a 30 uA bias current come from
-outside the macro.
+sampling (CDS) amplifier of gain 1, 4 or 8, chosen through its code register. A row is read in
+4 us from one supply of 1.7 to 1.9 V over -20 to 85 C. The pixel, the clocks, the common-mode
+voltage and a 30 uA bias current come from outside the macro.
 
-The column line drives the bottom plates of the sampling capacitor Cs (four 206 fF MIM units)
-and is sunk by a 5 uA cascode load. Cs and the feedback capacitor Cf (one unit) meet at the
-summing node ``sn``. While ``rst`` is high the op-amp sits in unity feedback, so the pixel's reset
-level is stored on Cs together with the op-amp's offset. When the pixel transfers its charge the
-op-amp output ``vo`` rises from ``vcm`` by 4 (Vrst - Vsig), and the sample-and-hold copies it onto
-its 1 pF capacitor and the next stage's 2 pF input at ``out``. For example, a pixel that drops the
-column by 150 mV gives ``out`` = 0.5 V + 0.6 V = 1.1 V.
+The column line drives the bottom plates of the sampling capacitor Cs (four 206 fF MIM units
+at gains 1 and 4, eight at gain 8) and is sunk by a 5 uA cascode load. Cs and the feedback
+capacitor Cf (one unit at gains 4 and 8, four at gain 1) meet at the summing node ``sn``. While
+``rst`` is high the op-amp sits in unity feedback, so the pixel's reset level is stored on Cs
+together with the op-amp's offset. When the pixel transfers its charge the op-amp output ``vo``
+rises from ``vcm`` by G (Vrst - Vsig), and the sample-and-hold copies it onto its 1 pF capacitor
+and the next stage's 2 pF input at ``out``. For example, at gain 4 a pixel that drops the column
+by 150 mV gives ``out`` = 0.5 V + 0.6 V = 1.1 V.
 
 The trim DAC steers 31 unit currents and a half unit between the two sides of the op-amp's
 first-stage mirror. While ``amp`` is low it sits at code 16, so auto-zeroing stores the op-amp as
 it will be at mid code. Once ``amp`` rises, code c shifts the output by (2c - 31) half steps, about
--17 to +17 mV input-referred in steps near 1.1 mV. The code is loaded through a serial register,
-so columns can be chained.
+-17 to +17 mV input-referred in steps near 1.1 mV in every mode. The code is loaded through a
+serial register, so columns can be chained.
 
 ::
 
-   pixel (bench)                  cds                                  sample_hold
-   SF, row select --+-- col -- Cs (4 units) -- sn --+-- inn                TG, C_hold
-                    |                               +-- Cf (1 unit) --+    |
-              column_load                           +-- rst switch ---+    |
-             (cascode sink)      vcm -- inp         opamp -- vo ------+----+-- out -- 2 pF
+   pixel (bench)                  cds                                      sample_hold
+   SF, row select --+-- col -- Cs (4 units, 8 at gain 8) -- sn --+-- inn       TG, C_hold
+                    |                    Cf (1 unit, 4 at gain 1) --+--+    |
+              column_load                        rst switch --------+--+    |
+             (cascode sink)      vcm -- inp         opamp -- vo -------+----+-- out -- 2 pF
    ibias 30 uA -- op-amp bias diode -- vbn -- column_load, trim_dac
    sclk, sdi, load, reset -- code register -- decoder (amp) -- u[31:0] -- trim_dac -- d1, d2
+                                 |                     +-- g1, g8 -- cds groups, trim_dac, opamp
                                  +-- sdo (next column's sdi)
 
 Ports
@@ -64,7 +66,7 @@ Time (us)    Event
 0.00         ``rst`` rises, op-amp in unity feedback, pixel reset
 1.00         ``rst`` falls, the reset level is held on ``sn``
 1.02         ``amp`` rises, DAC steered to its code
-1.10 - 1.40  pixel transfer, ``vo`` moves to vcm + 4 (Vrst - Vsig)
+1.10 - 1.40  pixel transfer, ``vo`` moves to vcm + G (Vrst - Vsig)
 2.00         ``hold`` rises, ``out`` moves by up to 0.8 V from the previous row
 3.00         ``out`` within 0.1% of its step
 3.60         ``hold`` falls, the level is held for the next stage
@@ -74,6 +76,35 @@ Time (us)    Event
 
 Our read figures take ``out`` at 3.65 us, after ``hold`` has fallen, so they include the hold
 switch's pedestal.
+
+Gain modes
+----------
+
+The gain is a ratio of equal MIM units, so each mode is exact to the units' matching. A group of
+units out of use is cut at both plates by static switches and its free plates are tied to
+``vss``, so ``sn`` sees only the switches' junctions and ``col`` and ``vo`` carry only the groups in
+use.
+
+======  ==========  ==========  ==========================  ======================  ========================
+Gain    Cs (units)  Cf (units)  Input, Vrst - Vsig          Output at ``out``       Noise gain (simulated)
+======  ==========  ==========  ==========================  ======================  ========================
+1       4           4           0 to 400 mV, Vrst vdd - 0.1  vcm to vcm + 0.4 V     2.08 to 2.09
+4       4           1           0 to 200 mV                 vcm to vcm + 0.8 V      5.2 to 5.3
+8       8           1           0 to 100 mV                 vcm to vcm + 0.8 V      9.34 to 9.37
+======  ==========  ==========  ==========================  ======================  ========================
+
+At gain 1 a transmission gate switches 3.4 pF, with its own nulling resistor, beside the
+op-amp's Miller capacitor, which narrows the wide unity-gain-like loop about threefold and keeps
+its white noise in bounds. The DAC's unit current follows the mode through the number of its
+local bias diodes (20 at gain 1, 13 at gain 4, 11 at gain 8), so the input-referred step stays
+near 1.1 mV in every mode.
+
+A mode change moves the DAC's local bias node, which holds some 15 pF of sink gates. A mode
+therefore takes effect for the trim 20 us after the load edge that sets it (within 0.1% in
+17.8 us at ff_hot, ``trim_dac_mode`` on the extracted DAC). Modes are changed between frames,
+and every mode bench loads its mode at least 20 us before its first judged level. Each mode has
+its own trim code, found by the same search, and the user loads the code found for the gain in
+use together with the gain.
 
 Loading the trim code
 ---------------------
@@ -137,10 +168,11 @@ reads at code 16 until a code is loaded. The path from ``amp`` to the DAC lines 
 
 The register is timed by the stock OpenROAD flow for sky130hd (``flow/``, ``make flow``) with
 ``sclk`` at 50 ns, input and output delays of 10 ns at most and 1 ns at least, and the paths from
-``amp`` and from the register to ``u`` held to 10 ns. With a 5% derate and one Liberty corner
-loaded at a time, the routed block has 6.53 ns of setup slack and 0.58 ns of hold slack at the
-slow corner (ss, 100 C, 1.60 V), and 8.88 ns and 0.12 ns at the fast one (ff, -40 C, 1.95 V).
-The path from ``amp`` to ``u`` takes 2.92 ns at the slow corner. Our testbenches clock it at
+``amp`` and from the register to ``u`` and to the mode lines held to 10 ns. With a 5% derate and
+one Liberty corner loaded at a time, the routed block has 6.61 ns of setup slack and 0.53 ns of
+hold slack at the slow corner (ss, 100 C, 1.60 V), and 8.86 ns and 0.14 ns at the fast one (ff,
+-40 C, 1.95 V), on a 55.38 x 55.38 um die (``signoff sim signoff/enna_column.toml flow``,
+commit 4c72293). The path from the register to the mode lines takes 2.93 ns at the slow corner. Our testbenches clock it at
 40 ns (``code16.spice``) and 20 ns (the trim bench).
 
 Results
