@@ -14,15 +14,18 @@ Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
 
 .control
 set num_threads=1
+
+* Vectors do not outlive their plot, so the first level is kept in a variable.
 op
 let low_pa = 1e12*abs(i(vsn))
+echo "leak_low_pa = $&low_pa"
+set low = "$&low_pa"
 alter vvo dc = 1.3
 op
 let high_pa = 1e12*abs(i(vsn))
-echo "leak_low_pa = $&low_pa"
 echo "leak_high_pa = $&high_pa"
-let leak_pa = low_pa
-if high_pa > low_pa
+let leak_pa = $low
+if high_pa > leak_pa
   let leak_pa = high_pa
 end
 echo "leak_pa = $&leak_pa"

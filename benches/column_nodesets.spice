@@ -9,7 +9,7 @@
 .param level_amp_x2={vdd - 1.15} level_amp_y1={vdd - 1.1} level_amp_y2={vdd - 1.1} level_amp_vbs=0.7 level_amp_vbm=0.7 level_amp_mz={vdd - 0.7}
 .nodeset v(ibias)={level_ibias} v(col)={level_col} v(sn)={level_sn} v(vo)={level_vo}
 .nodeset v(vo_amp)={level_vo_amp} v(out)={level_out} v(fd)={level_fd} v(sf)={level_sf}
-.nodeset v(xcol.vbn)={level_vbn} v(xcol.d1)={level_d1} v(xcol.d2)={level_d2} v(xcol.xload.ncas)={level_load_ncas}
-.nodeset v(xcol.xload.vcas)={level_load_vcas} v(xcol.xload.pref)={level_load_pref} v(xcol.xdac.vbu)={level_dac_vbu} v(xcol.xamp.tail)={level_amp_tail}
-.nodeset v(xcol.xamp.vcas)={level_amp_vcas} v(xcol.xamp.x1)={level_amp_x1} v(xcol.xamp.x2)={level_amp_x2} v(xcol.xamp.y1)={level_amp_y1}
-.nodeset v(xcol.xamp.y2)={level_amp_y2} v(xcol.xamp.vbs)={level_amp_vbs} v(xcol.xamp.vbm)={level_amp_vbm} v(xcol.xamp.mz)={level_amp_mz}
+.nodeset v(xcol.xanalog.vbn)={level_vbn} v(xcol.xanalog.d1)={level_d1} v(xcol.xanalog.d2)={level_d2} v(xcol.xanalog.xload.ncas)={level_load_ncas}
+.nodeset v(xcol.xanalog.xload.vcas)={level_load_vcas} v(xcol.xanalog.xload.pref)={level_load_pref} v(xcol.xanalog.xdac.vbu)={level_dac_vbu} v(xcol.xanalog.xamp.tail)={level_amp_tail}
+.nodeset v(xcol.xanalog.xamp.vcas)={level_amp_vcas} v(xcol.xanalog.xamp.x1)={level_amp_x1} v(xcol.xanalog.xamp.x2)={level_amp_x2} v(xcol.xanalog.xamp.y1)={level_amp_y1}
+.nodeset v(xcol.xanalog.xamp.y2)={level_amp_y2} v(xcol.xanalog.xamp.vbs)={level_amp_vbs} v(xcol.xanalog.xamp.vbm)={level_amp_vbm} v(xcol.xanalog.xamp.mz)={level_amp_mz}
