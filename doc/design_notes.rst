@@ -94,6 +94,20 @@ Empty seed at a nominal run
    A run without mismatch leaves ``SIGNOFF_SEED`` empty, and ``int()`` failed on it. An empty or
    unset seed now takes the fixed seed 1, which is written into ``trim_search.txt``.
 
+Trim bench run time
+   With the register's transistors in the column, the trim transient took 481 to 846 s a
+   sample in the CI run of a59803f, because ngspice stepped at 0.1 ns through every one of the
+   192 sclk edges, and the eight samples and three temperature runs set CI's 30 minutes. The
+   bench now runs the same mapped netlist (``build/trim_logic_cosim.vvp``, compiled by ``make
+   logic`` from ``build/trim_logic.gl.v``) in Icarus through ngspice's d_cosim, with bridges at
+   half of vdd. On the staircase at tt, 85 C and 1.7 V its levels came within 11 uV
+   (input-referred) of the transistor register's, and the run took 90 s against 453 s
+   (``signoff sim ... trim --samples 0``, commit 8ae794b and the run before it). The bridges hold
+   every register line at 0 V in the operating point, so the DAC's mode diodes start out of
+   their gain-4 state, and each run waits the 20 us mode-change latency before its reset. The
+   register's transistors are still simulated in every other column bench and read back at
+   every corner (``register_readback``).
+
 Trim DAC and logic
 ------------------
 
@@ -630,3 +644,44 @@ Out-of-reach entries written as text
    the CI run of a59803f both rows stopped with an error and printed no figure. Each attempt now
    has its own record in ``doc/dac_temperature/``, the rows name those files, and the CI run of
    c656ef4 printed both figures (1.2559 mV and 15.87 mV).
+
+CI budget
+---------
+
+CI runs on 8 cores. Each bench run takes one core, so a bench's cost is the sum of its runs'
+times in core-seconds. The earlier column took 29 min 40 s of wall time for its sign-off in the
+clean-clone CI run of a59803f, set by the trim bench. The budget below takes that run's times
+(the README of that commit) and the sign-off of commit 853567c on this machine (21 min 32 s of
+wall time for ``signoff run signoff/enna_column.toml``, 8,459 core-seconds of bench runs and
+207 s of faults; the loop runs from a rerun after their decks were mended, 252 core-seconds).
+
+=====================  ============================  ===========================  ================
+Bench                  a59803f (runs x s)            853567c (core-s, runs)       Longest run (s)
+=====================  ============================  ===========================  ================
+trim                   11 x 481 to 846, about 7,200  1,917 (27)                   174
+mode_read              (none)                        2,559 (6)                    445
+model                  3 x 90 to 96, about 280       1,070 (9)                    126
+read                   3 x 285 to 295, about 870     798 (3)                      269
+inl                    2 x 287 to 299, about 590     555 (2)                      279
+settle                 3 x 162 to 178, about 510     487 (3)                      173
+register_readback      3 x 158 to 182, about 510     423 (3)                      147
+mode_change            (none)                        236 (1)                      236
+loop_reset, _amplify   6 x 11 to 32, about 130       252 (18)                     19
+noise                  3 x 32 to 97, about 180       137 (3)                      52
+flow                   1 x 62                        106 (1)                      106
+psrr                   3 x 7 to 14, about 30         42 (3)                       16
+mode_noise             (none)                        39 (6)                       8
+opamp_gain             3 x 5 to 8, about 20          28 (3)                       10
+logic, loop_probe,     under 5                       under 5                      1
+cds_leakage
+faults                 about 570                     207                          \-
+=====================  ============================  ===========================  ================
+
+The budget for the column's sign-off is 8 cores x 25 minutes, 12,000 core-seconds, which leaves
+5 minutes of the 30 for the build, the tests and the op-amp and DAC configurations. The run above
+uses about 8,900 core-seconds. The wall time is set by packing more than by the sum, because the
+six mode reads take up to 445 s each and start late. Mode benches read at gains 1 and 8 in one
+transient a corner (linearity, read and settling rows together, after the 20 us latency), the
+noise and loop decks at those gains run in seconds, and the DAC's reach in the other modes comes
+from code 16 and the two end codes rather than the whole walk.
+
