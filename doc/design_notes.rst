@@ -101,8 +101,9 @@ Trim bench run time
    bench now runs the same mapped netlist (``build/trim_logic_cosim.vvp``, compiled by ``make
    logic`` from ``build/trim_logic.gl.v``) in Icarus through ngspice's d_cosim, with bridges at
    half of vdd. On the staircase at tt, 85 C and 1.7 V its levels came within 11 uV
-   (input-referred) of the transistor register's, and the run took 90 s against 453 s
-   (``signoff sim ... trim --samples 0``, commit 8ae794b and the run before it). The bridges hold
+   (input-referred) of the transistor register's, and the run took 90 s against 453 s (a
+   scratch copy of the trim deck of commit e283a62 with the 5-bit register in Icarus, against
+   ``signoff sim ... trim --samples 0`` of that commit). The bridges hold
    every register line at 0 V in the operating point, so the DAC's mode diodes start out of
    their gain-4 state, and each run waits the 20 us mode-change latency before its reset. The
    register's transistors are still simulated in every other column bench and read back at
