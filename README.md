@@ -1,111 +1,130 @@
 # enna-column
 
 enna-column is the column readout macro of a SKY130 CMOS image sensor. Each pixel column gets a
-switched-capacitor correlated-double-sampling (CDS) amplifier with a gain of 4, its column
-current-source load, a two-stage Miller op-amp, a 5-bit trim DAC and a sample-and-hold that
-drives the next stage's 2 pF input. A row is read in 4 us from one supply of 1.7 to 1.9 V over
--20 to 85 C. The pixel, clocks, common-mode voltage (0.5 V) and the 30 uA bias come from outside.
+switched-capacitor correlated-double-sampling (CDS) amplifier with a gain of 1, 4 or 8, its
+column current-source load, a two-stage Miller op-amp, a 5-bit trim DAC and a sample-and-hold
+that drives the next stage's 2 pF input. A row is read in 4 us from one supply of 1.7 to 1.9 V
+over -20 to 85 C. The pixel, clocks, common-mode voltage (0.5 V) and the 30 uA bias come from
+outside. The gain and the trim code are loaded through a serial code register, and gain 4 is its
+reset state, where every row of the specification is judged.
 
 ```
- pixel                      cds                                    sample_hold
- SF, row select ─┬─ col ── Cs (4 units) ── sn ─┬─ inn                 TG, C_hold
-                 │                             ├── Cf (1 unit) ──┐    │
-           column_load                         └── rst switch ───┤    │
+ pixel                      cds                                          sample_hold
+ SF, row select ─┬─ col ── Cs (4 units, 8 at gain 8) ── sn ─┬─ inn          TG, C_hold
+                 │                  Cf (1 unit, 4 at gain 1) ──┤──┐    │
+           column_load                       rst switch ──────┘──┤    │
           (cascode sink)       vcm ── inp       opamp ── vo ─────┴────┴── out ── 2 pF next stage
  ibias 30 uA ── opamp bias diode ── vbn ── column_load, trim_dac
  sclk, sdi, load, reset, amp ── trim_logic (register, decoder) ── u[31:0] ── trim_dac ── d1, d2
+                                  ├── g1, g8 and complements ── cds groups, trim_dac, opamp
                                   └── sdo, to the next column's sdi
 ```
 
 Two choices set this design apart. The trim DAC sits in the op-amp's first-stage load but is
 steered to its code only after reset, so auto-zeroing does not cancel the trim, and its shift
-reaches the output through the noise gain of about 5. The op-amp's input pair is the native
+reaches the output through the noise gain. The op-amp's input pair is the native
 `nfet_03v3_nvt`, which keeps 0.4 V across the tail with the common mode at 0.5 V, so the
 output can swing from 0.5 to 1.3 V on 1.7 V at ss and -20 C.
 
+## Gain modes
+
+| Gain | Cs | Cf | Input (Vrst - Vsig) | Output at `out` | gain[1:0] |
+|---|---|---|---|---|---|
+| 1 | 4 units | 4 units | 0 to 400 mV | vcm to vcm + 0.4 V | 00 |
+| 4 | 4 units | 1 unit | 0 to 200 mV | vcm to vcm + 0.8 V | 01, after reset (11 reads as 01) |
+| 8 | 8 units | 1 unit | 0 to 100 mV | vcm to vcm + 0.8 V | 10 |
+
+The register takes gain[1:0] and then code[4:0], MSB first (register map in
+`doc/datasheet.rst`). A group of capacitor units out of use is cut at both plates and tied to
+vss. At gain 1 the op-amp switches in a second Miller capacitor, and the DAC's unit current
+follows the mode, so its input-referred step stays near 1.1 mV. A mode takes effect for the
+trim 20 us after its load edge, because the DAC's local bias must settle. Modes are changed
+between frames, and each mode has its own trim code.
+
 ## Results
 
-Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on clean clones of
-commits a59803f and c656ef4, which gave the same figures, with corners tt, ss_cold and ff_hot and 8 fixed-seed mismatch samples at tt for
-the trim rows. The op-amp and the trim DAC are drawn, and every bench of the column runs their
-netlists as Magic extracted them from `build/layout/`. The column load, CDS stage, sample-and-hold
-and the synthesised code register stay schematic, so signoff labels most rows "met on the
-schematic". Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
-The model rows come from the real-number model in `model/`, whose parameters the `model` bench
-takes from block simulations at each corner.
+Figures from `signoff run signoff/enna_column.toml` of commit 853567c on the CI machine (21 min
+32 s), with corners tt, ss_cold and ff_hot and 8 fixed-seed mismatch samples at tt for the trim
+rows. Its loop decks stopped on a nodeset path, so the margins are from `signoff sim` of the
+loop benches at commit 7053d36, which mended it. The op-amp and the trim DAC are drawn, and
+every bench runs their netlists as Magic extracted them from `build/layout/`. The column load,
+CDS stage, sample-and-hold and the synthesised register stay schematic, so signoff labels most
+rows "met on the schematic". Noise is an estimate from `.noise`, because ngspice has no periodic
+noise analysis. Gain 4 is judged by the specification's rows and gains 1 and 8 by our own rows
+with the same limits.
 
-| Row | Limit | Worst | Where | From |
+| Row | Limit | Gain 1 | Gain 4 | Gain 8 |
 |---|---|---|---|---|
-| Read error, input-referred, typical | at most 2 mV | 0.68 mV | tt | extracted core |
-| Read error, input-referred | at most 4 mV | 0.78 mV | ff_hot | extracted core |
-| Input-referred noise (estimate) | at most 500 uV | 363 uV | ff_hot | extracted core |
-| Settling, 1.0 us after a 0.8 V step | at most 0.1% | 0.011% | ss_cold | extracted core |
-| Op-amp DC gain over 0.5 to 1.3 V | at least 66 dB | 77.0 dB | ff_hot | extracted op-amp |
-| Phase margin, reset loop | at least 55 deg | 70.7 deg | ff_hot | extracted core |
-| Phase margin, amplify loop | at least 55 deg | 85.3 deg | ff_hot | extracted core |
-| Offset after trim | at most 1 mV | 0.56 mV | tt sample 2 | extracted core |
-| Offset before trim (reported) | at most 16 mV | 0.95 mV | tt sample 1 | extracted core |
-| DAC span down from the reset state | at least 16 mV | 16.88 mV | tt sample 6 | extracted core |
-| DAC span up from the reset state | at least 16 mV | 17.50 mV | tt sample 3 | extracted core |
-| Largest DAC step | at most 1.2 mV | 1.167 mV | tt sample 8 | extracted core |
-| Smallest DAC step | at least 0 mV | 1.064 mV | tt sample 6 | extracted core |
-| Integral nonlinearity | at most 0.2% | 0.021% | ss_cold | extracted core |
-| Supply current | at most 250 uA | 98.5 uA | tt | extracted core |
-| Model against transistors, full-scale hold node | at most 3 mV | 0.90 mV | ff_hot | model and extracted core |
-| Logic bench around the model, failed checks | 0 | 0 | Icarus | RTL and mapped netlist |
-| Unknown outputs after reset | 0 | 0 | Icarus | RTL and mapped netlist |
-| Routing violations | 0 | 0 | OpenROAD flow | routed register |
-| Setup / hold slack, slow corner, 5% derate | at least 0 ns | 6.53 / 0.58 ns | ss, 100 C, 1.6 V | routed register |
-| Setup / hold slack, fast corner, 5% derate | at least 0 ns | 8.88 / 0.12 ns | ff, -40 C, 1.95 V | routed register |
-| Noise, stretch | at most 300 uV | 363 uV (missed) | ff_hot | extracted core |
-| PSRR at 100 kHz, stretch | at least 40 dB | 31.5 dB (missed) | ff_hot | extracted core |
+| Read error, input-referred, typical | at most 2 mV | 1.00 mV | 0.85 mV | 0.73 mV |
+| Read error, input-referred, every corner | at most 4 mV | 1.48 mV (ff_hot) | 1.04 mV (ff_hot) | 0.82 mV (ff_hot) |
+| Input-referred noise (estimate) | at most 500 uV | 335 uV (ff_hot) | 321 uV (ff_hot) | 221 uV (ff_hot) |
+| Settling, 1.0 us after a full-scale step | at most 0.1% | 0.008% (ff_hot) | 0.018% (ff_hot) | 0.030% (ss_cold) |
+| Phase margin, reset loop | at least 55 deg | 73.0 deg (ff_hot) | 76.6 deg (ff_hot) | 71.6 deg (ff_hot) |
+| Phase margin, amplify loop | at least 55 deg | 81.3 deg (ff_hot) | 87.7 deg (ff_hot) | 93.5 deg (ff_hot) |
+| Integral nonlinearity, share of the mode's span | at most 0.2% | 0.015% (ss_cold) | 0.020% (ss_cold) | 0.021% (ss_cold) |
+| DAC span down / up, 8 samples, tt | at least 16 mV | 17.34 / 17.94 mV | 17.21 / 17.41 mV | 17.69 / 18.13 mV |
+| Mean DAC step, 8 samples, tt | at most 1.2 mV | 1.176 mV | 1.155 mV | 1.195 mV |
+| Model gain against the mode's gain | within 1% | 1.0003 to 1.0016 | 4.0004 to 4.0026 | 7.9968 to 8.0001 |
+| Lowest column level | at least 0.45 V | 1.01 V (ss_cold) | 1.00 V (ss_cold) | 1.31 V (ss_cold) |
+
+The rows that the specification judges at gain 4 alone:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Op-amp DC gain over 0.5 to 1.3 V | at least 66 dB | 76.9 dB | ff_hot |
+| Offset after trim | at most 1 mV | 0.54 mV | tt sample 4 |
+| Offset before trim, a read at code 16 (reported) | at most 16 mV | 0.80 mV | tt sample 5 |
+| Largest / smallest DAC step | at most 1.2 mV / at least 0 | 1.178 / 1.103 mV | tt |
+| Supply current | at most 250 uA | 125.3 uA | tt |
+| Model against transistors, full-scale hold node | at most 3 mV | 0.87 mV | ff_hot |
+| Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
+| Routing violations | 0 | 0 | OpenROAD flow |
+| Setup / hold slack, slow corner, 5% derate | at least 0 ns | 6.61 / 0.53 ns | ss, 100 C, 1.6 V |
+| Setup / hold slack, fast corner, 5% derate | at least 0 ns | 8.86 / 0.14 ns | ff, -40 C, 1.95 V |
+| Noise, stretch | at most 300 uV | 321 uV (missed) | ff_hot |
+| PSRR at 100 kHz, stretch | at least 40 dB | 21.9 dB (missed) | ff_hot |
 
 Own rows, which hold cases found in review:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain of the real-number model | 3.96 to 4.04 | 3.9967 to 3.9983 | every corner |
-| Register read-back at sdo, wrong bits | 0 | 0 | every corner |
-| Largest column swing of the read | at least 200 mV | 202.0 mV | ss_cold |
-| Largest column swing of the linearity ramp | at least 200 mV | 201.2 mV | ss_cold |
-| Smaller settling step | at least 0.8 V | 0.804 V | ss_cold |
-| Lowest column level | at least 0.45 V | 1.00 V | ss_cold |
-| Hold-switch pedestal, input-referred | at most 0.5 mV | 0.22 mV | ff_hot |
+| Noise analyses on a transient operating point | 0 | 0 | every corner and mode |
+| Register read-back at sdo, wrong bits / gain lines off the reset mode | 0 / 0 | 0 / 0 | every corner |
+| Largest column swing of the read / linearity ramp | at least 200 mV | 202.0 / 201.4 mV | ss_cold |
+| Largest column swing at gain 1 / gain 8 | at least 400 / 100 mV | 407.7 / 101.5 mV | tt / ss_cold |
+| Smaller settling step at gain 4 / 1 / 8 | at least 0.8 / 0.4 / 0.8 V | 0.805 / 0.407 / 0.812 V | ss_cold |
+| Hold-switch pedestal, input-referred | at most 0.5 mV | 0.23 mV | ff_hot |
 | Loop probe against a known margin | at most 0.5 deg | 0.0001 deg | ideal loop |
-| Largest DAC step, no mismatch, 85 C, 1.7 V | at most 1.2 mV | 1.256 mV (missed) | ss and ff |
-| DAC span down, no mismatch, -20 C | at least 16 mV | 15.87 mV (missed) | ff, 1.9 V |
-| DAC span up, no mismatch, -20 C | at least 16 mV | 16.18 mV | ff, 1.9 V |
+| First read 20 us after a change from gain 1 to gain 4, at code 0 | within 1 mV of settled | 0.3 uV | tt |
+| Leakage off the summing node, CDS stage alone | at most 50 pA | 24.9 pA | ff_hot, gain 4 |
+| Largest DAC step, no mismatch, 85 C, 1.7 V | at most 1.2 mV | 1.273 mV (missed) | ff |
+| DAC span down / up, no mismatch, -20 C | at least 16 mV | 16.16 / 16.27 mV | ff, 1.9 V |
 
-The two missed DAC rows are the only entries of `signoff/pending`, which CI prints, so `signoff
-run` on the column ends in `SIGNOFF OPEN`. The step follows absolute temperature, because the unit
-current is a fixed share of the reference while the input pair's gm falls as 1/T (design review
-DR12). Three attempts to fix it are recorded in `doc/dac_temperature/` and named by the two rows
-as out of reach. The specification's DAC rows, at typical, are met. The figures of those two rows
-are from the c656ef4 run (1.2554 mV at ss and 1.2559 mV at ff, 85 C, 1.7 V). In the a59803f run
-they stopped on their `out_of_reach` entries, which then held text where signoff wants files.
+The one missed row, `dac_step_hot`, is the only entry of `signoff/pending`, which CI prints, so
+`signoff run` on the column ends in `SIGNOFF OPEN`. The step follows absolute temperature,
+because the unit current is a fixed share of the reference while the input pair's gm falls as
+1/T (design review DR12). The unit is centred so that both spans hold 16 mV at ff, -20 C and
+1.9 V, which puts the hot step over 1.2 mV. The three recorded attempts in
+`doc/dac_temperature/` are named by the row as out of reach. The specification's DAC rows, at
+typical, are met. The mean step at gain 8 sits at 1.195 mV on one sample, close to its limit.
 
-The noise figure at ff_hot rose from 283 uV to 363 uV when the code register went into the
-column, and 265 uV of its reset term comes from the bench pixel's reset transistor, which carries
-3e-39 A. What was run on it is in `doc/design_notes.rst`; its cause was not found, and the figure
-stands as simulated.
+The five planted faults are caught in the same run and in the op-amp's: one sampling unit left
+out of the CDS stage fails `read_typical`, the feedback capacitor drawn as two units moves the
+model's gain to 2 and fails `model_gain`, the gain-8 group's summing-node switch wired to the
+gain-1 line fails `model_gain_8`, the code register shifting LSB first fails `logic_bench`, and
+a mirror gate wired to d2 in `layout/opamp.tcl` fails LVS in `signoff/opamp.toml`.
 
-The four planted faults are caught in the same run: one sampling unit left out of the CDS stage
-fails `read_typical` (49.98 mV), the feedback capacitor drawn as two units moves the model's gain
-to 2.00 and fails `model_gain`, the code register shifting LSB first fails `logic_bench` (96
-failed checks), and a mirror gate wired to d2 in `layout/opamp.tcl` fails LVS in
-`signoff/opamp.toml`.
+The drawn blocks are signed off alone by their own configurations:
 
-The drawn blocks are signed off alone by their own configurations, in the same CI run:
-
-| Block | Configuration | Area | Row on the block alone |
+| Block | Configuration | Area | Rows on the block alone |
 |---|---|---|---|
-| opamp | `signoff/opamp.toml` | 4,761 um2 (78.6 x 60.6 um) | least DC gain over 0.5 to 1.3 V, 78.6 dB worst (ff_hot), at least 66 dB |
-| trim_dac | `signoff/trim_dac.toml` | 13,839 um2 (88.6 x 156.2 um) | full-scale current 1443 to 1449 nA, within 1350 to 1569 nA |
+| opamp | `signoff/opamp.toml` | 7,423.5 um2 (122.5 x 60.6 um) | least DC gain over 0.5 to 1.3 V, 78.4 dB worst (ff_hot), at least 66 dB |
+| trim_dac | `signoff/trim_dac.toml` | 15,700 um2 | full-scale current in each mode within its step window; unit current within 0.1% within 20 us of a mode change |
 
 Both end in `SIGNOFF PASS`, with zero DRC errors in the kit's KLayout deck and Magic's full rules,
-an LVS match and capacitance-only extraction. The code register, routed by the stock OpenROAD flow,
-takes a 49.25 x 49.25 um die (162 cells, 1,093.5 um2 of them). The datasheet gives the column's
-area with estimates for the blocks that are not drawn.
+an LVS match and capacitance-only extraction. The code register, routed by the stock OpenROAD
+flow, takes a 55.38 x 55.38 um die. The datasheet gives the column's area with estimates for the
+blocks that are not drawn.
 
 ## Getting started
 
@@ -123,7 +142,8 @@ make test
 ```
 
 `make test` synthesises the register and decoder, runs their Icarus testbench on the RTL and on
-the mapped netlist, and runs the Python unit tests. `bash .ci/run` does what CI does: it installs
+the mapped netlist, and runs the Python unit tests, among them the trim search on the model in
+each mode. `bash .ci/run` does what CI does: it installs
 the Python packages and `make`, builds the logic netlist and the two layouts from source, runs
 `make test`, prints `signoff/pending` and runs `signoff run` on each configuration.
 
@@ -133,7 +153,8 @@ the Python packages and `make`, builds the logic netlist and the two layouts fro
 | `make signoff` | the column's sign-off alone |
 | `make layout`, `make layout-plots` | the op-amp and DAC GDS in `build/layout/`, and their pictures in `doc/` |
 | `make flow` | the stock OpenROAD flow on the register, in `build/flow/` |
-| `make model-ramp`, `model-noise`, `model-trim` | the model's records, written up in `doc/model.rst` (18 minutes in all) |
+| `make model-ramp`, `model-noise`, `model-trim` | the model's records, written up in `doc/model.rst` |
+| `make trim-modes` | the whole trim search at gains 1 and 8 on transistors, 8 samples, into `doc/trim_modes.rst` (not run in CI) |
 | `make crossings` | each bench at the crossings of the specification's ranges, into `doc/crossings.rst` (not run in CI) |
 | `make sizing`, `make plots` | the datasheet's operating-point table and plots (they need matplotlib) |
 
@@ -157,30 +178,16 @@ the Python packages and `make`, builds the logic netlist and the two layouts fro
 The Makefile writes everything it builds into `build/`, which is never committed, GDS included.
 The logic netlist `build/trim_logic.spice` is generated from `rtl/trim_logic.sv` by Yosys and
 `rtl/spice_netlist.py`, and the flow places and routes the same synthesised netlist.
-`benches/code16.spice` is generated by `enna/stimulus.py`.
+`benches/code16.spice` and `benches/mode_change_load.spice` are generated by `enna/stimulus.py`, and
+`benches/register_mode.spice` by `enna/register_state.py`. The trim bench runs the same mapped
+register in Icarus through ngspice's d_cosim (`build/trim_logic_cosim.vvp`, built by `make logic`).
 
 ## Bench run times
 
-Wall time of each run in the clean-clone CI run of commit a59803f, on 8 cores shared with other
-work, with the benches running in parallel. The column's sign-off took 29 minutes 40 seconds
-(its faults 2 minutes 32 seconds of that), the op-amp's and the DAC's 6 and 5 seconds, and the
-whole of `.ci/run` 29 minutes 53 seconds, against 7 minutes before the code register. The
-run of c656ef4 took 30 minutes 28 seconds in all. The trim
-bench sets the time. Each of its 32 codes is shifted in through the register's transistors, and
-ngspice must take short steps at every one of the 192 clock edges. Its runs take 8 to 14 minutes,
-over the 10 minutes that the plan allows one bench run, so the bench carries `minutes = 25`.
-
-| Bench | Kind | Run time per corner or sample |
-|---|---|---|
-| trim | command, one 18 us transient a sample with 32 serial loads | 481 to 846 s |
-| inl | transient, 36 us, after a one-row swing calibration | 287 to 299 s |
-| read | transient, 24 us, after a one-row swing calibration | 285 to 295 s |
-| register_readback | transient, 16 bits through two chained registers | 158 to 182 s |
-| settle | transient, 12 us, after a one-row swing calibration | 162 to 178 s |
-| model | command, block decks, a full-scale transistor read and Icarus | 90 to 96 s |
-| flow | command, the stock OpenROAD flow and OpenSTA at two corners | 62 s |
-| noise | three `.noise` runs | 32 to 97 s |
-| loop_reset, loop_amplify | `.ac` with loop-probe injection | 11 to 32 s |
-| psrr | `.ac` | 7 to 14 s |
-| opamp_gain | `.op` and `.ac` at five output levels | 5 to 8 s |
-| logic, loop_probe_check | Icarus; `.ac` on an ideal loop | under 1 s |
+The column's sign-off of commit 853567c took 21 min 32 s on 8 cores, with 8,459 core-seconds
+of bench runs and 207 s of faults. The budget, bench by bench in core-seconds, is in
+`doc/design_notes.rst` ("CI budget"). The longest runs are the mode reads (up to 445 s, one
+transient a corner and mode with read, linearity and settling rows), the read and linearity
+benches (up to 279 s) and the mode-change bench (236 s). The trim bench takes 100 to 174 s a
+sample, because the register runs in Icarus through d_cosim, where its transistors took 481 to
+846 s in the CI run of a59803f.
