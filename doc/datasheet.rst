@@ -178,71 +178,82 @@ commit 4c72293). The path from the register to the mode lines takes 2.93 ns at t
 Results
 -------
 
-The figures below come from ``signoff run signoff/enna_column.toml`` in the clean-clone CI run
-of commit a59803f (``bash .ci/run``), at tt, ss_cold and ff_hot, with 8 fixed-seed mismatch samples
-at tt for the trim rows. The op-amp and trim DAC are drawn, and every bench runs their netlists
-as extracted by Magic (capacitance only). The column load, CDS stage, sample-and-hold and the
-synthesised register stay schematic, the analog blocks with estimated wire loads. Noise is an
-estimate from ``.noise``, because ngspice has no periodic noise analysis. The two rows at 85 C
-and -20 C without mismatch are from the CI run of commit c656ef4, which gave every other figure
-the same as a59803f (in the a59803f run those two rows stopped on an entry of their own
-configuration).
+The figures below come from ``signoff run signoff/enna_column.toml`` of commit 853567c on the
+CI machine, at tt, ss_cold and ff_hot, with 8 fixed-seed mismatch samples at tt for the trim
+rows. Its loop decks stopped on a nodeset path, so the margins come from ``signoff sim`` of
+``loop_reset`` and ``loop_amplify`` at commit 7053d36, which mended it. The op-amp and trim DAC
+are drawn, and every bench runs their netlists as extracted by Magic (capacitance only). The
+column load, CDS stage, sample-and-hold and the synthesised register stay schematic, the analog
+blocks with estimated wire loads. Noise is an estimate from ``.noise``, because ngspice has no
+periodic noise analysis. Gain 4 is judged by the specification's rows, and gains 1 and 8 by our
+own rows with the same limits (``mode_read``, ``mode_noise``, the loop decks and ``trim`` at
+``gain`` 1 and 8). "Extracted core" in every row means the drawn op-amp and trim DAC as
+extracted, with the other blocks as schematics.
 
-Every row is the specification's unless marked as our own. "Extracted core" means the drawn
-op-amp and trim DAC as extracted, with the other blocks as schematics.
+===============================================  ==============  ==================  ==================  ==================
+Row                                              Limit           Gain 1              Gain 4              Gain 8
+===============================================  ==============  ==================  ==================  ==================
+Read error, input-referred, typical              2 mV max        1.00 mV             0.85 mV             0.73 mV
+Read error, input-referred, every corner         4 mV max        1.48 mV, ff_hot     1.04 mV, ff_hot     0.82 mV, ff_hot
+Input-referred noise (estimate)                  500 uV max      335 uV, ff_hot      321 uV, ff_hot      221 uV, ff_hot
+Reset / amplify / hold terms at ff_hot           (printed)       171 / 249 / 143 uV  265 / 155 / 92 uV   189 / 92 / 69 uV
+Settling, 1.0 us after a full-scale step         0.1% max        0.008%, ff_hot      0.018%, ff_hot      0.030%, ss_cold
+Phase margin, reset loop                         55 deg min      73.0 deg, ff_hot    76.6 deg, ff_hot    71.6 deg, ff_hot
+Phase margin, amplify loop                       55 deg min      81.3 deg, ff_hot    87.7 deg, ff_hot    93.5 deg, ff_hot
+Integral nonlinearity, share of the mode's span  0.2% max        0.015%, ss_cold     0.020%, ss_cold     0.021%, ss_cold
+DAC span down / up, 8 samples at tt              16 mV min       17.34 / 17.94 mV    17.21 / 17.41 mV    17.69 / 18.13 mV
+Mean DAC step, 8 samples at tt                   1.2 mV max      1.176 mV            1.155 mV            1.195 mV
+Offset before trim, a read at code 16            16 mV max       3.22 mV             0.80 mV             0.70 mV
+Gain of the model                                within 1%       1.0003 to 1.0016    4.0004 to 4.0026    7.9968 to 8.0001
+Lowest column level                              0.45 V min      1.01 V, ss_cold     1.00 V, ss_cold     1.31 V, ss_cold
+Largest column swing of the read                 full scale min  407.7 mV            202.0 mV            101.5 mV
+===============================================  ==============  ==================  ==================  ==================
 
-================================================  ==================  =========================  =================  ================  ================
-Row                                               Limit               Worst                      Where              Run               Netlist
-================================================  ==================  =========================  =================  ================  ================
-Read error, input-referred, typical               2 mV max            0.68 mV                    tt                 ``read``          extracted core
-Read error, input-referred                        4 mV max            0.78 mV                    ff_hot             ``read``          extracted core
-Input-referred noise (estimate)                   500 uV max          363 uV                     ff_hot             ``noise``         extracted core
-Settling, 1.0 us after a 0.8 V step               0.1% max            0.011%                     ss_cold            ``settle``        extracted core
-Op-amp DC gain over 0.5 to 1.3 V                  66 dB min           77.0 dB                    ff_hot             ``opamp_gain``    extracted op-amp
-Phase margin, reset loop                          55 deg min          70.7 deg                   ff_hot             ``loop_reset``    extracted core
-Phase margin, amplify loop                        55 deg min          85.3 deg                   ff_hot             ``loop_amplify``  extracted core
-Offset after trim, 8 samples                      1 mV max            0.56 mV                    tt                 ``trim``          extracted core
-Offset before trim, reported                      16 mV max           0.95 mV                    tt                 ``trim``          extracted core
-DAC span down / up, 8 samples                     16 mV min           16.88 / 17.50 mV           tt                 ``trim``          extracted core
-Largest / smallest DAC step, 8 samples            1.2 mV max / 0 min  1.167 / 1.064 mV           tt                 ``trim``          extracted core
-Integral nonlinearity                             0.2% max            0.021%                     ss_cold            ``inl``           extracted core
-Supply current                                    250 uA max          98.5 uA                    tt                 ``read``          extracted core
-Noise, stretch                                    300 uV max          363 uV (missed)            ff_hot             ``noise``         extracted core
-PSRR at 100 kHz, stretch                          40 dB min           31.5 dB (missed)           ff_hot             ``psrr``          extracted core
-Hold pedestal, input-referred (own)               0.5 mV max          0.22 mV                    ff_hot             ``read``          extracted core
-Lowest column level (own)                         0.45 V min          1.00 V                     ss_cold            ``read``          extracted core
-Largest column swing of the read (own)            200 mV min          202.0 mV                   ss_cold            ``read``          extracted core
-Smaller settling step (own)                       0.8 V min           0.804 V                    ss_cold            ``settle``        extracted core
-Largest DAC step, no mismatch, 85 C, 1.7 V (own)  1.2 mV max          1.256 mV (missed)          ss and ff          ``trim``          extracted core
-DAC span down / up, no mismatch, -20 C (own)      16 mV min           15.87 (missed) / 16.18 mV  ff, 1.9 V          ``trim``          extracted core
-================================================  ==================  =========================  =================  ================  ================
+The rows that the specification judges at gain 4 alone, and our own rows:
 
-The two missed DAC rows are listed in ``signoff/pending`` with their figures, and their three
-attempts are in ``doc/dac_temperature/``. The DAC step is discussed under hand sizing below. The
-stretch rows gate nothing. The noise figure at ff_hot rose from 283 uV to 363 uV when the
-register went into the column, most of the rise in a bench pixel device that carries 3e-39 A,
-and its cause was not found (design notes, "Noise at ff_hot with the register in the column").
+================================================  ==================  ==================  =================  ================
+Row                                               Limit               Worst               Where              Run
+================================================  ==================  ==================  =================  ================
+Op-amp DC gain over 0.5 to 1.3 V                  66 dB min           76.9 dB             ff_hot             ``opamp_gain``
+Offset after trim, 8 samples                      1 mV max            0.54 mV             tt                 ``trim``
+Largest / smallest DAC step, 8 samples            1.2 mV max / 0 min  1.178 / 1.103 mV    tt                 ``trim``
+Supply current                                    250 uA max          125.3 uA            tt                 ``read``
+Noise, stretch                                    300 uV max          321 uV (missed)     ff_hot             ``noise``
+PSRR at 100 kHz, stretch                          40 dB min           21.9 dB (missed)    ff_hot             ``psrr``
+Hold pedestal, input-referred (own)               0.5 mV max          0.23 mV             ff_hot             ``read``
+Noise on a transient operating point (own)        0                   0                   every corner       ``noise``
+First read 20 us after a mode change (own)        1 mV max            0.3 uV              tt                 ``mode_change``
+Summing-node leakage, CDS alone (own)             50 pA max           24.9 pA             ff_hot, gain 4     ``cds_leakage``
+Largest DAC step, no mismatch, 85 C, 1.7 V (own)  1.2 mV max          1.273 mV (missed)   ff                 ``trim``
+DAC span down / up, no mismatch, -20 C (own)      16 mV min           16.16 / 16.27 mV    ff, 1.9 V          ``trim``
+================================================  ==================  ==================  =================  ================
+
+The missed DAC row is listed in ``signoff/pending`` with its figure, and its three attempts are
+in ``doc/dac_temperature/``. The unit is now centred so that both spans at ff, -20 C and 1.9 V
+hold 16 mV, which the step's growth over temperature pays for at 85 C. The stretch rows gate
+nothing. The noise rose from 253 to 293 uV at tt when the op-amp's tail went from 10 to 15 uA
+for the gain-8 bandwidth, because the reset loop is wider. PSRR at ff_hot fell from 31.5 dB to
+21.9 dB with the same change, and no run here has traced it further. The offset before trim at
+gain 1 is larger, because the op-amp's offset reaches the input there through a noise gain of
+2.1 over a gain of 1. The trim search at gains 1 and 8 on transistors is recorded in
+``doc/trim_modes.rst`` (``make trim-modes``).
 
 The model and the logic are judged in the same run:
 
 ===============================================  ============  ================  =================  =====================  =====================
 Row                                              Limit         Worst             Where              Run                    Source
 ===============================================  ============  ================  =================  =====================  =====================
-Model against transistors, full-scale hold node  3 mV max      0.90 mV           ff_hot             ``model``              model, extracted core
-Gain of the model (own)                          3.96 to 4.04  3.9967 to 3.9983  every corner       ``model``              model
+Model against transistors, full-scale hold node  3 mV max      0.87 mV           ff_hot             ``model``              model, extracted core
 Register read-back at sdo, wrong bits (own)      0             0                 every corner       ``register_readback``  register netlist
 Logic bench around the model, failed checks      0             0                 Icarus             ``logic``              RTL, mapped netlist
 Unknown outputs after reset                      0             0                 Icarus             ``logic``              RTL, mapped netlist
 Routing violations                               0             0                 flow               ``flow``               routed register
-Setup / hold slack, slow, 5% derate              0 ns min      6.53 / 0.58 ns    ss, 100 C, 1.60 V  ``flow``               routed register
-Setup / hold slack, fast, 5% derate              0 ns min      8.88 / 0.12 ns    ff, -40 C, 1.95 V  ``flow``               routed register
+Setup / hold slack, slow, 5% derate              0 ns min      6.61 / 0.53 ns    ss, 100 C, 1.60 V  ``flow``               routed register
+Setup / hold slack, fast, 5% derate              0 ns min      8.86 / 0.14 ns    ff, -40 C, 1.95 V  ``flow``               routed register
 ===============================================  ============  ================  =================  =====================  =====================
 
 The model's parameters, its linearity ramp, its 1,000-frame noise record and the trim search
-proved on it over 1,000 mismatch samples are in ``doc/model.rst``. In short, the model's INL is
-0.024% at ss_cold and 0.004% at ff_hot against the transistors' 0.021% and 0.010%, the noise
-record reads 230.7 uV against the 233.3 uV it was given, and the trim leaves at most 0.65 mV on
-the model.
+proved on it are in ``doc/model.rst``.
 
 Hand sizing against simulation
 ------------------------------
