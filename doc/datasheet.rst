@@ -85,13 +85,16 @@ units out of use is cut at both plates by static switches and its free plates ar
 ``vss``, so ``sn`` sees only the switches' junctions and ``col`` and ``vo`` carry only the groups in
 use.
 
-======  ==========  ==========  ==========================  ======================  ========================
-Gain    Cs (units)  Cf (units)  Input, Vrst - Vsig          Output at ``out``       Noise gain (simulated)
-======  ==========  ==========  ==========================  ======================  ========================
-1       4           4           0 to 400 mV, Vrst vdd - 0.1  vcm to vcm + 0.4 V     2.08 to 2.09
-4       4           1           0 to 200 mV                 vcm to vcm + 0.8 V      5.2 to 5.3
-8       8           1           0 to 100 mV                 vcm to vcm + 0.8 V      9.34 to 9.37
-======  ==========  ==========  ==========================  ======================  ========================
+====  ==========  ==========  ==================  ==================  ============
+Gain  Cs (units)  Cf (units)  Input, Vrst - Vsig  Output at ``out``   Noise gain
+====  ==========  ==========  ==================  ==================  ============
+1     4           4           0 to 400 mV         vcm to vcm + 0.4 V  2.08 to 2.09
+4     4           1           0 to 200 mV         vcm to vcm + 0.8 V  5.21 to 5.25
+8     8           1           0 to 100 mV         vcm to vcm + 0.8 V  9.34 to 9.37
+====  ==========  ==========  ==================  ==================  ============
+
+The noise gain is the amplify state's gain from ``vcm`` to ``vo`` at tt and ff_hot (``noise`` and
+``mode_noise``), with the summing node's parasitic, and at gain 1 the reset level is vdd - 0.1 V.
 
 At gain 1 a transmission gate switches 3.4 pF, with its own nulling resistor, beside the
 op-amp's Miller capacitor, which narrows the wide unity-gain-like loop about threefold and keeps
@@ -258,6 +261,12 @@ proved on it are in ``doc/model.rst``.
 Hand sizing against simulation
 ------------------------------
 
+This section compares hand sizing with simulation for the op-amp and DAC as they were before
+the gain modes (10 uA tail, 40 uA second stage, 45.9 nA unit, commit ef276af). ``make sizing``
+has not been rerun on the present op-amp (15 uA tail, 60 uA second stage) and DAC (64.6 nA unit
+at gain 4), so the table and the notes below are of that earlier circuit. The sizes of the
+present blocks and their reasons are in the design notes ("Op-amp and DAC in the gain modes").
+
 The hand figures are short calculations from the device sizes, the bias currents and the kit's
 MIM density (2.0 fF/um2 and 0.19 fF/um), with these values at 27 C:
 
@@ -369,7 +378,9 @@ ff, 1.7 V, 85 C               1.243           1.256              19.32 / 19.21  
 ff, 1.9 V, -20 C              1.035           1.046              15.87 / 16.20        ``trim --samples 0``, at -20 C
 ============================  ==============  =================  ===================  ==============================
 
-The rows marked "at 85 C" and "at -20 C" come from ``signoff sim -j 2 signoff/enna_column.toml
+The table is of the earlier DAC. With the unit raised to 64.6 nA for the cold spans, the run of
+commit 853567c gives 1.261 and 1.273 mV as the largest step at ss and ff, 85 C and 1.7 V, and
+spans of 16.16 and 16.27 mV at ff, -20 C and 1.9 V. The rows marked "at 85 C" and "at -20 C" come from ``signoff sim -j 2 signoff/enna_column.toml
 trim --samples 0 --corner tt,ss_cold,ff_hot``, which runs the own rows ``dac_step_hot`` and
 ``dac_span_down_cold`` at each corner's process. The other crossings (sf and fs at -20 C, and the
 passives crossed against the process) are in ``doc/crossings.rst``, from its own run, and give
@@ -386,22 +397,22 @@ signoff/trim_dac.toml``. The column load, CDS stage and sample-and-hold are not 
 areas are estimates. Each 10 x 10 um MIM unit is counted at an 11.5 um pitch (its plate, the
 0.14 um of metal 3 around it and the 1.2 um between bottom plates that the kit's rules ask for).
 Each transistor is counted as (W + 0.3 um)(L + 1.0 um) for its end caps and contacts, and the
-transistor total is doubled for taps, wells and wiring. The same count gives 3,400 um2 for the
-op-amp against its drawn 4,761 um2, so the estimates are likely low by about a third.
+transistor total is doubled for taps, wells and wiring. The same count gave 3,400 um2 for the
+earlier op-amp against its drawn 4,761 um2, so the estimates are likely low by about a third.
 
-==========================================================  ============================================  =======================
-Block                                                       Area (um2)                                    Source
-==========================================================  ============================================  =======================
-opamp                                                       4,761 (78.56 x 60.6 um)                       drawn, GDS bounding box
-trim_dac                                                    13,839 (88.6 x 156.2 um)                      drawn, GDS bounding box
-cds                                                         about 670 (5 MIM units, 6 small transistors)  estimate
-sample_hold                                                 about 690 (5 MIM units, 6 transistors)        estimate
-column_load                                                 about 100 (6 transistors)                     estimate
-code register and decoder                                   2,426 (49.25 x 49.25 um die, 162 cells)       OpenROAD flow
-column, without the wiring between blocks                   about 22,500                                  sum of the above
-==========================================================  ============================================  =======================
+=========================================  ================================================  =======================
+Block                                      Area (um2)                                        Source
+=========================================  ================================================  =======================
+opamp                                      7,424 (122.5 x 60.6 um)                           drawn, GDS bounding box
+trim_dac                                   15,700                                            drawn, GDS bounding box
+cds                                        about 1,690 (12 MIM units, 16 small transistors)  estimate
+sample_hold                                about 690 (5 MIM units, 6 transistors)            estimate
+column_load                                about 100 (6 transistors)                         estimate
+code register and decoder                  3,067 (55.38 x 55.38 um die)                      OpenROAD flow
+column, without the wiring between blocks  about 28,700                                      sum of the above
+=========================================  ================================================  =======================
 
-The trim DAC takes about 60% of the column, most of it in its 48 rows of 60 um long sink devices.
+The trim DAC takes about half of the column, most of it in its rows of 60 um long sink devices.
 
 Plots
 -----
