@@ -89,7 +89,7 @@ use.
 Gain  Cs (units)  Cf (units)  Input, Vrst - Vsig  Output at ``out``   Noise gain
 ====  ==========  ==========  ==================  ==================  ============
 1     4           4           0 to 400 mV         vcm to vcm + 0.4 V  2.08 to 2.09
-4     4           1           0 to 200 mV         vcm to vcm + 0.8 V  5.21 to 5.25
+4     4           1           0 to 200 mV         vcm to vcm + 0.8 V  5.24 to 5.29
 8     8           1           0 to 100 mV         vcm to vcm + 0.8 V  9.34 to 9.37
 ====  ==========  ==========  ==================  ==================  ============
 
