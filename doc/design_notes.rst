@@ -250,7 +250,7 @@ Op-amp and DAC in the gain modes
 Gain 8 needs 12 MHz of GBW at ff_hot under the amplify load, and the Miller capacitor stays
 at 1.7 pF for the reset loop's margin, so gm1 went up. The tail is three vbn units (15 uA),
 the second stage twelve (60 uA, XM6 at twelve fingers of 12/1.5), and the mirror load grew to
-18/3 a side to keep its |Vgs| and the cascodes' headroom. The vbn unit stays at 5 uA, so the
+18/3 a side to keep its gate-source voltage and the cascodes' headroom. The vbn unit stays at 5 uA, so the
 column load is unchanged. At gain 1 a transmission gate on g1 and g1_n adds XCX1 and XCX2
 (3.4 pF, with XRX of about 1.3 kohm to d2) beside XCC, which narrows both loops about
 threefold. The gate sits on the out side, so at gains 4 and 8 out sees only its junctions, and
