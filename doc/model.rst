@@ -15,6 +15,12 @@ steered, and n0 and h0 their count when ``rst`` fell. The synthesised ``rtl/trim
 sits inside the model and decodes the code register, so the model is loaded serially like the
 column. When ``hold`` falls, ``out`` takes ``vo`` plus the hold switch's pedestal at that level.
 
+A set of parameters belongs to one gain mode, given as ``+gain`` (1, 4 or 8). The model reads
+the mode lines of its own register when ``rst`` falls, and a frame that starts in another mode
+reads as not a number, because the model has no figures for it. Loading a mode through the
+register mid-frame changes nothing until the next ``rst`` fall, so the logic bench can walk the
+gain codes without reads.
+
 The swing comes from charge on the summing node. With infinite gain it is Cs/Cf times the column
 signal. The op-amp's finite gain leaves an error on the summing node equal to the integral of 1/A
 over the output's move, and the model takes 1/A as linear in ``vo`` between its values at the two
@@ -56,9 +62,10 @@ Parameters
 ----------
 
 Every parameter is a plusarg, and the model stops with ``$fatal`` when one is missing or out of
-range. The model bench takes each from a short block deck at its corner, never from the column
-read that it is compared with (design review DR14). Values are from
-``signoff sim ... model --corner tt``.
+range. The model bench takes each from a short block deck at its corner and in its mode, never
+from the column read that it is compared with (design review DR14). Values in the table below
+are from ``signoff sim ... model --corner tt`` at gain 4 in the CI run of a59803f, before the
+gain modes; the figures of each mode are in the next section.
 
 .. list-table::
    :header-rows: 1

@@ -46,7 +46,10 @@ def signoff_sim(bench, corner, out, samples=None, gain=None):
         command += ["--at", f"gain={gain}"]
     print("$ " + " ".join(command), flush=True)
     completed = subprocess.run(command, cwd=model.ROOT, stdin=subprocess.DEVNULL)
-    if completed.returncode != 0:
+
+    # A gain overrides every row's own, so rows of the other modes miss and signoff exits with 1;
+    # the caller then reads the run's figures, which a failed bench leaves missing.
+    if completed.returncode != 0 and not (gain is not None and completed.returncode == 1):
         raise ModelError(f"signoff sim {bench} --corner {corner} exited with {completed.returncode}")
     return Path(out) / "spec" / bench
 
@@ -75,7 +78,12 @@ def model_run(corner, gain=None):
     out = BUILD / "signoff" / (f"model_{corner}" if gain is None else f"model_{corner}_gain{gain}")
     run_dir = run_folder(signoff_sim("model", corner, out, gain=gain), corner, gain)
     parameters = parameter_file(run_dir / "model_parameters.txt")
-    figures = model.parse_figures((run_dir / "command.log").read_text(), ("gain",))
+    log = run_dir / "command.log"
+    if not log.is_file():
+        raise ModelError(f"{log} does not exist")
+    figures = model.parse_figures(log.read_text(), ("gain", "mode_gain"))
+    if gain is not None and figures["mode_gain"] != gain:
+        raise ModelError(f"the model bench ran at gain {figures['mode_gain']}, not {gain}")
     return parameters, figures["gain"]
 
 
