@@ -77,6 +77,14 @@ Time (us)    Event
 Our read figures take ``out`` at 3.65 us, after ``hold`` has fallen, so they include the hold
 switch's pedestal.
 
+The DAC's staircase has its zero at the reset state: code 16 with the half unit low, as the
+column is while ``amp`` is low. The spans of the DAC rows (``dac_down_mv`` and ``dac_up_mv``) are
+taken from that state, held 0.4 us after ``rst`` falls in the trim bench. A read at the reset
+code sits above it by the half unit (0.49 of a unit's current) and by what the amplify loop
+still recovers from the reset switch's charge after 0.4 us, 0.64 to 0.67 mV in all at tt on the
+eight samples (``amp_shift_mv``), so the offset before trim is reported as a read at code 16
+sees it (``offset_before_mv``, taken 2.64 us after ``rst`` falls).
+
 Gain modes
 ----------
 
