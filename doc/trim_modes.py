@@ -45,10 +45,13 @@ def sample_of(folder_name):
 
 
 def gain_runs(out):
-    """{sample: figures} of one gain's signoff sim output folder."""
-    folders = sorted(path for path in (out / "spec" / "trim").glob("*") if path.is_dir())
+    """{sample: figures} of one gain's signoff sim output folder.
+
+    The sim also runs the temperature rows' own settings, which carry no sample and are left out.
+    """
+    folders = sorted(path for path in (out / "spec" / "trim").glob("*sample*") if path.is_dir())
     if not folders:
-        raise RecordError(f"no trim runs under {out}")
+        raise RecordError(f"no trim runs of a mismatch sample under {out}")
     runs = {}
     for folder in folders:
         log = folder / "command.log"

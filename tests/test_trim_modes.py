@@ -56,6 +56,12 @@ def test_bad_log_fails(text):
         trim_modes.run_figures(text)
 
 
+def test_runs_without_a_sample_are_left_out(tmp_path):
+    write_run(tmp_path, 4, LOG)
+    (tmp_path / "spec" / "trim" / "tt_gain_8_temp_-20").mkdir()
+    assert list(trim_modes.gain_runs(tmp_path)) == [4]
+
+
 def test_missing_runs_fail(tmp_path):
     with pytest.raises(trim_modes.RecordError):
         trim_modes.gain_runs(tmp_path)
