@@ -15,9 +15,11 @@ Xcds col sn vo rst g1 g1_n g8 g8_n vdd vss cds
 .control
 set num_threads=1
 op
-let low_pa = 1e12*abs(i(vsn))
+let first_pa = 1e12*abs(i(vsn))
+set low_pa = "$&first_pa"
 alter vvo dc = 1.3
 op
+let low_pa = $low_pa
 let high_pa = 1e12*abs(i(vsn))
 echo "leak_low_pa = $&low_pa"
 echo "leak_high_pa = $&high_pa"

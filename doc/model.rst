@@ -164,6 +164,116 @@ part left is not in the finite gain, which accounts for about 0.3 mV of the full
 The specification's limit on ``fs_error_mv`` is 3 mV, and the own row ``model_gain`` holds the
 gain within 1% of 4. A bench took 90 to 96 s in that run.
 
+Gain modes
+----------
+
+The model bench reads ``SIGNOFF_GAIN``, which a row's ``at`` sets, and runs every block deck
+with ``.param gain`` at that mode. The decks include ``benches/mode_levels.spice``, which holds
+the mode lines g1, g1_n, g8 and g8_n of the CDS stage, the op-amp and the DAC at the mode's
+levels and stops ngspice on a gain that is no mode. The capacitor deck then sees the mode's
+groups, so ``cap_ratio`` and ``feedback`` are those of the mode. The offset deck steps the column
+by 200 mV at gain 1 and by 0.4 V over the gain at gains 4 and 8, so its pedestal points span the
+mode's output. The noise deck refers its terms to the input by the mode's gain. The transistor
+read loads the mode through the register with ``code16.spice`` and calibrates the pixel for the
+mode's full scale (400, 200 and 100 mV on the column). The model gets ``+gain`` with its
+parameters, and its testbench loads the same mode through the register. A run without
+``SIGNOFF_GAIN`` reads at gain 4, the reset mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - Corner
+     - cap_ratio
+     - feedback
+     - tau_ns
+     - Column swing
+     - fs_error_mv
+     - gain
+   * - 1
+     - tt
+     - 0.99982
+     - 0.4710
+     - 63.5
+     - 397.71 mV
+     - 0.055
+     - 1.0009
+   * - 1
+     - ss_cold
+     - 0.99984
+     - 0.4735
+     - 60.1
+     - 397.64 mV
+     - 0.046
+     - 1.0002
+   * - 1
+     - ff_hot
+     - 0.99979
+     - 0.4676
+     - 66.6
+     - 399.09 mV
+     - 0.132
+     - 1.0016
+   * - 4
+     - tt
+     - 3.9975
+     - 0.1847
+     - 66.4
+     - 199.28 mV
+     - 0.600
+     - 4.0023
+   * - 4
+     - ss_cold
+     - 3.9977
+     - 0.1859
+     - 69.1
+     - 199.17 mV
+     - 0.576
+     - 4.0004
+   * - 4
+     - ff_hot
+     - 3.9968
+     - 0.1830
+     - 65.5
+     - 200.28 mV
+     - 0.860
+     - 4.0027
+   * - 8
+     - tt
+     - 7.9939
+     - 0.1054
+     - 116.5
+     - 100.17 mV
+     - 0.680
+     - 8.0003
+   * - 8
+     - ss_cold
+     - 7.9948
+     - 0.1059
+     - 122.2
+     - 100.12 mV
+     - 0.707
+     - 7.9969
+   * - 8
+     - ff_hot
+     - 7.9922
+     - 0.1047
+     - 113.8
+     - 100.86 mV
+     - 0.967
+     - 7.9998
+
+The tt rows are from ``signoff sim ... model --corner tt --at gain=1,4,8`` at commit 192d259,
+and the others from ``signoff sim ... model --corner ss_cold,ff_hot`` with the rows' own gains
+at commit 4f70787, with the extracted op-amp and DAC and the other blocks schematic. The own
+rows ``model_gain_1`` and ``model_gain_8`` hold the gain within 1% of 1 and of 8 at every
+corner, beside ``model_gain`` at gain 4. The model's noise figure at gain 1 is 451 to 496 uV
+(``noise_uv``, blocks without the pixel), against 158 to 205 uV at gain 8.
+
+The gain rows matter because the model follows its block decks. A slip in the mode wiring of
+the CDS stage moves the capacitor deck as much as the column, so the agreement stays within
+its limit while the gain row misses (see Planted faults).
+
 Logic bench
 -----------
 
@@ -223,40 +333,65 @@ Noise record
    frames allow (``make model-noise``, commit 625ad83).
 
 Trim on the model
-   ``make model-trim`` first runs ``signoff sim -j 2 --samples 30 ... model_offset --corner tt``,
-   the offset deck alone over 30 fixed-seed mismatch samples, and takes the mean and standard
-   deviation of ``offset_mv``, ``step_mv`` and ``half_step_mv``. It draws 1,000 model samples
-   from them (seed 1), records 32 noisy frames at every code of each, and runs the search of
-   ``enna/trim.py`` on them. The residual of a sample is its noiseless level at the chosen
-   code, input-referred.
+   ``make model-trim`` runs, for each gain, ``signoff sim -j 2 --samples 30 ... model_offset
+   --corner tt --at gain=G``, the offset deck alone over 30 fixed-seed mismatch samples, and
+   takes the mean and standard deviation of ``offset_mv``, ``step_mv`` and ``half_step_mv``. It
+   runs the model bench at tt in the same mode for the other parameters and keeps both in
+   ``tests/cases/model_trim_gainG.txt``. It then draws 1,000 model samples from the spread
+   (seed 1), records 32 noisy frames at every code of each with the register in that mode, and
+   runs the search of ``enna/trim.py`` on them. The residual of a sample is its noiseless level
+   at the chosen code, referred to the input by the mode's gain.
 
    .. list-table::
       :header-rows: 1
 
       * - Quantity
-        - Value
-      * - ``offset_mv`` over 30 transistor samples, at ``vo``
-        - mean -1.15 mV, standard deviation 2.46 mV
-      * - ``step_mv``
-        - mean 4.489 mV, standard deviation 0.062 mV
-      * - ``half_step_mv``
-        - mean 4.039 mV, standard deviation 0.076 mV
+        - Gain 1
+        - Gain 4
+        - Gain 8
+      * - ``offset_mv`` over 30 transistor samples, at ``vo``, mean and standard deviation
+        - -0.77, 2.31 mV
+        - 0.02, 2.31 mV
+        - -1.59, 2.32 mV
+      * - ``step_mv``, mean and standard deviation
+        - 1.118, 0.014 mV
+        - 4.393, 0.053 mV
+        - 9.106, 0.110 mV
+      * - ``half_step_mv``, mean and standard deviation
+        - 1.666, 0.023 mV
+        - 2.594, 0.033 mV
+        - 6.539, 0.080 mV
+      * - Frame noise, input-referred
+        - 474.0 uV
+        - 274.5 uV
+        - 180.9 uV
       * - Worst offset at code 16 before trim, input-referred
-        - 2.90 mV
+        - 8.92 mV
+        - 2.65 mV
+        - 1.64 mV
       * - Worst residual after trim, input-referred
-        - 0.649 mV
+        - 0.696 mV
+        - 0.623 mV
+        - 0.624 mV
       * - Samples within 1 mV
         - 100.0% of 1,000
+        - 100.0% of 1,000
+        - 100.0% of 1,000
 
-   From ``make model-trim`` at commit 625ad83, with 233.3 uV rms of frame noise (the recipe
-   alone at commit 21d1a0d, before the register, gave the same figures). The worst residual is half a step (0.56 mV) plus
-   the noise of a 16-frame average. The first run, at commit 7c0c3f8 with the straight
-   pedestal, gave 0.650 mV and 100.0%.
+   From ``make model-trim`` at commit 4f70787 (the record's own code, on the circuits of
+   commit 1bfb63f). Gain 1 leaves the most, because its frames are the noisiest and a 16-frame
+   average keeps 119 uV of it. The earlier record at gain 4 alone (commit 625ad83, before the
+   modes and the new op-amp) gave 0.649 mV.
+
+   In CI, ``tests/test_model_trim.py`` (``make test``) runs the same search on 40 samples of
+   each mode, drawn from the recorded cases, and fails if any residual is above 1 mV. It takes
+   about 12 s of CPU a mode. At commit 4f70787 the worst residuals were 0.642, 0.569 and 0.584 mV
+   at gains 1, 4 and 8.
 
 Planted faults
 --------------
 
-Two ``[[fault]]`` entries in ``signoff/enna_column.toml`` go with the model and the logic.
+Three ``[[fault]]`` entries in ``signoff/enna_column.toml`` go with the model and the logic.
 
 .. list-table::
    :header-rows: 1
@@ -274,15 +409,27 @@ Two ``[[fault]]`` entries in ``signoff/enna_column.toml`` go with the model and 
      - Cf drawn as two units in ``cells/cds.spice``
      - ``model_gain``
      - ``model.gain`` = 2.0008 at tt, while ``model.fs_error_mv`` stays at 0.156 mV
+   * - ``cds_gain8_switch_on_gain1_line``
+     - the summing-node switch of the gain 8 group driven by g1 in place of g8, so at gain 8
+       the four extra sampling units never reach sn
+     - ``model_gain_8``
+     - ``model.gain`` = 3.9985 to 4.0011 at gain 8 over the three corners, while
+       ``model.fs_error_mv`` stays at 0.26 to 0.49 mV
 
-Both are caught in the CI run of a59803f: ``register_lsb_first`` gives ``logic.failures`` = 96,
+The first two are caught in the CI run of a59803f: ``register_lsb_first`` gives ``logic.failures`` = 96,
 and ``cds_double_feedback`` gives ``model.gain`` from 1.9996 to 2.0014 over the three corners.
 The second shows why the gain has its own row: a model whose parameters come from the circuit
 follows a wrong circuit, so the agreement row alone cannot catch it (design review DR14).
+The mode fault shows the same at gain 8. Its figures are from ``signoff sim ... model --corner
+tt,ss_cold,ff_hot --at gain=8`` on a copy of commit 4f70787 with the patch applied, and
+gain 4 does not see it. With the current patch, ``cds_double_feedback`` gives 2.0017 at
+tt and ``cds_missing_sample_unit`` a read error of 49.86 mV at tt (``signoff sim`` of
+``model`` and ``read`` on patched copies of commit 192d259).
 
 What was not run
 ----------------
 
 The model bench was not run over mismatch samples, and its noise figure is a .noise estimate
-of the blocks without the pixel. The records ran outside CI, on a machine shared with other
+of the blocks without the pixel. The gain modes have no agreement row of their own, and no
+linearity ramp or noise record was run at gains 1 and 8. The records ran outside CI, on a machine shared with other
 work.
