@@ -337,7 +337,7 @@ Leakage off sn at ff_hot
    across it. A 3/0.15 device leaked 44 pA at ff_hot, a 3/0.3 one 11 pA (9 pA of it channel)
    and a 3/0.5 one no less (scratch .op of single devices). The switches are 3/0.3 and the
    ties 0.42/1 (3.6 pA). The CDS stage alone then takes 24.9 pA out of sn at gain 4 and
-   21.1 pA at gains 1 and 8 (``cds_leakage`` at ff_hot, commit 4f70787), against 2.5 pA before
+   21.1 pA at gains 1 and 8 (``cds_leakage`` at ff_hot, commit 6f49722), against 2.5 pA before
    the groups (scratch .op of the earlier stage at ff_hot). Over the 2.6 us from rst falling to hold falling, 24.9 pA moves vo by
    0.31 mV at gain 4, 0.08 mV at the input. It is the same in every row, so the trim takes it
    out. The ``cds_leakage`` row holds it under 50 pA at ff_hot in every mode.
