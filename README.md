@@ -131,8 +131,8 @@ blocks that are not drawn.
 The project needs the `signoff` command, which is installed on the build machines and runs the
 sign-off of every configuration in `signoff/`. Only its last line `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs
-ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts
-(`FLOW_HOME`) and the SKY130 PDK (`PDK_ROOT`).
+ngspice with its Icarus co-simulation library (`ivlng`), Yosys, Icarus Verilog, Magic, Netgen,
+KLayout, OpenROAD with the OpenROAD flow scripts (`FLOW_HOME`) and the SKY130 PDK (`PDK_ROOT`).
 
 Set up, then test, from the project root:
 
