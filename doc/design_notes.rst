@@ -620,8 +620,9 @@ Noise analyses on a transient operating point
    88.8 uV, 282.9 uV in all; tt 252.8 uV and ss_cold 221.0 uV, as before). The deck now sets
    ``.option gmin=1e-11``, and its post step (``enna/noise_report.py``) fails the run when the log
    holds a fallback, prints the count for the own row ``noise_operating_point`` and lists the
-   five largest device contributors of each state in ``post.log``. The noise stretch row, missed
-   at ff_hot with the fallback, is met there on the converged point.
+   five largest device contributors of each state in ``post.log``. On the converged point the
+   noise stretch row (300 uV) was met at ff_hot with that op-amp. The op-amp of the gain modes,
+   with its wider loops, reads 320.7 uV there and misses it again (sign-off of commit 853567c).
 
 Offset before trim read in a state that no read passes through
    The trim bench took the offset before trim in the window after rst falls and before amp

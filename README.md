@@ -167,8 +167,8 @@ the Python packages and `make`, builds the logic netlist and the two layouts fro
 | `rtl/` | `trim_logic.sv` (code register and decoder), its Icarus testbench and the netlist writer `spice_netlist.py` |
 | `model/` | the real-number model `enna_column.sv` and its testbenches |
 | `flow/` | the OpenROAD flow set-up of the register and `run_flow.py`, the `flow` bench |
-| `benches/` | the ngspice decks and their shared includes: pixel, clocks, register loads, swing calibration, loop probe, the model's block decks and the figure arithmetic |
-| `enna/` | the trim search, the trim, model and logic command benches, the model's records and the stimulus writer |
+| `benches/` | the ngspice decks and their shared includes: pixel, clocks, register loads and mode states, swing calibration, loop probe, the mode benches, the model's block decks and the figure arithmetic |
+| `enna/` | the trim search, the trim, model and logic command benches, the noise bench's post step, the model's records, the register-state and stimulus writers |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (column, op-amp, trim DAC), the locked limits and the pending list |
 | `crossings/` | the crossing configuration, kept out of `signoff/` because CI runs every configuration there |
