@@ -353,21 +353,22 @@ against 77.8 fF before the groups, scratch run of ``model_capacitors.spice`` at 
 previous op-amp), which raises the noise gain by 0.6% and the DAC step with it.
 
 The loop margins in each mode, with the extracted op-amp and DAC (``signoff sim ...
-loop_reset loop_amplify --corner tt,ss_cold,ff_hot --at gain=1,4,8``, commit 06ac970):
+loop_reset loop_amplify --corner tt,ss_cold,ff_hot --at gain=1,4,8``, commit 0c8b1f4, with the
+gain-1 Miller capacitor on its own resistor):
 
 ==============  ======  ========  ========  ========
 Loop            Gain    tt        ss_cold   ff_hot
 ==============  ======  ========  ========  ========
-Reset           1       121.1     115.6     112.1
-Reset           4       84.9      86.8      77.6
-Reset           8       79.5      83.4      72.6
-Amplify         1       109.9     117.9     101.7
-Amplify         4       92.7      97.0      88.1
-Amplify         8       96.9      99.5      93.8
+Reset           1       78.3      83.7      73.0
+Reset           4       84.3      87.2      76.5
+Reset           8       78.8      83.3      71.6
+Amplify         1       84.7      88.2      81.3
+Amplify         4       92.3      96.6      87.7
+Amplify         8       96.7      99.3      93.5
 ==============  ======  ========  ========  ========
 
 The reset loop is least at gain 8, where four more units hang from sn towards the column, and
-the amplify loop at gain 4.
+the amplify loop at gain 1, whose feedback factor is the largest.
 
 Column gate dead at 0.9 V
    A gate of a standard NMOS (2/0.15) and PMOS (4/0.15) measured 36 to 80 kohm between 0.9 and
