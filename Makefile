@@ -138,7 +138,7 @@ trim-modes: logic layout
 	    --corner tt --samples 8 --at gain=$$gain || status=1; \
 	done; \
 	$(PYTHON) doc/trim_modes.py $(foreach gain,$(TRIM_MODES),$(gain)=$(BUILD)/signoff/trim.gain$(gain)) \
-	  -o doc/trim_modes.rst && exit $$status
+	  --commit $$(git rev-parse --short HEAD) -o doc/trim_modes.rst && exit $$status
 
 $(BUILD) $(BUILD)/layout:
 	mkdir -p $@

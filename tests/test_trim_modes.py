@@ -41,7 +41,7 @@ def test_worst_sample_in_both_orders(tmp_path):
         out = tmp_path / f"run_{first}"
         write_run(out, 1, LOG.replace("offset_mv = 0.1100", f"offset_mv = {first}"))
         write_run(out, 2, LOG.replace("offset_mv = 0.1100", f"offset_mv = {second}"))
-        text = trim_modes.document([(8, trim_modes.gain_runs(out))], "make trim-modes")
+        text = trim_modes.document([(8, trim_modes.gain_runs(out))], "make trim-modes", "abc1234")
         assert "The worst offset after trim is 1.400 mV" in text
         assert f"sample {1 if first > second else 2} is outside" in text
 
@@ -69,3 +69,11 @@ def test_missing_runs_fail(tmp_path):
     folder.mkdir(parents=True)
     with pytest.raises(trim_modes.RecordError):
         trim_modes.gain_runs(tmp_path)
+
+
+def test_largest_step_over_the_limit_is_counted(tmp_path):
+    write_run(tmp_path, 1, LOG.replace("dac_step_max_mv = 1.1500", "dac_step_max_mv = 1.2240"))
+    write_run(tmp_path, 2, LOG)
+    text = trim_modes.document([(8, trim_modes.gain_runs(tmp_path))], "make trim-modes", "abc1234")
+    assert "The largest step is 1.224 mV, over the 1.2 mV" in text
+    assert "on 1 of 2 samples" in text
