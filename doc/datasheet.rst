@@ -247,7 +247,9 @@ for the gain-8 bandwidth, because the reset loop is wider. PSRR at ff_hot fell f
 21.9 dB with the same change, and no run here has traced it further. The offset before trim at
 gain 1 is larger, because the op-amp's offset reaches the input there through a noise gain of
 2.1 over a gain of 1. The trim search at gains 1 and 8 on transistors is recorded in
-``doc/trim_modes.rst`` (``make trim-modes``).
+``doc/trim_modes.rst`` (``make trim-modes``). It leaves every sample within 0.40 mV at gain 1
+and 0.66 mV at gain 8, and its staircases show a largest step of 1.196 mV at gain 1 and
+1.224 mV at gain 8, over 1.2 mV on 4 of the 8 samples at gain 8, where no row gates it.
 
 The model and the logic are judged in the same run:
 

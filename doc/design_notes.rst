@@ -648,6 +648,16 @@ Out-of-reach entries written as text
    has its own record in ``doc/dac_temperature/``, the rows name those files, and the CI run of
    c656ef4 printed both figures (1.2559 mV and 15.87 mV).
 
+Gain-8 step at the top of its window
+   With the unit raised 2.6% so that both spans hold 16 mV at ff, -20 C and 1.9 V at gain 4,
+   the gain-8 mean step reached 1.195 mV on one sample (row ``mode_dac_step``, sign-off of
+   commit 853567c) and the largest step 1.224 mV, over 1.2 mV on 4 of the 8 samples (``make
+   trim-modes`` at commit 7053d36). Eleven diode sinks at gain 8 put its step about 5% above
+   gain 4's, because the summing node's parasitic makes the factor from the op-amp's input to
+   the column's 1.154 rather than 9/8 of gain 4's. Twelve sinks would put it about 4% below.
+   That was not tried, because it moves the DAC's drawn mode diodes, and no row gates the
+   largest step outside gain 4.
+
 CI budget
 ---------
 

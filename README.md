@@ -106,7 +106,10 @@ because the unit current is a fixed share of the reference while the input pair'
 1/T (design review DR12). The unit is centred so that both spans hold 16 mV at ff, -20 C and
 1.9 V, which puts the hot step over 1.2 mV. The three recorded attempts in
 `doc/dac_temperature/` are named by the row as out of reach. The specification's DAC rows, at
-typical, are met. The mean step at gain 8 sits at 1.195 mV on one sample, close to its limit.
+typical, are met. The mean step at gain 8 sits at 1.195 mV on one sample, close to its limit, and
+the whole staircase at gain 8 (`make trim-modes`, `doc/trim_modes.rst`) has a largest step of
+1.224 mV, over 1.2 mV on 4 of the 8 samples. No row gates the largest step outside gain 4, and
+the trim still leaves every sample within 0.66 mV at gain 8 and 0.40 mV at gain 1.
 
 The five planted faults are caught in the same run and in the op-amp's: one sampling unit left
 out of the CDS stage fails `read_typical`, the feedback capacitor drawn as two units moves the
