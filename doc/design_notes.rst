@@ -109,6 +109,15 @@ Trim bench run time
    register's transistors are still simulated in every other column bench and read back at
    every corner (``register_readback``).
 
+Co-simulation deadlock
+   In a clean-clone CI run of commit d835024 one of the 27 trim runs (tt, sample 2) stopped
+   right after its operating point: ngspice and the Icarus thread of d_cosim both waited on a
+   futex and used no CPU for 26 minutes, where about 90 earlier runs had completed. The cause
+   inside ngspice's ivlng was not found. The bench now watches the run's CPU time, stops a run
+   that has used none for twelve polls of 5 s and runs it again, up to three runs, and fails if
+   none completes. The deterministic deck gives the same levels on a second run, and a stopped
+   run is written to stderr.
+
 Trim DAC and logic
 ------------------
 

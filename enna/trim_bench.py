@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -266,16 +267,64 @@ def walk_codes(gain):
     return FULL_WALK if gain == 4 or walk == "full" else END_WALK
 
 
-def run_ngspice(run_dir, deck):
+# Now and then ngspice and the Icarus thread of d_cosim deadlock right after the operating point,
+# and ngspice then sleeps for good. A run whose CPU time stops growing is stopped and run again,
+# up to ATTEMPTS runs, and the bench fails if none completes.
+ATTEMPTS = 3
+STALL_POLLS = 12
+POLL_SECONDS = 5.0
+NGSPICE = ["ngspice", "-b", DECK_NAME, "-o", LOG_NAME]
+OUTPUT_NAME = "trim.out"
+
+
+class StalledError(BenchError):
+    pass
+
+
+def cpu_ticks(pid):
+    """User and system clock ticks of a running process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return int(fields[11]) + int(fields[12])
+
+
+def run_watched(command, run_dir):
+    """Run command in run_dir and return its exit code; stop it once its CPU time stalls."""
+    polls, poll_seconds = STALL_POLLS, POLL_SECONDS
+    with open(run_dir / OUTPUT_NAME, "w") as output:
+        process = subprocess.Popen(command, cwd=run_dir, stdin=subprocess.DEVNULL, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        last, still = -1, 0
+        while process.poll() is None:
+            time.sleep(poll_seconds)
+            try:
+                ticks = cpu_ticks(process.pid)
+            except (OSError, IndexError, ValueError):
+                continue
+            still = still + 1 if ticks == last else 0
+            last = ticks
+            if still >= polls:
+                process.kill()
+                process.wait()
+                raise StalledError(f"{command[0]} used no CPU for {polls} polls of {poll_seconds:g} s")
+        return process.returncode
+
+
+def run_ngspice(run_dir, deck, command=NGSPICE, attempts=ATTEMPTS):
     (run_dir / DECK_NAME).write_text(deck)
     log = run_dir / LOG_NAME
-    completed = subprocess.run(
-        ["ngspice", "-b", DECK_NAME, "-o", LOG_NAME],
-        cwd=run_dir, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
+    for attempt in range(1, attempts + 1):
+        log.unlink(missing_ok=True)
+        try:
+            returncode = run_watched(command, run_dir)
+            break
+        except StalledError as error:
+            print(f"trim bench: run {attempt} of {attempts} stopped: {error}", file=sys.stderr)
+    else:
+        raise BenchError(f"ngspice stalled in all {attempts} runs")
     text = log.read_text(errors="replace") if log.is_file() else ""
-    if completed.returncode != 0:
-        raise BenchError(f"ngspice exited with {completed.returncode}: {completed.stdout.strip()[-400:]}")
+    if returncode != 0:
+        output = (run_dir / OUTPUT_NAME).read_text(errors="replace").strip()
+        raise BenchError(f"ngspice exited with {returncode}: {output[-400:]}")
     if not text:
         raise BenchError("ngspice wrote no log")
     staircase.check_log(text)

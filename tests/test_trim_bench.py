@@ -1,3 +1,4 @@
+import sys
 import math
 import re
 from pathlib import Path
@@ -613,3 +614,41 @@ def test_missing_register_image_fails(monkeypatch, tmp_path, capsys):
 
     assert trim_bench.main() != 0
     assert capsys.readouterr().out == ""
+
+
+# Stalled runs
+
+def test_stalled_run_is_stopped_and_run_again(monkeypatch, tmp_path, capsys):
+    # a command that sleeps on its first run and writes the log on its second
+    marker = tmp_path / "first"
+    script = (f"import pathlib, time\nm = pathlib.Path({str(marker)!r})\n"
+              "if not m.exists():\n    m.write_text('x')\n    time.sleep(30)\n"
+              "pathlib.Path('trim.log').write_text('level_reset = 1\\n')\n")
+    monkeypatch.setattr(trim_bench, "POLL_SECONDS", 0.05)
+    monkeypatch.setattr(trim_bench, "STALL_POLLS", 4)
+    text = trim_bench.run_ngspice(tmp_path, "* deck\n", command=[sys.executable, "-c", script])
+    assert text == "level_reset = 1\n"
+    assert "run 1 of 3 stopped" in capsys.readouterr().err
+
+
+def test_run_that_always_stalls_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(trim_bench, "POLL_SECONDS", 0.05)
+    monkeypatch.setattr(trim_bench, "STALL_POLLS", 4)
+    with pytest.raises(trim_bench.BenchError, match="stalled in all 2 runs"):
+        trim_bench.run_ngspice(tmp_path, "* deck\n", command=[sys.executable, "-c", "import time; time.sleep(30)"],
+                               attempts=2)
+
+
+def test_busy_run_is_not_stopped(monkeypatch, tmp_path):
+    # two seconds of work at 0.05 s polls would trip a watch that ignored CPU time
+    script = ("import pathlib, time\nend = time.time() + 2\nwhile time.time() < end:\n    pass\n"
+              "pathlib.Path('trim.log').write_text('done\\n')\n")
+    monkeypatch.setattr(trim_bench, "POLL_SECONDS", 0.05)
+    monkeypatch.setattr(trim_bench, "STALL_POLLS", 4)
+    assert trim_bench.run_ngspice(tmp_path, "* deck\n", command=[sys.executable, "-c", script]) == "done\n"
+
+
+def test_failed_run_reports_its_output(monkeypatch, tmp_path):
+    script = "import sys; print('no such model'); sys.exit(3)"
+    with pytest.raises(trim_bench.BenchError, match="exited with 3: no such model"):
+        trim_bench.run_ngspice(tmp_path, "* deck\n", command=[sys.executable, "-c", script])
