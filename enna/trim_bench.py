@@ -1,6 +1,7 @@
 """Trim bench: one transient walks the DAC codes, then the trim search runs on its levels."""
 
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -15,6 +16,7 @@ from enna.trim import TrimError, search
 COLUMN = Path("cells/enna_column.spice")
 BENCH = Path("benches/column_bench.spice")
 REGISTER_IMAGE = Path("build/trim_logic_cosim.vvp")
+LOCAL_IMAGE = "register.vvp"
 
 RESET_END_US = 1.0
 AMP_RISE_US = 1.5
@@ -328,6 +330,9 @@ def run_ngspice(run_dir, deck, command=NGSPICE, attempts=ATTEMPTS):
     if not text:
         raise BenchError("ngspice wrote no log")
     staircase.check_log(text)
+    for line in text.splitlines():
+        if "co-simulator" in line or "Unable to open input file" in line:
+            raise BenchError(f"the register's co-simulation did not start: {line.strip()}")
     return text
 
 
@@ -354,7 +359,10 @@ def run():
     bench = existing_file(BENCH)
     image = existing_file(REGISTER_IMAGE)
 
-    text = run_ngspice(run_dir, deck_text(header, netlist, column, bench, image, gain, codes))
+    # ngspice lower-cases the path in sim_args, so the image is copied into the run folder under
+    # a lower-case name and named relative to it.
+    shutil.copyfile(image, run_dir / LOCAL_IMAGE)
+    text = run_ngspice(run_dir, deck_text(header, netlist, column, bench, LOCAL_IMAGE, gain, codes))
     check_decoded(staircase.parse_measures(text, decoded_names(codes) + mode_names()), codes, gain)
     measures = staircase.parse_measures(text, staircase.measure_names(codes))
     reset_mv, read_mv, walked_mv = staircase.staircase(measures, gain, codes)

@@ -652,3 +652,24 @@ def test_failed_run_reports_its_output(monkeypatch, tmp_path):
     script = "import sys; print('no such model'); sys.exit(3)"
     with pytest.raises(trim_bench.BenchError, match="exited with 3: no such model"):
         trim_bench.run_ngspice(tmp_path, "* deck\n", command=[sys.executable, "-c", script])
+
+
+def test_register_that_did_not_start_fails(tmp_path):
+    script = ("import pathlib\npathlib.Path('trim.log').write_text("
+              "'Instance: aregister   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.\\n')\n")
+    with pytest.raises(trim_bench.BenchError, match="co-simulation did not start"):
+        trim_bench.run_ngspice(tmp_path, "* deck\n", command=[sys.executable, "-c", script])
+
+
+def test_image_copied_into_the_run_folder(monkeypatch, tmp_path, capsys):
+    run_dir = bench_environment(monkeypatch, tmp_path)
+    decks = []
+
+    def run(directory, deck):
+        decks.append(deck)
+        return case_text("trim_levels.log")
+
+    monkeypatch.setattr(trim_bench, "run_ngspice", run)
+    assert trim_bench.main() == 0
+    assert (run_dir / trim_bench.LOCAL_IMAGE).read_text() == "stand-in\n"
+    assert f'sim_args=["{trim_bench.LOCAL_IMAGE}"]' in decks[0]
