@@ -118,6 +118,14 @@ Co-simulation deadlock
    none completes. The deterministic deck gives the same levels on a second run, and a stopped
    run is written to stderr.
 
+Register image path lower-cased
+   In the same clean-clone run every trim run failed its check of the code the DAC sees
+   (0 units where 16 were loaded). ngspice lower-cases the path in d_cosim's ``sim_args``, and
+   the clone's folder had capitals, so Icarus could not open the image and d_cosim ran with no
+   ports, warning only. The bench now copies the image into its run folder as ``register.vvp``
+   and names it relative to it, and a log that shows a co-simulator with mismatched ports or an
+   input file it could not open fails the run.
+
 Trim DAC and logic
 ------------------
 
