@@ -189,10 +189,10 @@ commit 4c72293). The path from the register to the mode lines takes 2.93 ns at t
 Results
 -------
 
-The figures below come from ``signoff run signoff/enna_column.toml`` of commit 853567c on the
-CI machine, at tt, ss_cold and ff_hot, with 8 fixed-seed mismatch samples at tt for the trim
-rows. Its loop decks stopped on a nodeset path, so the margins come from ``signoff sim`` of
-``loop_reset`` and ``loop_amplify`` at commit 7053d36, which mended it. The op-amp and trim DAC
+The figures below come from ``signoff run signoff/enna_column.toml`` as run by ``bash .ci/run``
+on a clean clone of commit 1a649cd, at tt, ss_cold and ff_hot, with 8 fixed-seed mismatch
+samples at tt for the trim rows. The sign-off of commit 853567c gave the same figure for every
+row it measured. The op-amp and trim DAC
 are drawn, and every bench runs their netlists as extracted by Magic (capacitance only). The
 column load, CDS stage, sample-and-hold and the synthesised register stay schematic, the analog
 blocks with estimated wire loads. Noise is an estimate from ``.noise``, because ngspice has no

@@ -707,6 +707,10 @@ cds_leakage
 faults                 about 570                     207                          \-
 =====================  ============================  ===========================  ================
 
+The clean-clone CI run of commit 1a649cd, with the loop decks mended, used 8,104 core-seconds
+of bench runs and 200 s of faults, and took 20 min 44 s for the column's sign-off and 22 min
+11 s for the whole of ``.ci/run``.
+
 The budget for the column's sign-off is 8 cores x 25 minutes, 12,000 core-seconds, which leaves
 5 minutes of the 30 for the build, the tests and the op-amp and DAC configurations. The run above
 uses about 8,900 core-seconds. The wall time is set by packing more than by the sum, because the

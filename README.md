@@ -43,10 +43,10 @@ between frames, and each mode has its own trim code.
 
 ## Results
 
-Figures from `signoff run signoff/enna_column.toml` of commit 853567c on the CI machine (21 min
-32 s), with corners tt, ss_cold and ff_hot and 8 fixed-seed mismatch samples at tt for the trim
-rows. Its loop decks stopped on a nodeset path, so the margins are from `signoff sim` of the
-loop benches at commit 7053d36, which mended it. The op-amp and the trim DAC are drawn, and
+Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on a clean clone of
+commit 1a649cd (22 min 11 s in all, `SIGNOFF OPEN` on the column, `SIGNOFF PASS` on the op-amp
+and the DAC), with corners tt, ss_cold and ff_hot and 8 fixed-seed mismatch samples at tt for
+the trim rows. The sign-off of commit 853567c gave the same figure for every row it measured. The op-amp and the trim DAC are drawn, and
 every bench runs their netlists as Magic extracted them from `build/layout/`. The column load,
 CDS stage, sample-and-hold and the synthesised register stay schematic, so signoff labels most
 rows "met on the schematic". Noise is an estimate from `.noise`, because ngspice has no periodic
@@ -187,10 +187,10 @@ register in Icarus through ngspice's d_cosim (`build/trim_logic_cosim.vvp`, buil
 
 ## Bench run times
 
-The column's sign-off of commit 853567c took 21 min 32 s on 8 cores, with 8,459 core-seconds
-of bench runs and 207 s of faults. The budget, bench by bench in core-seconds, is in
-`doc/design_notes.rst` ("CI budget"). The longest runs are the mode reads (up to 445 s, one
-transient a corner and mode with read, linearity and settling rows), the read and linearity
-benches (up to 279 s) and the mode-change bench (236 s). The trim bench takes 100 to 174 s a
-sample, because the register runs in Icarus through d_cosim, where its transistors took 481 to
-846 s in the CI run of a59803f.
+The column's sign-off took 20 min 44 s of the 22 min 11 s of `bash .ci/run` on the clean clone
+of 1a649cd, on 8 cores, with 8,104 core-seconds of bench runs and 200 s of faults. The budget,
+bench by bench in core-seconds, is in `doc/design_notes.rst` ("CI budget"). The longest runs
+are the mode reads (up to 455 s, one transient a corner and mode with read, linearity and
+settling rows), the linearity and read benches (up to 280 s) and the mode-change bench (235 s).
+The trim bench takes about 60 to 135 s a run, because the register runs in Icarus through
+d_cosim, where its transistors took 481 to 846 s a run in the CI run of a59803f.
