@@ -441,6 +441,19 @@ Mode lost in the loop decks' operating point
    at once in every mode and corner. The check after each op covers the mode lines and the
    DAC lines at code 16, and a deck whose register is not in its mode prints no margin.
 
+Loop decks' nodesets on the old hierarchy
+   In the sign-off of commit 853567c every loop row was "not measured": ngspice stopped on a
+   ``.nodeset`` syntax error. The column netlist had just moved its analog blocks into
+   ``enna_column_analog`` (``Xanalog``), and ``column_nodesets.spice`` and
+   ``column_levels.spice`` still named ``xcol.vbn`` and ``xcol.xamp.*``. The paths now go through
+   ``xcol.xanalog``, and the loop rows were met at every corner and mode in the rerun at
+   commit 7053d36 and in the CI run of 1a649cd.
+
+Leakage deck lost its first level
+   In the same sign-off ``cds_leakage`` printed no figure. Its first level was a vector of the
+   first ``op``, which the second ``op`` left behind in another plot. The level is now kept in a
+   variable across the second ``op``.
+
 Planted fault named as a new unit
    ``cds_double_feedback`` added ``XCf2``, which is now the first unit of the gain 1 group.
    The patch adds ``XCf1`` instead.

@@ -155,12 +155,14 @@ The landed column was read as at a design review, with crossing runs of every be
        step follows absolute temperature. Without mismatch it is 1.24 mV at ss and ff, 85 C,
        1.7 V, and the spans fall under 16 mV at ff, -20 C, 1.9 V and fs, -20 C, 1.7 V.
      - serious
-     - Not fixed. The step moves by 1.415 between -20 and 85 C where the window allows 1.163,
-       so re-centring cannot hold both ends, and a temperature-stable step needs a voltage that
-       is stable over temperature and process. The attempts are in the design notes. The
-       specification's DAC rows at typical are met.
-     - own rows ``dac_step_hot``, ``dac_span_down_cold`` and ``dac_span_up_cold``, pending
-       with their figures; the fs case is in ``doc/crossings.rst``
+     - Not fixed. The step moves by about 1.2 between -20 and 85 C where the window allows
+       1.163, so re-centring cannot hold both ends, and a temperature-stable step needs a
+       voltage that is stable over temperature and process. The attempts are in
+       ``doc/dac_temperature/``. The unit is now centred for the cold spans at ff, -20 C, 1.9 V,
+       and the specification's DAC rows at typical are met.
+     - own rows ``dac_span_down_cold`` and ``dac_span_up_cold`` (met, 16.16 and 16.27 mV) and
+       ``dac_step_hot`` (1.273 mV, pending and out of reach), CI run of 1a649cd; the fs case is
+       in ``doc/crossings.rst``, run on the earlier DAC
 
 Cases from the review of the plan for the drawn core
 ----------------------------------------------------
@@ -216,11 +218,14 @@ Cases from the review of the plan for the drawn core
      - The code register in the column is never read back, and a failed operating point leaves
        its latches undefined in the ``.op`` benches.
      - minor
-     - The noise, loop and supply benches hold the register in reset, which sets code 16. The
-       read, linearity, settling and trim benches load their codes serially through it, and
-       a short bench shifts a pattern through it at every corner and reads it back at ``sdo``.
-     - own row ``register_readback``, the ``trim`` bench's check of the code the DAC sees, and
-       the ``logic`` bench's reset test (``logic_reset``)
+     - The noise, psrr and supply benches hold the register in reset, which sets gain 4 and
+       code 16. The loop decks put it in their mode through nodesets from a first operating
+       point in reset and check the mode and DAC lines after it. The read, linearity, settling
+       and mode benches load their codes serially through it, the trim bench loads them through
+       the same mapped netlist in Icarus, and a short bench shifts a pattern through it at every
+       corner and reads it back at ``sdo``.
+     - own rows ``register_readback`` and ``register_gain_lines``, the ``trim`` bench's check of
+       the code and mode the column sees, and the ``logic`` bench's reset test (``logic_reset``)
 
 Cases from the review of the plan for the gain modes
 ----------------------------------------------------
