@@ -112,7 +112,7 @@ near 1.1 mV in every mode.
 
 A mode change moves the DAC's local bias node, which holds some 15 pF of sink gates. A mode
 therefore takes effect for the trim 20 us after the load edge that sets it (within 0.1% in
-17.8 us at ff_hot, ``trim_dac_mode`` on the extracted DAC). Modes are changed between frames,
+17.5 us at ff_hot, ``trim_dac_mode`` on the extracted DAC in the CI run of 1a649cd). Modes are changed between frames,
 and every mode bench loads its mode at least 20 us before its first judged level. Each mode has
 its own trim code, found by the same search, and the user loads the code found for the gain in
 use together with the gain.

@@ -262,7 +262,7 @@ Cases from the review of the plan for the gain modes
        of sink gates settle in microseconds, so a read soon after a mode change carries part of
        the old mode's DAC shift.
      - serious
-     - A mode takes effect for the trim 20 us after its load edge (vbu within 0.1% in 17.8 us
+     - A mode takes effect for the trim 20 us after its load edge (vbu within 0.1% in 17.5 us
        at ff_hot). The mode benches load the mode that long before their first judged level,
        and the datasheet states the latency.
      - row ``mode_latency`` in ``signoff/trim_dac.toml``, own row ``mode_change`` (first read
