@@ -491,12 +491,17 @@ def bench_environment(monkeypatch, tmp_path):
     return run_dir
 
 
+def printed_figures(capsys):
+    """The figures a successful run of the command prints, by name."""
+    assert trim_bench.main() == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
 def test_command_prints_figures(monkeypatch, tmp_path, capsys):
     run_dir = bench_environment(monkeypatch, tmp_path)
     monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: case_text("trim_levels.log"))
 
-    assert trim_bench.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_figures(capsys)
 
     assert float(printed["offset_before_mv"]) == pytest.approx(2.65)
     assert float(printed["dac_down_mv"]) == pytest.approx(16.2)
@@ -576,8 +581,7 @@ def test_other_mode_reads_the_end_codes_at_its_gain(monkeypatch, tmp_path, capsy
 
     monkeypatch.setattr(trim_bench, "run_ngspice", run)
 
-    assert trim_bench.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_figures(capsys)
     # the same output levels referred through a gain of 8 in place of 4
     assert float(printed["dac_down_mv"]) == pytest.approx(8.1)
     assert float(printed["dac_up_mv"]) == pytest.approx(8.64)
