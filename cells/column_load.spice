@@ -11,9 +11,4 @@ XMpd pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMpm vcas pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy into the cascode bias diode
 XMbias vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L about 1/8 of the sink density, sets Vds of XMsink near 1.5 Vov
 
-* estimated wiring
-Cw_ncas ncas vss 2f
-Cw_vcas vcas vss 3f
-Cw_pref pref vss 3f
-Cw_col col vss 10f $ column line stub inside the block; the line itself belongs to the array
 .ends column_load
