@@ -6,10 +6,9 @@ XMn in holdp out vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6
 XMp in holdn out vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt needs L 0.35; equal W keeps the pedestal within 0.8 mV and RC near 11 ns at ss, 1.3 V
 
 * hold capacitor, 1 pF
-* The hold node, the next stage's input and the ADC's DAC are built from one 5 x 5 um cell,
-* because the kit's MIM area and perimeter terms move apart across the cap corners and only one
-* cell shape keeps their ratio.
-XCh1 out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 19 cells of 53.3 fF at tt, 1.012 pF; 20 would give 1.066 pF
+* The cell is the 5 x 5 um unit of the next stage's input and the ADC's DAC, because the kit's MIM
+* area and perimeter terms move apart across the cap corners and only one cell shape keeps a ratio.
+XCh1 out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 19 cells of 53.3 fF at tt give 1.012 pF (20 would give 1.066 pF)
 XCh2 out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCh3 out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCh4 out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
