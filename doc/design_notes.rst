@@ -261,6 +261,101 @@ Ideal wiring capacitors in the schematic
    60 fF from vbs to vss), but d2 carries 38 fF against the 8 fF estimated, 16 fF of it to vdd
    from the d2 trunk's run up through the n-well, and out 46 fF against 40 fF without mz.
 
+Column load layout
+------------------
+
+The column load is drawn by ``layout/column_load.tcl`` (22.2 x 16.8 um, 373 um²). The sink
+``XMsink`` (4/2) and ``XMref`` (2/2), the cascode branch's copy of vbn, sit side by side in one
+substrate ring with the same orientation, gates vertical and drains on the left strip, and a
+dummy of each one's own width on its outer side. ``XMcas`` and the long ``XMbias`` diode share a
+second ring below them, and the PMOS copy ``XMpd``/``XMpm`` has its own n-well beside that. col
+leaves at the bottom edge under ``XMcas`` and vbn at the top edge, while vdd and vss run the full
+height on metal 3. ``signoff run signoff/column_load.toml`` passes with 25.8 fF of extracted
+wiring (commit 77d86ec). The block's own row is the change in the sink's current between 0.45 V
+and 1.5 V on col, with vbn from six vbn units carrying 30 uA, as the op-amp's bias diode gives it:
+
+========  ==================  ==================  ===========
+Corner    At 0.45 V (uA)      At 1.5 V (uA)       Change (%)
+========  ==================  ==================  ===========
+tt        4.716               4.727               0.226
+ss_cold   4.664               4.676               0.248
+ff_hot    4.760               4.771               0.223
+========  ==================  ==================  ===========
+
+The limit is 2%. Extraction gives col 1.3 fF inside the block, against the 10 fF that the
+schematic had estimated.
+
+Sink split into two half units
+   The first layout drew ``XMsink`` as two 2/2 halves on either side of ``XMref``, for a common
+   centroid. The extracted sink then carried 4.12 uA at ss_cold, 4.36 uA at tt and 4.59 uA at
+   ff_hot, against 4.66 to 4.76 uA on the schematic, because a 2 um wide device carries less than
+   half of a 4 um unit at the same vbn and the copy no longer matched the op-amp's 4/2 bias
+   units. ``XMsink`` is now one 4/2 device, the same shape as the bias units, and the extracted
+   currents equal the schematic's.
+
+Gate ties drawn on the wrong side
+   The first Magic run gave met1.1 and met1.2 errors at the dummies and at ``XMbias``, and LVS
+   found floating dummy gates and an ``XMbias`` that was not diode-connected. The short metal 1
+   piece meant to join a gate pad to its own strip grew away from the pad. It now spans from
+   the pad's end across the strip.
+
+Sample-and-hold layout
+----------------------
+
+The hold capacitor is 19 cells of ``cap_mim_m3_1`` at 5 x 5 um, 53.3 fF each at tt, so 1.012 pF
+against the 1.033 pF of the five 10 x 10 um units it replaces (20 cells would give 1.066 pF).
+The next stage's input and the ADC's DAC will use the same cell, which keeps their ratio over
+the cap corners, where the kit's area and perimeter terms move apart.
+
+``layout/sample_hold.tcl`` (51.66 x 38.4 um, 1,984 um²) places the cells in a 7 x 6 array whose
+outer ring is dummy cells, with each dummy's top plate tied to its own bottom plate. The 20
+inner places hold the 19 units and one more dummy in a corner, so that no column's metal 4
+spine has to cross a dummy. The bottom plates form one metal 3 sheet on vss that reaches both
+edges, and the spines join on a metal 4 bus in the gap between the middle rows, which runs out
+to the out channel on the left. The transmission gate and its two inverters sit under the
+bottom-left corner of the array, NMOS in a substrate ring and PMOS in one n-well, with in
+leaving on metal 3 at the bottom edge, hold on metal 2 at the bottom edge, out on metal 3 at the
+top edge and vdd on a metal 2 trunk that reaches both edges.
+
+``signoff run signoff/sample_hold.toml`` passes (commit 77d86ec). The block's row is the
+pedestal at the hold node with each input driven through 2 kohm, about 1/gm6 of the op-amp's
+second stage above the loop's bandwidth, hold from a kit buffer and the next stage's 2 pF on out:
+
+========  ==========  ==========  ==========
+Corner    0.5 V (mV)  0.9 V (mV)  1.3 V (mV)
+========  ==========  ==========  ==========
+tt        -0.662      +0.271      +0.743
+ss_cold   -0.601      -0.131      +0.508
+ff_hot    -1.086      +0.451      +1.119
+========  ==========  ==========  ==========
+
+The limit is 2 mV, the column's ``hold_pedestal`` limit of 0.5 mV input-referred carried to the
+hold node at gain 4. The schematic gave 1.27 mV at ff_hot with the same bench. Extraction puts
+79 fF of wiring from out to vss, against the 10 fF that the schematic had estimated, and 110 fF
+of wiring in all. The dummy cells come out of the extraction as capacitors from vss to vss.
+
+With both blocks extracted into the column, ``signoff sim signoff/enna_column.toml read
+--corner tt`` and ``settle --corner ss_cold`` give nearly the figures of the schematics
+(commit 1ae8e45 before, 039ac58 after, one run each, no operating point fell back to a
+transient):
+
+=====================  ==============  ==============
+Figure                 Schematics      Drawn
+=====================  ==============  ==============
+read.error_mv (tt)     0.845           0.844
+read.pedestal_mv (tt)  0.188           0.184
+read.col_min_v (tt)    1.1658          1.1657
+settle.error_pct       0.00849         0.00851
+=====================  ==============  ==============
+
+Metal 1 beside the switch's strip
+   The holdp via next to the switch's NMOS gate pad sat 0.115 um from the corner of its drain
+   strip (met1.2). The via moved 0.2 um to the right.
+
+Unused gate pads under the minimum area
+   The gate pads of the 0.15 um devices that carry no connection hold 0.067 um² of metal 1,
+   under the 0.083 um² of met1.6. Each is grown 0.45 um away from its device.
+
 Op-amp and DAC in the gain modes
 --------------------------------
 
