@@ -2,7 +2,7 @@
 # Run from the project root by `make layout`; writes build/layout/opamp.gds.
 #
 # Floorplan (x right, y up, um):
-#   left edge   trunks on metal 3: vdd, inn, inp, tail; ports inn, inp, vbn on metal 2
+#   left edge   trunks on metal 3: vdd, inn, inp, tail; ports inn, inp, vbn at the bottom edge
 #   bottom      vss bus (metal 2), XMRF1/2 filter devices, NMOS bias row
 #   middle      native input pair (2 x 6, guard ring) and native cascodes beside it
 #   top         one n-well: second stage XM6, mirror load XM3/XM4, XM5P
@@ -170,6 +170,10 @@ foreach k {10 12 14} {
     V m1 [sx XBIAS $k] [expr {$Yb + 1.8}] [padY XBIAS 1] 0.23
 }
 H m2 0 [sx XBIAS 14] $t3 $W2
+# vbn leaves at the bottom edge, towards the column load below
+set xVBN 8.0
+via2 $xVBN $t3
+V m3 $xVBN 0 $t3 $W3
 via1 [sx XBIAS 22] $t2
 H m2 $xVCAS [sx XBIAS 22] $t2 $W2
 # gates: vbn on top for fingers 7..14, 0 and 21 on top alone, vbs at the bottom for 1..6 and 15..20
@@ -278,13 +282,16 @@ via2 $xX1 [expr {$Y1+3}]; via2 $xX1 [expr {$Y2+3}]; V m3 $xX1 [expr {$Y2+3}] [ex
 via2 $xX2 [expr {$Y1-3}]; via2 $xX2 [expr {$Y2-3}]; V m3 $xX2 [expr {$Y2-3}] [expr {$Y1-3}] $W3
 # gate bars: inn and inp, joined on the left trunks; the upper ones are the ports
 set xe [expr {$PX0 + 4*$Dp + 0.16}]
-H m2 0 $xe [expr {$Y1+8.2}] $W2
-H m2 0 $xe [expr {$Y1+7.4}] $W2
+H m2 $xINN $xe [expr {$Y1+8.2}] $W2
+H m2 $xINP $xe [expr {$Y1+7.4}] $W2
 H m2 $xINN $xe [expr {$Y2-8.2}] $W2
 H m2 $xINP $xe [expr {$Y2-7.4}] $W2
 foreach {x ya yb} [list $xINN [expr {$Y2-8.2}] [expr {$Y1+8.2}] $xINP [expr {$Y2-7.4}] [expr {$Y1+7.4}]] {
     via2 $x $ya; via2 $x $yb; V m3 $x $ya $yb $W3
 }
+# both inputs leave at the bottom edge, towards cds and the strip's channel below
+V m3 $xINN 0 [expr {$Y2-8.2}] $W3
+V m3 $xINP 0 [expr {$Y2-7.4}] $W3
 V m3 $xTAIL $t2 $Y1 $W3
 via2 $xTAIL $t2
 # substrate guard ring around the pair (vss, metal 1 on its sides): the pair's bodies see
@@ -506,9 +513,9 @@ via2 [expr {$xX - 2.4}] $yMX
 H m3 [expr {$xX - 2.6}] [expr {$xX + 1.0}] $yMX 0.6
 
 # ================================================================ ports
-pin inn m2 0 [expr {$Y1+8.0}] 0.5 [expr {$Y1+8.4}]
-pin inp m2 0 [expr {$Y1+7.2}] 0.5 [expr {$Y1+7.6}]
-pin vbn m2 0 [expr {$t3-0.2}] 0.5 [expr {$t3+0.2}]
+pin inn m3 [expr {$xINN-0.3}] 0 [expr {$xINN+0.3}] 0.6
+pin inp m3 [expr {$xINP-0.3}] 0 [expr {$xINP+0.3}] 0.6
+pin vbn m3 [expr {$xVBN-0.3}] 0 [expr {$xVBN+0.3}] 0.6
 pin vss m2 0 0 1.0 0.8
 pin ibias m3 [expr {44.5-0.3}] 0 [expr {44.5+0.3}] 0.6
 pin vdd m3 [expr {$xVDD-0.3}] [expr {$TOP-0.6}] [expr {$xVDD+0.3}] $TOP
