@@ -57,8 +57,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	test -s $@
 
 # layout pictures for the datasheet, drawn with KLayout's Python module
+# Each picture names the commit that its script was drawn from.
 layout-plots: layout
-	$(foreach cell,$(LAYOUTS),$(PYTHON_EXE) doc/layout_plot.py $(BUILD)/layout/$(cell).gds doc/$(cell)_layout.png &&) true
+	$(foreach cell,$(LAYOUTS),$(PYTHON_EXE) doc/layout_plot.py $(BUILD)/layout/$(cell).gds doc/$(cell)_layout.png \
+	  "$(cell), drawn from commit $$(git rev-parse --short HEAD)" &&) true
 
 # The same testbench runs on the RTL and on the mapped netlist.
 logic-sim: $(BUILD)/trim_logic.json
