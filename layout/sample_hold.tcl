@@ -3,7 +3,7 @@
 #
 # Floorplan (x right, y up, um):
 #   left edge   in (metal 3, down to the bottom edge) and out (metal 3, up to the top edge)
-#   array       7 x 6 cells of cap_mim_m3_1 5 x 5, the outer ring and one inner cell dummies
+#   array       6 x 7 cells of cap_mim_m3_1 5 x 5, the outer ring and one inner cell dummies
 #   under it    the transmission gate and its two inverters, bottom left, below the vss plate
 # The bottom plates form one metal 3 sheet on vss that reaches both edges; vdd is a metal 2
 # trunk under the array that does the same.
@@ -93,8 +93,8 @@ set xOUT 1.3           ;# out channel (metal 3), 1.34 um clear of the nearest ca
 set xA 2.8             ;# array's left edge
 set PX 7.0             ;# cell pitch
 set PY 6.6
-set NX 7
-set NY 6
+set NX 6
+set NY 7
 set TOP [expr {($NY - 1) * $PY + 5.4}]
 set RIGHT [expr {$xA + ($NX - 1) * $PX + 6.86}]
 set yN 3.4             ;# NMOS row
