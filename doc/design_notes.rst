@@ -307,17 +307,19 @@ against the 1.033 pF of the five 10 x 10 um units it replaces (20 cells would gi
 The next stage's input and the ADC's DAC will use the same cell, which keeps their ratio over
 the cap corners, where the kit's area and perimeter terms move apart.
 
-``layout/sample_hold.tcl`` (51.66 x 38.4 um, 1,984 um²) places the cells in a 7 x 6 array whose
+``layout/sample_hold.tcl`` (44.66 x 45 um, 2,010 um²) places the cells in a 6 x 7 array whose
 outer ring is dummy cells, with each dummy's top plate tied to its own bottom plate. The 20
 inner places hold the 19 units and one more dummy in a corner, so that no column's metal 4
-spine has to cross a dummy. The bottom plates form one metal 3 sheet on vss that reaches both
+spine has to cross a dummy. The array first stood 7 wide and 6 high (51.66 x 38.4 um), 1 um too
+wide to sit beside the DAC in the strip, so it was turned to 6 x 7. The bottom plates form one metal 3 sheet on vss that reaches both
 edges, and the spines join on a metal 4 bus in the gap between the middle rows, which runs out
 to the out channel on the left. The transmission gate and its two inverters sit under the
 bottom-left corner of the array, NMOS in a substrate ring and PMOS in one n-well, with in
 leaving on metal 3 at the bottom edge, hold on metal 2 at the bottom edge, out on metal 3 at the
 top edge and vdd on a metal 2 trunk that reaches both edges.
 
-``signoff run signoff/sample_hold.toml`` passes (commit 77d86ec). The block's row is the
+``signoff run signoff/sample_hold.toml`` passes (commit 77d86ec, and the same pedestals after the
+array was turned). The block's row is the
 pedestal at the hold node with each input driven through 2 kohm, about 1/gm6 of the op-amp's
 second stage above the loop's bandwidth, hold from a kit buffer and the next stage's 2 pF on out:
 
