@@ -155,8 +155,9 @@ V m2 2.25 0 [expr {$yL+0.5}] $W2
 H m2 2.05 [cdsx 93.4] $yBUS 0.6
 set x [cdsx 93.2]
 via2 $x $yBUS
-V m3 $x $yBUS [expr {$yC+2.0}] $W3
-via2 $x [expr {$yC+2.0}]
+V m3 $x $yBUS [expr {$yC-1.0}] $W3
+via2 $x [expr {$yC-1.0}]
+V m2 $x [expr {$yC-1.0}] [expr {$yC+0.6}] $W2
 pin col m2 2.05 0 2.45 0.6
 
 # ================================================================ vbn
