@@ -65,7 +65,7 @@ set yO 118.2           ;# opamp
 set yR 194.8           ;# sample_hold and trim_dac
 set hR 186.485         ;# trim_dac height, the row's
 set yT [expr {$yR + $hR}]
-set TOP [expr {$yT + 5.2}]
+set TOP [expr {$yT + 7.0}]
 set Yc [expr {$yC + 77.2}]      ;# cds top
 set Yo2 [expr {$yO + 60.6}]     ;# opamp top
 set ySH [expr {$yT - 45.0}]     ;# sample_hold bottom
@@ -325,6 +325,14 @@ foreach net {g8 g1 g8_n g1_n} xd {1.6 2.5 3.4 4.3} m [list $mG8 $mG1 $mG8N $mG1N
     up5 $m $y
     set y [expr {$y + 1.0}]
 }
+# the DAC's second vdd pin, at its top left, on metal 4 above the mode lines to the rail
+set x [dacx 1.0]
+set y [expr {$yT + 5.9}]
+V m2 $x [expr {$yT-0.4}] $y 0.32
+up4 $x $y
+H m4 $x $xVDDd $y 0.6
+via4 $xVDDd $y
+
 foreach net {ibias vcm rst} m [list $mIBIAS $mVCM $mRST] {
     pin $net m5 [expr {$m-0.8}] [expr {$TOP-1.0}] [expr {$m+0.8}] $TOP
 }
