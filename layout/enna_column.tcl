@@ -143,7 +143,7 @@ via3 11.0 $yC2vdd
 V m3 20.5 $yC2vss [expr {$ySH+0.4}] 1.0
 via3 20.5 $yC2vss
 H m4 11.0 $xVDDd $yC2vdd 0.6
-H m4 20.5 $xVSSd $yC2vss 0.6
+H m4 20.5 [dacx 71.84] $yC2vss 0.6
 via4 $xVDDd $yC2vdd
 via4 $xVSSd $yC2vss
 
