@@ -36,7 +36,8 @@ proc H {layer x1 x2 y w} { R $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}
 proc V {layer x y1 y2 w} { R $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
 proc sq {layer x y h} { R $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 proc via2 {x y} { sq via2 $x $y 0.14; sq m2 $x $y 0.185; sq m3 $x $y 0.185 }
-proc via3 {x y} { sq via3 $x $y 0.16; sq m3 $x $y 0.19; sq m4 $x $y 0.19 }
+# the metal 3 pad is grown to the layer's minimum area, since a stack has no other metal 3
+proc via3 {x y} { sq via3 $x $y 0.16; sq m3 $x $y 0.25; sq m4 $x $y 0.19 }
 proc via4 {x y} { sq via4 $x $y 0.59; sq m4 $x $y 0.65; sq m5 $x $y 0.8 }
 # stacks between metal 2 and the layer named
 proc up3 {x y} { via2 $x $y }
@@ -136,9 +137,10 @@ up4 $x $yC2vdd
 set x [dacx 71.84]
 V m2 $x $yC2vss [expr {$yR+0.4}] 0.4
 up4 $x $yC2vss
-V m2 11.0 [expr {$ySH-1.0}] [expr {$ySH+0.4}] 0.6
-via2 11.0 [expr {$ySH-1.0}]
-V m3 11.0 $yC2vdd [expr {$ySH-1.0}] $W3
+# the via stays 1.34 um clear of the block's first capacitor
+V m2 11.0 [expr {$ySH-2.2}] [expr {$ySH+0.4}] 0.6
+via2 11.0 [expr {$ySH-2.2}]
+V m3 11.0 $yC2vdd [expr {$ySH-2.2}] $W3
 via3 11.0 $yC2vdd
 V m3 20.5 $yC2vss [expr {$ySH+0.4}] 1.0
 via3 20.5 $yC2vss
@@ -297,7 +299,7 @@ V m3 0.3 $yV [expr {$ySH+0.6}] 0.6
 # ================================================================ sample_hold
 # hold comes down the gap beside the DAC and under the block to its pin
 set xH 47.5
-set yH [expr {$ySH - 2.0}]
+set yH [expr {$ySH - 3.5}]
 V m3 $xH $yH $TOP $W3
 via2 $xH $yH
 H m2 7.3 $xH $yH $W2
@@ -329,8 +331,9 @@ foreach net {g8 g1 g8_n g1_n} xd {1.6 2.5 3.4 4.3} m [list $mG8 $mG1 $mG8N $mG1N
 set x [dacx 1.0]
 set y [expr {$yT + 5.9}]
 V m2 $x [expr {$yT-0.4}] $y 0.32
-up4 $x $y
-H m4 $x $xVDDd $y 0.6
+H m2 49.5 $x $y $W2
+up4 49.5 $y
+H m4 49.5 $xVDDd $y 0.6
 via4 $xVDDd $y
 
 foreach net {ibias vcm rst} m [list $mIBIAS $mVCM $mRST] {
