@@ -3,15 +3,15 @@
 # with the top cell enna_column_analog.
 #
 # Floorplan (x across the column, y along it, um), from the pixel end up:
-#   B0          col bus (metal 2); ports col, sn, vo, vo_amp, vdd, vss on the bottom edge
+#   B0          col bus (metal 2); ports col, sn, vdd and vss on the bottom edge
 #   column_load
 #   B1          vbn and the load's supplies
 #   cds         its top pins face the op-amp
 #   C1          sn, vo and the control lines into cds and the op-amp
 #   opamp       mirrored, so that inn sits near cds's sn
-#   C2          d1, d2, vbn and vo_amp to the DAC and the right margin, supplies
+#   C2          d1, d2 and vbn to the DAC, vo and vo_amp to the gap beside it, supplies
 #   row         sample_hold at the top left, trim_dac on the right
-#   T           code and mode lines, out, the bias and control ports on the top edge
+#   T           code and mode lines, out, vo, vo_amp, the bias and control ports on the top edge
 # Metal 5 carries the supplies along the right margin and the control lines across the op-amp
 # and the DAC. Nothing crosses cds on metal 5, because its top plates are the summing node.
 # Layers in the channels: metal 2 across, metal 3 and 4 along.
@@ -77,10 +77,12 @@ set dD [expr {$xD - 0.4}]       ;# trim_dac x offset
 set xVSS 116.0; set xVDD 120.8  ;# rail centres, 3 um wide
 set xVSSd 116.5; set xVDDd 121.5 ;# where a supply stack lands, inside its rail
 # right-margin trunks (metal 3), down to the bottom edge or up from B1
-set xVBN 111.0; set xSN 112.4; set xVO 113.4; set xVA 115.6
+set xVBN 111.0; set xSN 113.0
+# tracks in the gap between sample_hold and trim_dac (metal 3), up to the top edge
+set xVO 45.4; set xH 47.5; set xVA 49.6
 # metal 5 tracks across the op-amp and the DAC
 set mIBIAS 78.2; set mVCM 81.4; set mG1N 84.6; set mG1 87.8; set mG8N 91.0
-set mG8 94.2; set mRST 97.4; set mVA 71.0; set mVO 74.6; set mVBN $xVBN
+set mG8 94.2; set mRST 97.4; set mVO 74.6; set mVBN $xVBN
 
 # ================================================================ blocks
 place column_load 0 $yL
@@ -176,7 +178,7 @@ via2 $xVBN $yVBN1
 # ================================================================ C1
 # tracks on metal 2, lowest first; cds pins rise on metal 4, op-amp pins drop on metal 3
 set y [expr {$Yc + 1.0}]
-foreach net {sn vo va vbn rst g8n g8 g1n g1 vcm} {
+foreach net {sn vbn rst g8n g8 g1n g1 vcm vo} {
     set yt($net) $y
     set y [expr {$y + 1.0}]
 }
@@ -199,20 +201,10 @@ via2 $xSN $yt(sn)
 V m3 $xSN 0 $yt(sn) $W3
 pin sn m3 [expr {$xSN-0.2}] 0 [expr {$xSN+0.2}] 0.6
 
-# vo: cds to metal 5 towards the sample-and-hold, and a trunk to the bottom edge
+# vo: cds to metal 5 towards the sample-and-hold; its track is the farthest from sn's
 rise [cdsx 102.0] $yt(vo)
-H m2 $mVO $xVO $yt(vo) $W2
+H m2 $mVO [cdsx 102.0] $yt(vo) $W2
 up5 $mVO $yt(vo)
-via2 $xVO $yt(vo)
-V m3 $xVO 0 $yt(vo) $W3
-pin vo m3 [expr {$xVO-0.2}] 0 [expr {$xVO+0.2}] 0.6
-
-# vo_amp: from metal 5 to a trunk to the bottom edge
-up5 $mVA $yt(va)
-H m2 $mVA $xVA $yt(va) $W2
-via2 $xVA $yt(va)
-V m3 $xVA 0 $yt(va) $W3
-pin vo_amp m3 [expr {$xVA-0.2}] 0 [expr {$xVA+0.2}] 0.6
 
 # vbn: trunk up to its track, the op-amp's pin, and metal 5 upwards
 V m3 $xVBN $yVBN1 $yt(vbn) $W3
@@ -262,7 +254,7 @@ foreach m [list $mVCM $mG1N $mG1 $mG8N $mG8 $mRST] t {vcm g1n g1 g8n g8 rst} {
     V m5 $m [expr {$yt($t)-0.8}] $TOP $W5
 }
 V m5 $mIBIAS [expr {$yO-2.3}] $TOP $W5
-foreach m [list $mVA $mVO $mVBN] t [list va vo vbn] {
+foreach m [list $mVO $mVBN] t [list vo vbn] {
     V m5 $m [expr {$yt($t)-0.8}] [expr {$Yo2+6.0}] $W5
 }
 
@@ -282,23 +274,28 @@ set yB [expr {$Yo2 + 4.0}]
 up5 $mVBN $yB
 H m2 [dacx 58.0] $mVBN $yB $W2
 V m2 [dacx 58.0] $yB [expr {$yR+0.4}] $W2
-# vo_amp: the op-amp's output pin to its metal 5 track
+# vo_amp: the op-amp's output pin on metal 4 across C2 to the gap beside the DAC, and up to the
+# top edge, apart from vo until the level above joins them
 set yA [expr {$Yo2 + 3.8}]
 set x [opx 58.6]
 V m3 $x [expr {$Yo2-0.6}] $yA $W3
-via2 $x $yA
-H m2 $x $mVA $yA $W2
-up5 $mVA $yA
+via3 $x $yA
+H m4 $xVA $x $yA 0.6
+via3 $xVA $yA
+V m3 $xVA $yA $TOP $W3
+pin vo_amp m3 [expr {$xVA-0.2}] [expr {$TOP-0.6}] [expr {$xVA+0.2}] $TOP
 # vo: from metal 5 on a metal 4 track to the left margin, then up to the sample-and-hold's in
 set yV [expr {$Yo2 + 6.0}]
 via4 $mVO $yV
 H m4 0.3 $mVO $yV 0.6
 via3 0.3 $yV
 V m3 0.3 $yV [expr {$ySH+0.6}] 0.6
+via3 $xVO $yV
+V m3 $xVO $yV $TOP $W3
+pin vo m3 [expr {$xVO-0.2}] [expr {$TOP-0.6}] [expr {$xVO+0.2}] $TOP
 
 # ================================================================ sample_hold
 # hold comes down the gap beside the DAC and under the block to its pin
-set xH 47.5
 set yH [expr {$ySH - 3.5}]
 V m3 $xH $yH $TOP $W3
 via2 $xH $yH
@@ -331,9 +328,9 @@ foreach net {g8 g1 g8_n g1_n} xd {1.6 2.5 3.4 4.3} m [list $mG8 $mG1 $mG8N $mG1N
 set x [dacx 1.0]
 set y [expr {$yT + 5.9}]
 V m2 $x [expr {$yT-0.4}] $y 0.32
-H m2 49.5 $x $y $W2
-up4 49.5 $y
-H m4 49.5 $xVDDd $y 0.6
+H m2 40.0 $x $y $W2
+up4 40.0 $y
+H m4 40.0 $xVDDd $y 0.6
 via4 $xVDDd $y
 
 foreach net {ibias vcm rst} m [list $mIBIAS $mVCM $mRST] {
