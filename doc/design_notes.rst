@@ -358,6 +358,50 @@ Unused gate pads under the minimum area
    The gate pads of the 0.15 um devices that carry no connection hold 0.067 um² of metal 1,
    under the 0.083 um² of met1.6. Each is grown 0.45 um away from its device.
 
+The strip
+---------
+
+``layout/enna_column.tcl`` places the five drawn blocks in one strip 122.5 um wide, the
+op-amp's width, and 388.3 um long (47,565 um²). From the pixel end up it holds the column load,
+cds, the op-amp mirrored left to right so that its inn sits near cds's summing-node pin, and a
+row with the sample-and-hold at the top left and the DAC on the right. Channels between the rows
+carry metal 2 across and metal 3 or 4 along. The supplies run the strip's length as two 3 um
+metal 5 rails in the right margin, which is clear of cds. Control and bias lines cross the op-amp
+and the DAC on metal 5 and drop into the channel under the op-amp. Nothing crosses cds on metal 5,
+because its top plates are the summing node. The ports are on the two ends: col, sn and the
+supplies at the pixel end, and the code, mode, bias and control lines, out, vo, vo_amp and the
+supplies at the other.
+
+Column line shorted to vss under cds
+   The first cut took col up to cds's pin on metal 3, through the bottom of cds, where two
+   metal 3 buses of the block run along its edge. LVS reported col and vss shorted. The strip
+   now changes to metal 2 below cds and enters the pin on that layer.
+
+The DAC's vss left on the substrate
+   The supply track in C2 stopped at the rail and missed the DAC's vss trunk by 5 um, so the
+   DAC's sources reached vss only through the substrate, which signoff refuses. The track now
+   runs to the trunk. The DAC's second vdd pin, at its top, is tied to the rail on metal 4 over
+   the sample-and-hold.
+
+Gain 4.6% low through the probe pins
+   With sn, vo and vo_amp all taken to the pixel end as parallel metal 3 trunks 1 um apart in
+   the right margin, the settling bench on the extracted strip read full-scale steps of 0.770
+   to 0.781 V instead of 0.81 V (``signoff sim signoff/enna_column_strip.toml settle``). The
+   trunks coupled sn to vo by roughly 10 fF, which adds to Cf. vo and vo_amp now leave at the
+   other end through the gap beside the DAC, sn alone runs down the margin beside the quiet vbn
+   trunk, and in the channel under the op-amp vo's track is the one farthest from sn's. The steps
+   came back to 0.805 to 0.818 V. The sn trunk still adds about 17 fF to the summing node: the
+   noise gain is 5.33 to 5.36 with the blocks extracted apart and 5.37 to 5.45 on the strip.
+
+Metal 3 area at the via stacks
+   A stack from metal 2 to metal 5 has no metal 3 but its two via pads, 0.14 um² against the
+   0.24 um² minimum. The stack's metal 3 pad is drawn at 0.5 x 0.5 um.
+
+Sample-and-hold one micron too wide
+   The DAC (71.8 um) and the sample-and-hold as first drawn (51.7 um) came to 123.5 um side by
+   side. Its array was turned to 6 cells wide and 7 high (44.7 x 45 um), and a via under it was
+   moved 2.2 um clear of the first capacitor for capm.11.
+
 Op-amp and DAC in the gain modes
 --------------------------------
 
