@@ -1,110 +1,137 @@
-Attempt 4, a PMOS replica driven from a resistor ratio of vcm
-==============================================================
+Attempt 4, a replica driven from a buffered resistor ratio of vcm
+=================================================================
 
 Trim DAC step over temperature (design review DR12), row ``dac_step_hot``.
 
-The unit current is taken from a replica pair whose two gates sit a fixed share of vcm apart,
-so that the current follows the input pair's gm while the drive is a ratio of two resistors
-of one kind. An OTA with an lvt PMOS pair forces vcm onto a chain of 24 ``res_high_po_1p41``
-units (l = 20) through a native driver, so I = vcm / R1 (about 4.4 uA at tt). A PMOS copy of I
-flows through one more unit of the same resistor on top of an lvt NMOS diode, which gives the
-replica 21 mV of drive at a usable common mode near 0.5 V. The replica (lvt PMOS, 2 x 60/5 a
-side, 5 uA tail) has its drain currents subtracted by low-voltage cascode mirrors, and the
-difference feeds the DAC's local diode in place of the PMOS bias copy. Nothing else in the DAC
-changed.
+The unit current comes from a replica pair whose gates sit a fixed share of vcm apart, so that
+the current follows the input pair's gm while the drive is a ratio of two resistances of one
+kind. A small OTA buffers vcm onto the top of a chain of 25 ``res_high_po_1p41`` units (l = 20)
+through a native driver, and the replica's gates take the taps 5 and 7 units down: 40 mV apart
+around 0.38 V. The replica is a standard-Vt PMOS pair (4 x 40/5 a side, 2.5 uA tail), whose own
+offset sigma is about 0.7% of the drive. The B side's drain feeds the DAC's local diode vbu
+directly. The A side's current is taken back out of vbu by a bank of twelve DAC sinks as a diode
+and twelve as the copy, so that the mirror in the subtraction is made of the DAC's own long
+units and sees the same drain voltage on both sides. Nothing else in the DAC changed.
 
-The circuit, as simulated (the chain R1 is 24 units in series from x to vss)::
+The circuit that was reviewed (only the first unit of the chain is shown; XR2 to XR25 continue
+it to vss, with xa after XR5 and y after XR7)::
 
-   * trim_dac_bias: unit current from a gm-tracking PMOS replica driven by a ratio of vcm
+   * trim_dac_bias: unit current from a gm-tracking PMOS replica driven by a buffered ratio of vcm
    .subckt trim_dac_bias vbu vcm vbn vdd vss
-   * reference 5 uA from one vbn unit into a PMOS diode
-   XMref pref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-   XMpref1 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   XMpref2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   * V to I: OTA forces vcm on x, I = vcm/R1
-   XMot ot pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   XMoa oa vcm ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-   XMob ob x ot vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   * reference from one vbn unit into a PMOS diode
+   XMref1 pref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMref2 pref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMpref1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+   XMpref2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+   XMpref3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+   XMpref4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+   * buffer: vcm onto the top of the divider
+   XMot ot pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+   XMoa oa vcm ot vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+   XMob ob x ot vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
    XMna oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
    XMnb ob oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
    XCo ob vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-   XMdrv pv ob x vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
-   XMpv pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-   XR1 x vss vss rchain
-   * drive: I copied into R2 on top of an lvt diode
-   XMpc ra pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-   XR2 ra rb vss sky130_fd_pr__res_high_po_1p41 l=20
-   XMdb rb rb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-   * replica pair
-   XMrt1 rt pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   XMrt2 rt pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   XMra1 da ra rt rt sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-   XMra2 da ra rt rt sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-   XMrb1 db rb rt rt sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-   XMrb2 db rb rt rt sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-   * difference db - da into vbu, low-voltage cascode mirrors so that each output sees its diode's Vds
-   XMcb vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   XMcp vcn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   XMla sa da vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-   XMlac da vcn sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-   XMla2 sa2 da vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-   XMla2c vbu vcn sa2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-   XMlb sb db vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-   XMlbc db vcn sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-   XMlb2 sb2 db vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-   XMlb2c pc vcn sb2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-   XMpd pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-   XMpo vbu pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMdrv vdd ob x vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+   XR1 x r1 vss sky130_fd_pr__res_high_po_1p41 l=20
+   * replica pair, gates on xa and y
+   XMrt1 rt pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+   XMra1 da xa rt rt sky130_fd_pr__pfet_01v8 w=40 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMrb1 vbu y rt rt sky130_fd_pr__pfet_01v8 w=40 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMra2 da xa rt rt sky130_fd_pr__pfet_01v8 w=40 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMrb2 vbu y rt rt sky130_fd_pr__pfet_01v8 w=40 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMra3 da xa rt rt sky130_fd_pr__pfet_01v8 w=40 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMrb3 vbu y rt rt sky130_fd_pr__pfet_01v8 w=40 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMra4 da xa rt rt sky130_fd_pr__pfet_01v8 w=40 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   XMrb4 vbu y rt rt sky130_fd_pr__pfet_01v8 w=40 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+   * the A side's current taken back out of vbu through a bank of DAC sinks
+   Xsa1 da da vss vss trim_dac_sink
+   Xsb1 vbu da vss vss trim_dac_sink
+   Xsa2 da da vss vss trim_dac_sink
+   Xsb2 vbu da vss vss trim_dac_sink
+   Xsa3 da da vss vss trim_dac_sink
+   Xsb3 vbu da vss vss trim_dac_sink
+   Xsa4 da da vss vss trim_dac_sink
+   Xsb4 vbu da vss vss trim_dac_sink
+   Xsa5 da da vss vss trim_dac_sink
+   Xsb5 vbu da vss vss trim_dac_sink
+   Xsa6 da da vss vss trim_dac_sink
+   Xsb6 vbu da vss vss trim_dac_sink
+   Xsa7 da da vss vss trim_dac_sink
+   Xsb7 vbu da vss vss trim_dac_sink
+   Xsa8 da da vss vss trim_dac_sink
+   Xsb8 vbu da vss vss trim_dac_sink
+   Xsa9 da da vss vss trim_dac_sink
+   Xsb9 vbu da vss vss trim_dac_sink
+   Xsa10 da da vss vss trim_dac_sink
+   Xsb10 vbu da vss vss trim_dac_sink
+   Xsa11 da da vss vss trim_dac_sink
+   Xsb11 vbu da vss vss trim_dac_sink
+   Xsa12 da da vss vss trim_dac_sink
+   Xsb12 vbu da vss vss trim_dac_sink
    .ends trim_dac_bias
+
+First pass
+----------
+
+A first version copied vcm / R1 into a second resistor through PMOS mirrors and subtracted the
+replica's drain currents through lvt mirrors. Its ratio to tt over the cases below was 0.976 to
+1.042, so gm tracking worked, but its step sigma on 30 samples was 4.3%. Two things set it. The
+difference of two mirrored currents carries each mirror's error times the ratio of the current
+to the difference (two to three here), and the kit gives ``pfet_01v8_lvt`` a threshold mismatch
+of 10.9 mV um against 3.4 mV um for ``nfet_01v8``. The version above drops the copy of the drive
+(the replica sits on taps of the buffered chain), uses standard-Vt PMOS for the replica and its
+tail, and subtracts through the DAC's own sinks.
 
 Temperature and process
 -----------------------
 
 A scratch copy of the ``opamp_gain`` servo held the op-amp with the DAC at 0.9 V out and moved
-all 31.5 units from d1 to d2. The table gives the step at the op-amp's input and its ratio to
-tt, without mismatch (plain ngspice with the kit's models, one run per case). The DAC as built
-gave a ratio of 0.914 (ff, -20 C, 1.9 V) to 1.110 (ss, 85 C, 1.7 V) in the same runs.
+all 31.5 units from d1 to d2 (plain ngspice with the kit's models, schematic, one run per case).
+The step at the op-amp's input, as a ratio to tt (810 uV at tt):
 
-   ==================================  ========  ========
-   Case                                Step uV   Ratio
-   ==================================  ========  ========
-   tt, 27 C, 1.8 V                     825       1.0
-   ss, -20 C, 1.7 V, res and cap high  845       1.0241
-   ff, 85 C, 1.9 V, res and cap low    815       0.9877
-   ss, 85 C, 1.7 V                     846       1.0247
-   ff, 85 C, 1.7 V                     807       0.978
-   ff, 85 C, 1.9 V, res and cap high   815       0.9872
-   ff, -20 C, 1.9 V, res and cap low   821       0.995
-   ss, -20 C, 1.9 V                    859       1.0415
-   sf, -20 C, 1.7 V                    849       1.0294
-   fs, -20 C, 1.7 V                    805       0.9756
-   tt, -20 C, 1.8 V                    840       1.0179
-   tt, 85 C, 1.8 V                     837       1.0141
-   ==================================  ========  ========
+====================================  ==========  ==========
+Case                                  Attempt 4   As built
+====================================  ==========  ==========
+ss, -20 C, 1.7 V, res and cap high    1.052       0.952
+ff, 85 C, 1.9 V, res and cap low      0.986       1.075
+ss, 85 C, 1.7 V                       1.005       1.110
+ff, 85 C, 1.7 V                       0.985       1.090
+ff, 85 C, 1.9 V, res and cap high     0.986       1.075
+ff, -20 C, 1.9 V, res and cap low     1.030       0.914
+ss, -20 C, 1.9 V                      1.058       0.936
+sf, -20 C, 1.7 V                      1.041       0.948
+fs, -20 C, 1.7 V                      1.039       0.939
+tt, -20 C, 1.8 V                      1.044       0.934
+tt, 85 C, 1.8 V                       0.996       1.093
+====================================  ==========  ==========
 
-The ratio spans 0.976 to 1.042, against 0.914 to 1.110 for the DAC as built, so gm tracking
-works. Scaled to the trim bench's 1.095 mV at gain 4 and tt, every case lies between 1.06 and
-1.14 mV, inside the 1.032 to 1.2 mV window, and the cold down span at ff, -20 C, 1.9 V would be
-about 16.9 mV.
+On 30 fixed-seed mismatch samples at tt the step sigma was 2.13% of the mean (775 to 847 uV),
+against 1.40% for the DAC as built. The independent review below ran the trim bench itself
+(``python3 -m enna.trim_bench`` on a scratch copy of the column with this bias, schematic):
+the largest step at 85 C and 1.7 V was 1.093 mV at ss and 1.100 mV at ff (as built 1.251 mV on
+the schematic and 1.273 mV extracted), the spans at ff, -20 C, 1.9 V were 17.42 mV down and
+17.51 mV up, and on the eight samples at tt the down span was 16.22 to 17.14 mV, the up span
+16.44 to 17.33 mV, the largest step 1.124 mV and the offset after trim at most 0.675 mV. So on
+the schematic every DAC row of the specification and both DR12 rows were met.
 
-Mismatch
---------
+Review and outcome
+------------------
 
-The same servo on 30 fixed-seed mismatch samples at tt gave a step sigma of 4.3% of the mean
-(762 to 904 uV), against 1.4% for the DAC as built (813 to 858 uV). With a standard-Vt PMOS
-replica of 4 x 40/10 a side, whose own offset is 1% of the drive, and a native diode under the
-drive, the spread over the cases was 0.966 to 1.055 and the sigma 9.1%. The replica's offset
-is therefore not the main term. Two things set it:
+The bias was read against the specification by a reviewer who had no part in it, before it was
+built. The findings are rows A4-1 to A4-5 of ``doc/design_review.rst``. The serious one is that
+the block rows ``fullscale``, ``fullscale_gain1`` and ``fullscale_gain8`` of
+``signoff/trim_dac.toml`` hold the DAC's full-scale current to windows derived for a fixed gm1
+of 155 uS. A unit current that tracks gm1 leaves them at five of nine corner and mode cases
+(1815 nA at ff_hot against at least 1905 nA at gain 4). Those rows are met today, so the change
+cannot land until they are restated against the corner's own gm1, through the same review. The
+minor findings are a buffer tail in triode at the cold, low-supply corners (its PMOS pair sits
+1.68 V up at sf, -20 C, 1.7 V), the well of that pair coupling vdd onto the shared vcm, wrong
+junction areas on the replica, and the new vcm port on every bench that instantiates the DAC.
+Drawn, the bias would add about 12,400 um² to the DAC and 17 uA to the column, and the review
+measured the trim bench 23% slower a sample.
 
-- The difference of two mirrored currents, each two to three times the difference, carries
-  every mirror's error multiplied by that ratio. The lvt mirrors run in weak inversion, where
-  a current's error is gm/Id times the threshold error.
-- The kit gives ``pfet_01v8_lvt`` a threshold mismatch of 10.9 mV um, three times that of
-  ``nfet_01v8`` (3.4 mV um), so the lvt PMOS copy into vbu and the OTA pair add the most.
-
-The attempt fails the tt mismatch rows (``dac_step``, ``dac_span_down`` and ``dac_span_up``
-on 8 samples need about 2% sigma at most), so it was not built, drawn or put to review.
-``dac_step_hot`` stays out of reach. A next attempt would drop the subtraction's gain
-(standard-Vt mirrors in strong inversion, which need about 70 um2 each for 0.2%), or use an
-NMOS replica of ``nfet_01v8`` with its gates floated high, where the threshold matching is
-best.
+The attempt was therefore not built or drawn, and ``dac_step_hot`` stays pending with its best
+figure from CI. Building it means a native NMOS pair in the buffer (which removes the two
+headroom findings), block rows on the step rather than the current, a stability row for the
+buffer's loop (the review measured 64.9 to 75.2 degrees), and the DAC's layout redone.
