@@ -24,8 +24,7 @@ XCs6 sample_top sample_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cs unit 6 o
 XCs7 sample_top sample_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cs unit 7 of 8
 XCs8 sample_top sample_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cs unit 8 of 8
 XMs_sn sn g8 sample_top vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.9 kohm at 0.5 V, ss_cold, 0.75 ns with the group; L 0.3 keeps its leakage off sn near 10 pA at ff_hot
-XMs_coln col g8 sample_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the column below 0.9 V
-XMs_colp col g8_n sample_bottom vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the column from 1.0 V up; 1.0 kohm at 1.1 V, ss_cold
+XMs_col col g8_n sample_bottom vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ standard Vt: off with its gate 0.1 V above the column at ff_hot (a few pA); 1.0 kohm at 1.3 V, ss_cold
 XMs_tie_top sample_top g8_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so its leakage off sn is a few pA when the group is in use
 XMs_tie_bottom sample_bottom g8_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -34,8 +33,8 @@ XCf2 feedback_top feedback_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cf unit
 XCf3 feedback_top feedback_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cf unit 3 of 4
 XCf4 feedback_top feedback_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cf unit 4 of 4
 XMf_sn sn g1 feedback_top vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMs_sn, 0.55 ns with the group
-XMf_von vo g1 feedback_bottom vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair, 1.8 kohm at worst over 0.5 to 0.9 V at ss_cold, 1.1 ns with the group
-XMf_vop vo g1_n feedback_bottom vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS width for the weaker hole mobility
+XMf_von vo g1 feedback_bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standard Vt, so it leaks 40 pA off vo at ff_hot where an lvt device leaks 0.3 to 1.3 nA
+XMf_vop vo g1_n feedback_bottom vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries vo from 0.8 V up, so the pair is 1.9 kohm at worst over 0.5 to 0.95 V at ss_cold
 XMf_tie_top feedback_top g1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs_tie_top
 XMf_tie_bottom feedback_bottom g1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
