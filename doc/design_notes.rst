@@ -458,6 +458,43 @@ Planted fault named as a new unit
    ``cds_double_feedback`` added ``XCf2``, which is now the first unit of the gain 1 group.
    The patch adds ``XCf1`` instead.
 
+CDS stage
+---------
+
+Column switch of the gain-8 group leaking at ff_hot
+   PSRR at 100 kHz at ff_hot fell from 31.5 to 21.9 dB when the gain modes went in. At gains 1
+   and 4 the gain-8 group's column switch ``XMs_colp`` (``pfet_01v8_lvt`` 10/0.35) was off with
+   its gate on vdd and the column 0.1 V below it, and with 1.8 V across the short lvt channel it
+   conducted 192 nA (``cds_leakage`` with the column at vdd - 0.1 V, 1.97 uA at vdd). Its gate
+   comes from the register's supply, so the gate's ripple reached the column through the
+   leak's gm. The NMOS half, ``XMs_coln``, had no gate drive over gain 8's column range
+   (7 Gohm at 1.2 V, ss_cold, scratch .op of the device) and leaked 0.1 nA when off. The switch
+   is now one standard-Vt ``pfet_01v8`` 20/0.25, and ``XMs_coln`` is gone. The standard-Vt
+   device leaks a few pA (mostly its drain junction) with its gate 0.1 V above the column at
+   ff_hot, and measures 1.0 kohm at 1.3 V and 0.6 kohm at 1.4 V at ss_cold, where gain 8's
+   column sits between 1.31 and 1.46 V. A ``pfet_01v8_lvt`` 30/1 still leaked 2 nA and a stack
+   of two 20/0.35 devices 44 nA (scratch .op of single devices at ff_hot, column at 1.8 V).
+   ``cds_leakage`` now prints the current off the column line with the column at 1.2 V, vdd -
+   0.1 V and vdd, and the row ``cds_column_leakage`` holds it under 1 nA in every mode at
+   ff_hot. It reads 6.3 pA at gains 1 and 4 and 6.9 pA at gain 8 (commit c1dab00).
+
+Feedback switches leaking off vo
+   At gains 4 and 8 the gain-1 group's vo gate is off with vo on one side and a plate tied to
+   vss on the other. Its ``nfet_01v8_lvt`` 4/0.15 took 0.35 nA at vo = 0.5 V and 1.32 nA at
+   1.3 V at ff_hot, all of it channel current at Vgs = 0. The PMOS half stays off, since its
+   gate is 0.6 V or more above vo. A longer lvt device (8/0.3) still leaked 0.29 nA. The NMOS
+   is now a standard-Vt 8/0.3 and the PMOS grew from 8 to 12 um, which leaves the gate at
+   1.9 kohm at worst over 0.5 to 0.95 V at ss_cold, as before. ``cds_leakage`` reads
+   42 pA off vo at gains 4 and 8 and 15 pA at gain 1 (commit c1dab00). The current goes to vss,
+   not through sn, and no row holds it.
+
+With these switches ``psrr`` at ff_hot reads 32.0 dB, against 21.9 dB before (``signoff sim
+signoff/enna_column.toml psrr --corner ff_hot`` at commits c1dab00 and 1ae8e45). The column
+still reads as before on the schematic of the stage: ``read`` at tt gives 0.85 mV of read error
+and ``mode_read`` at gain 8 and ss_cold gives 0.66 mV, 0.030% of settling error, 0.022% INL and
+a lowest column level of 1.31 V (``signoff sim ... mode_read --corner ss_cold --at gain=8``,
+commit c1dab00). No run fell back to a transient operating point.
+
 Benches
 -------
 
