@@ -6,7 +6,7 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(HD)/spice/sky130_fd_sc_hd.spice
 CELL_MODELS := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := opamp trim_dac
+LAYOUTS := opamp trim_dac cds
 
 BUILD := build
 

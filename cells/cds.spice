@@ -38,18 +38,4 @@ XMf_vop vo g1_n feedback_bottom vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3
 XMf_tie_top feedback_top g1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMs_tie_top
 XMf_tie_bottom feedback_bottom g1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wiring
-Cw_sn sn vss 10f $ metal 4 top-plate strap, the op-amp input lead and the two group switches
-Cw_col col vss 22f $ bottom plates of Cs over substrate and the lead to the gain 8 group
-Cw_vo vo vss 8f $ bottom plate of Cf, the output lead and the lead to the gain 1 group
-Cw_rstp rstp vss 2f
-Cw_rstn rstn vss 2f
-Cw_sample_top sample_top vss 6f
-Cw_sample_bottom sample_bottom vss 20f $ four bottom plates over substrate
-Cw_feedback_top feedback_top vss 5f
-Cw_feedback_bottom feedback_bottom vss 16f $ three bottom plates over substrate
-Cw_g1 g1 vss 4f
-Cw_g1_n g1_n vss 4f
-Cw_g8 g8 vss 4f
-Cw_g8_n g8_n vss 4f
 .ends cds
