@@ -196,14 +196,16 @@ for {set c 0} {$c <= 6} {incr c} {
 }
 
 # ---------------------------------------------------------------- bottom plates
-# Each column has a vss track (p 1.0) and one track a net in use (p 3.0 and 5.0), run down
-# under the units to its bus. The tracks lie under the plates, away from the top-plate tracks.
+# Each column has a vss track (p 1.0) and a track for each net in use there (p 3.0, 5.0),
+# run down under the units to its bus, as high as the column's top unit on that net. The
+# tracks lie under the plates, away from the top-plate tracks.
+set bottomNet {A col F vo B sb G fb D vss}
 set tracks {
-    1 {fb 3.0 1 sb 5.0 3}
-    2 {col 3.0 2 sb 5.0 3}
-    3 {vo 3.0 2 col 5.0 3}
-    4 {sb 3.0 1 fb 5.0 3}
-    5 {sb 3.0 1 col 5.0 2}
+    1 {fb 3.0 sb 5.0}
+    2 {col 3.0 sb 5.0}
+    3 {vo 3.0 col 5.0}
+    4 {sb 3.0 fb 5.0}
+    5 {sb 3.0 col 5.0}
 }
 set busY [dict create sb $ySB fb $yFB vo $yVO col $yCOL vss $yVSS]
 for {set c 0} {$c <= 6} {incr c} {
@@ -214,13 +216,16 @@ for {set c 0} {$c <= 6} {incr c} {
     via2 [expr {[ux $c] + 1.0}] $yVSS
 }
 foreach {c list} $tracks {
-    foreach {net p rtop} $list {
-        set x [expr {[ux $c] + $p}]
-        for {set r 1} {$r <= $rtop} {incr r} {
-            set k [dict get $kind $c,$r]
-            set n [dict get {A col F vo B sb G fb D vss} $k]
-            if {$n eq $net} { bottom $c $r $p }
+    foreach {net p} $list {
+        set rtop 0
+        for {set r 1} {$r <= 3} {incr r} {
+            if {[dict get $bottomNet [dict get $kind $c,$r]] eq $net} {
+                bottom $c $r [expr {$p}]
+                set rtop $r
+            }
         }
+        if {$rtop == 0} { continue }
+        set x [expr {[ux $c] + $p}]
         set yb [dict get $busY $net]
         V m2 $x [expr {$yb - 0.2}] [expr {[uy $rtop] + 1.25}] 0.4
         via2 $x $yb
@@ -237,27 +242,40 @@ H m3 $xRcol 87.45 $yCOL 0.6
 via2 87.2 $yCOL
 
 # ---------------------------------------------------------------- top plates
-# One metal 4 track between each pair of columns, from the top-zone bus down to the lowest
-# unit that it serves, each unit joined from its plate's nearer side. sn has the tracks
-# beside F and the right-hand A; st and ft take the others.
+# One metal 4 track between each pair of columns, from the top-zone bus down to its lowest
+# row. A unit's plate is joined to the track beside it that carries its net, from the
+# plate's nearer side. sn has the tracks beside F and the right-hand A; st and ft take the
+# others.
+set topNet {A sn F sn B st G ft}
 set chans {
-    0 ft 1 {1 1}
-    1 st 3 {1 3 2 3}
-    2 sn 1 {2 2 2 1 3 3 3 2}
-    3 ft 2 {4 3 4 2}
-    4 st 1 {4 1 5 1}
-    5 sn 2 {5 2}
+    0 ft 1
+    1 st 3
+    2 sn 1
+    3 ft 2
+    4 st 1
+    5 sn 2
 }
-foreach {k net rlow served} $chans {
+foreach {k net rlow} $chans {
     set x [tx $k]
     set ytop [dict get {ft 72.2 st 73.4 sn 74.9} $net]
     V m4 $x [expr {[uy $rlow] + 6.16}] $ytop 0.4
-    foreach {c r} $served {
-        set y [expr {[uy $r] + 6.66}]
-        if {$c == $k} { H m4 [expr {[ux $c] + 9.5}] $x $y 1.0 } else { H m4 $x [expr {[ux $c] + 0.9}] $y 1.0 }
-    }
     if {$net eq "ft"} { via3 $x $yFT }
     if {$net eq "st"} { via3 $x $yST }
+    set CH($k) [list $net $rlow]
+}
+for {set c 1} {$c <= 5} {incr c} {
+    for {set r 1} {$r <= 3} {incr r} {
+        set k [dict get $kind $c,$r]
+        if {$k eq "D"} { continue }
+        set net [dict get $topNet $k]
+        set y [expr {[uy $r] + 6.66}]
+        foreach ch [list [expr {$c - 1}] $c] {
+            lassign $CH($ch) n rlow
+            if {$n ne $net || $r < $rlow} { continue }
+            if {$ch == $c} { H m4 [expr {[ux $c] + 9.5}] [tx $ch] $y 1.0 } else { H m4 [tx $ch] [expr {[ux $c] + 0.9}] $y 1.0 }
+            break
+        }
+    }
 }
 H m3 [tx 0] [expr {$xRft + 0.25}] $yFT 0.6
 H m3 [tx 1] [expr {$xRst + 0.25}] $yST 0.6
