@@ -120,24 +120,24 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- plan
-set TOP 75.6
+set TOP 77.2
 # array: unit columns at X0 + PX c, rows at Y0 + PY r (c 0..6, r 0..4), ring of dummies
-set X0 0.3; set PX 11.6
+set X0 0.3; set PX 12.6
 set Y0 6.6; set PY 13.0
 proc ux {c} { return [expr {$::X0 + $::PX * $c}] }
 proc uy {r} { return [expr {$::Y0 + $::PY * $r}] }
 # top-plate track between columns k and k+1
-proc tx {k} { return [expr {[ux $k] + 11.0}] }
+proc tx {k} { return [expr {[ux $k] + 11.5}] }
 # bottom-zone buses (metal 3), top to bottom
 set ySB 5.8; set yFB 4.6; set yVO 3.4; set yCOL 2.2; set yVSS 1.0
 # top-zone buses: ft and st on metal 3, sn on metal 4
-set yFT 72.0; set yST 73.2; set ySN 74.5
+set yFT 72.0; set yST 74.0; set ySN 76.0
 # risers beside the array and metal 4 trunks on the right
-set xRsb 82.0; set xRfb 83.0; set xRvo 84.0; set xRcol 85.0
-set xRft 82.0; set xRst 83.0; set xRsn 84.2
-set xVO 96.0; set xG8N 97.2; set xG1 98.4; set xG1N 99.6; set xVDD 100.8; set xVSS 102.0
-set xG8 103.2
-set RIGHT 103.8
+set xRsb 88.0; set xRfb 89.0; set xRvo 90.0; set xRcol 91.0
+set xRft 88.0; set xRst 89.8; set xRsn 91.4
+set xVO 102.0; set xG8N 103.2; set xG1 104.4; set xG1N 105.6; set xVDD 106.8; set xVSS 108.0
+set xG8 109.2
+set RIGHT 109.8
 
 # ================================================================ capacitor array
 # Common centroid in both axes: Cs1-4 (A), Cf (F, the centre unit), Cs5-8 (B) and Cf2-4 (G)
@@ -155,8 +155,9 @@ set core {
     1 {XCf4 G XCs4 A - D XCs7 B XCs8 B}
 }
 set mim sky130_fd_pr__cap_mim_m3_1
-# Units are turned so that the kit's bottom-plate strip (metal 4) lies along the lower edge,
-# and the columns leave room for one metal 4 track between top plates.
+# Units are turned so that the kit's bottom-plate strip (metal 4) lies along the lower edge.
+# The columns leave room for one metal 4 track between top plates, 1.3 um from each, since
+# every femtofarad on sn, st or ft adds to the summing node's parasitic in some mode.
 proc unit {name c r} {
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w 10
@@ -238,8 +239,8 @@ foreach {net y xr} [list sb $ySB $xRsb fb $yFB $xRfb vo $yVO $xRvo col $yCOL $xR
 H m3 [ux 0] [expr {$xVSS + 0.3}] $yVSS 0.6
 via3 $xVSS $yVSS
 # col also reaches the bottom edge, on metal 2 under the vss bus
-H m3 $xRcol 87.45 $yCOL 0.6
-via2 87.2 $yCOL
+H m3 $xRcol 93.45 $yCOL 0.6
+via2 93.2 $yCOL
 
 # ---------------------------------------------------------------- top plates
 # One metal 4 track between each pair of columns, from the top-zone bus down to its lowest
@@ -257,7 +258,7 @@ set chans {
 }
 foreach {k net rlow} $chans {
     set x [tx $k]
-    set ytop [dict get {ft 72.2 st 73.4 sn 74.9} $net]
+    set ytop [dict get {ft 72.2 st 74.2 sn 76.2} $net]
     V m4 $x [expr {[uy $rlow] + 6.16}] $ytop 0.4
     if {$net eq "ft"} { via3 $x $yFT }
     if {$net eq "st"} { via3 $x $yST }
@@ -277,9 +278,9 @@ for {set c 1} {$c <= 5} {incr c} {
         }
     }
 }
-H m3 [tx 0] [expr {$xRft + 0.25}] $yFT 0.6
-H m3 [tx 1] [expr {$xRst + 0.25}] $yST 0.6
-H m4 [tx 2] [expr {$xRsn + 0.3}] $ySN 0.8
+H m3 [tx 0] [expr {$xRft + 0.2}] $yFT 0.4
+H m3 [tx 1] [expr {$xRst + 0.2}] $yST 0.4
+H m4 [tx 2] [expr {$xRsn + 0.2}] $ySN 0.4
 
 # ---------------------------------------------------------------- risers
 # bottom-plate nets up the right side to the lower devices
@@ -291,15 +292,15 @@ V m3 $xRcol $yCOL 31.3 0.5
 via3 $xRvo 26.0
 H m4 $xRvo $xVO 26.0 0.6
 # top-plate nets down to the upper devices
-V m3 $xRft 40.0 $yFT 0.5
-V m3 $xRst 43.0 $yST 0.5
-V m4 $xRsn 47.0 [expr {$ySN + 0.4}] 0.6
+V m3 $xRft 40.0 [expr {$yFT + 0.2}] 0.4
+V m3 $xRst 43.0 [expr {$yST + 0.2}] 0.4
+V m4 $xRsn 47.0 [expr {$ySN + 0.2}] 0.4
 
 # ================================================================ lower devices
 # Beside the bottom buses, from the bottom: the two plate ties, the vo gate of the gain-1
 # group (NMOS, then PMOS) and the column switch of the gain-8 group. Terminals run left to
 # the risers, gates and ring ties right to the trunks.
-set XC 88.6
+set XC 94.6
 set nf sky130_fd_pr__nfet_01v8
 set pf sky130_fd_pr__pfet_01v8
 set pfl sky130_fd_pr__pfet_01v8_lvt
@@ -376,7 +377,7 @@ foreach {name cy riser gline gy} [list XMf_sn 49.0 $xRft $xG1 47.0 XMs_sn 54.4 $
 
 # XMdum: both strips on sn, gate rstn; XMrst: sn to vo, gate rstp. The reset switch sits
 # next to its dummy, so the dummy takes back the charge of the same channel edge.
-set XR 87.6
+set XR 93.6
 dev XMdum $nf $XR 58.6 w 0.42 l 0.15 nf 1
 H m1 [sx XMdum 0] [sx XMdum 1] 58.6 0.23
 strips XMdum 0 58.6 $xRsn
@@ -397,7 +398,7 @@ padfill XMrst
 # above, outputs on the left strips, supplies on metal 1 rails below and above
 set yN 65.4; set yP 70.2; set yMid 67.8
 set yVSSr 63.6; set yVDDr 72.0
-foreach {n p cx} {XMn2 XMp2 90.8 XMn1 XMp1 94.0} {
+foreach {n p cx} {XMn2 XMp2 96.8 XMn1 XMp1 100.0} {
     dev $n $nf $cx $yN w 0.42 l 0.15 nf 1
     dev $p $pf $cx $yP w 0.84 l 0.15 nf 1
     # input: lower pad of the PMOS to the upper pad of the NMOS, and a stub right
@@ -423,35 +424,35 @@ foreach {n p cx} {XMn2 XMp2 90.8 XMn1 XMp1 94.0} {
     sq viali $xt [ringT $p] 0.085
     V m1 $xt [expr {[ringT $p] - 0.145}] $yVDDr 0.29
 }
-R nwell 89.2 [expr {$yP - 1.6}] 95.6 [expr {$yP + 1.6}]
-H m1 90.0 $xVSS $yVSSr 0.3
-H m1 90.0 $xVDD $yVDDr 0.3
+R nwell 95.2 [expr {$yP - 1.6}] 101.6 [expr {$yP + 1.6}]
+H m1 96.0 $xVSS $yVSSr 0.3
+H m1 96.0 $xVDD $yVDDr 0.3
 via123 $xVSS $yVSSr
 via123 $xVDD $yVDDr
 # rstn: inverter 1's output to inverter 2's input and the dummy's gate
-set xN1 $OUT(94.0); set xN2 $OUT(90.8)
+set xN1 $OUT(100.0); set xN2 $OUT(96.8)
 V m2 $xN1 58.115 $yP 0.32
-H m2 [expr {90.8 + 0.9}] $xN1 $yMid 0.32
+H m2 [expr {96.8 + 0.9}] $xN1 $yMid 0.32
 H m2 $xDum $xN1 58.115 0.32
 # rstp: inverter 2's output to the reset switch's gate
 V m2 $xN2 [padY XMrst -1] $yP 0.32
 H m2 $xRstG $xN2 [padY XMrst -1] 0.32
 # rst from the top edge to inverter 1's input
-V m2 [expr {94.0 + 0.9}] $yMid $TOP 0.32
+V m2 [expr {100.0 + 0.9}] $yMid $TOP 0.32
 
 # ================================================================ trunks
 # metal 4, full height for the supplies and the mode lines that both device groups use
 foreach x [list $xVO $xG8N $xG1 $xG1N $xVDD $xVSS] { V m4 $x 0 $TOP 0.6 }
 V m4 $xG8 52.0 $TOP 0.6
-V m4 $xRsn $ySN $TOP 0.6
+V m4 $xRsn $ySN $TOP 0.4
 
 # ================================================================ ports
-pin col m2 [expr {87.2 - 0.2}] 0 [expr {87.2 + 0.2}] [expr {$yCOL + 0.2}]
+pin col m2 [expr {93.2 - 0.2}] 0 [expr {93.2 + 0.2}] [expr {$yCOL + 0.2}]
 pin vss m4 [expr {$xVSS - 0.3}] 0 [expr {$xVSS + 0.3}] 0.6
 pin vdd m4 [expr {$xVDD - 0.3}] 0 [expr {$xVDD + 0.3}] 0.6
-pin sn m4 [expr {$xRsn - 0.3}] [expr {$TOP - 0.6}] [expr {$xRsn + 0.3}] $TOP
+pin sn m4 [expr {$xRsn - 0.2}] [expr {$TOP - 0.6}] [expr {$xRsn + 0.2}] $TOP
 pin vo m4 [expr {$xVO - 0.3}] [expr {$TOP - 0.6}] [expr {$xVO + 0.3}] $TOP
-pin rst m2 [expr {94.9 - 0.16}] [expr {$TOP - 0.6}] [expr {94.9 + 0.16}] $TOP
+pin rst m2 [expr {100.9 - 0.16}] [expr {$TOP - 0.6}] [expr {100.9 + 0.16}] $TOP
 pin g1 m4 [expr {$xG1 - 0.3}] [expr {$TOP - 0.6}] [expr {$xG1 + 0.3}] $TOP
 pin g1_n m4 [expr {$xG1N - 0.3}] [expr {$TOP - 0.6}] [expr {$xG1N + 0.3}] $TOP
 pin g8 m4 [expr {$xG8 - 0.3}] [expr {$TOP - 0.6}] [expr {$xG8 + 0.3}] $TOP
