@@ -495,6 +495,110 @@ and ``mode_read`` at gain 8 and ss_cold gives 0.66 mV, 0.030% of settling error,
 a lowest column level of 1.31 V (``signoff sim ... mode_read --corner ss_cold --at gain=8``,
 commit c1dab00). No run fell back to a transient operating point.
 
+The stage is drawn by ``layout/cds.tcl`` (109.2 x 77.2 um, 8,430 um²) and signed off alone by
+``signoff/cds.toml``. The twelve 10 x 10 um MIM units fill the middle 5 x 3 of a 7 x 5 array,
+with a ring of dummy units round them and three dummies inside:
+
+========  ====  ====  ====  ====  ====
+Row       1     2     3     4     5
+========  ====  ====  ====  ====  ====
+3         B     B     A     G     D
+2         D     A     F     G     A
+1         G     A     D     B     B
+========  ====  ====  ====  ====  ====
+
+A is Cs1-4, F is Cf, B the gain-8 group (Cs5-8), G the gain-1 group (Cf2-4) and D a dummy
+with both plates on vss. Each group has its centroid on the array's centre, so a linear
+gradient scales every group alike and moves no mode's ratio. F is a single unit, so it takes
+the centre, and G has one unit in each row. The units are turned so that the kit's metal 4
+strip on the bottom plate lies along each unit's lower edge, and the unit below F is a dummy,
+so F's vo strip faces no plate on sn. Top plates are joined by one metal 4 track between each
+pair of unit columns (sn beside F and beside the right-hand A, st and ft in the others), and
+bottom plates by metal 2 tracks under the units, so no col or vo wire runs beside an sn wire.
+The switches, ties, reset switch and clock drivers sit in a column to the right, between the
+bus risers and the metal 4 trunks of the mode lines and supplies. Metal 5 is not used.
+
+``cds_block`` holds sn at 0.5 V with a bench source, steps col down and vo up by each mode's
+input and output span and takes the capacitor ratio from the charges into sn. On the extracted
+block it gives these errors against 1, 4 and 8, in percent (``signoff run -j 2
+signoff/cds.toml``, commit dbaf0c4, ``SIGNOFF PASS`` with no DRC error in either deck and an
+LVS match):
+
+========  ========  ========  ========
+Corner    Gain 1    Gain 4    Gain 8
+========  ========  ========  ========
+tt        0.038     0.025     0.013
+ss_cold   0.032     0.021     0.008
+ff_hot    0.044     0.024     0.014
+========  ========  ========  ========
+
+In the extracted netlist each unit reads about 216 fF, against 207.6 fF from the kit's model
+alone (``cds_block`` at tt). Magic's extraction adds some 8.5 to 10 fF of wiring capacitance
+between each unit's plates (col to sn reads 40.1 fF for the four A units), from the metal 4 over
+the top plate to the metal 3 under it, on top of the kit's model of the same two plates. Every
+unit gets the same, so the ratios keep, but each unit reads about 4% larger than the kit's
+model gives.
+
+MIM rows too close for Magic's capm.11
+   With the units turned, the first array had a row pitch of 12.6 um, taken from the lower
+   unit's metal 3 edge. Magic's full rules gave 112 capm.11 errors, because the lower unit's
+   capm ends only 0.2 um below its plate's edge, which left 0.94 um to the next unit's metal 3
+   against 1.34 um. KLayout's deck, which measures its 1.2 um between the bottom plates, passed.
+   The row pitch is now 13.0 um.
+
+Two n-wells too close
+   ``XMf_vop`` and ``XMs_col``, each drawn with the kit's own well and ring, left 0.3 um between
+   their wells (nwell.2a asks 1.27 um). One n-well now covers both.
+
+Metal 1 beside the kit's strip
+   The metal 1 jog that takes a strip's via clear of its neighbour ran 0.12 um from the kit's
+   metal 1 strip in the clock inverters (m1.2). The jog now steps 0.45 um out.
+
+Unused gate pad of the first finger
+   On the two-finger devices the kit contacts the first finger at both ends, and its unused
+   upper pad failed met1.6. The gate bars now start at the first finger on both sides.
+
+Summing-node wiring above its estimate
+   The first drawn stage put 18.7 fF on sn to vss and 9.3 fF between st and ft, whose buses
+   ran 0.6 um apart along the top of the array. At gain 8 st is part of the summing node, and
+   at gain 1 ft is, so each of these adds to the parasitic that sets the noise gain. The tracks
+   now keep 1.3 um from the plates beside them, and the top buses and risers are thinner and
+   further apart. The extraction of commit dbaf0c4 gives sn 17.0 fF to vss, 2.4 fF to st and
+   2.0 fF to ft, st 13.8 fF to vss and 5.5 fF to ft, and ft 17.2 fF to vss, against the 10 fF
+   (sn) and 6 fF (st, ft) of the schematic's estimates. The model's capacitor deck gives a
+   noise gain of 5.32 at gain 4 and 9.44 at gain 8 at tt (``signoff sim ... model --corner
+   tt,ss_cold,ff_hot --at gain=4,8``, commit dbaf0c4), with feedback factors of 0.1830 and
+   0.1043 against 0.185 and 0.105 on the schematic (commit 192d259), so the DAC step rises by
+   about 1%.
+
+Faults in the drawn stage
+   A patch to ``cells/cds.spice`` no longer moves any figure, because the column simulates
+   the extracted stage. The three faults now patch the unit map or a gate line of
+   ``layout/cds.tcl`` and rebuild the layout. The column's benches simulate the extracted
+   netlist even though it no longer matches the schematic, so the faults move the figures.
+   In scratch copies of commit dbaf0c4: one A marked as a dummy read 50.1 mV of error at tt
+   (``read``, limit 2 mV), the dummy below F marked as a second F gave a model gain of 1.9996
+   to 2.0014 at the three corners (``model_gain``, 3.96 to 4.04) and XMs_sn's gate drawn onto
+   the g1 trunk gave 4.0099 to 4.0157 at gain 8 (``model_gain_8``, 7.92 to 8.08). Unpatched,
+   the same benches read 0.63 mV, 3.9995 to 4.0016 and 7.9945 to 7.9988.
+
+DAC step at gain 8 over its limit with the drawn stage
+   The drawn stage's wiring raises the noise gain by about 1%, and the DAC step with it.
+   ``signoff sim signoff/enna_column.toml trim --corner tt --samples 8 --at gain=8`` at
+   commit dbaf0c4 gives mean steps of 1.155 to 1.209 mV, and sample 5 misses the 1.2 mV of
+   ``mode_dac_step``, where the sign-off of commit 853567c read 1.195 mV at worst with the
+   schematic's estimates. The step at gain 8 already sat at its limit (design review DR24), and
+   its fix, a smaller unit at gain 8 in the DAC, is not in this change. The summing node's
+   wiring could not be cut by the 15 fF that 1% of the noise gain asks for without giving up the
+   common centroid, because most of it is the top-plate tracks and buses that the centroid
+   needs.
+
+On the drawn stage (commit dbaf0c4) the column reads as on the schematic: ``read`` at tt gives
+0.63 mV of read error and 125.3 uA, ``mode_read`` at gain 8 and ss_cold 0.57 mV, 0.032% of
+settling error, 0.022% INL and a lowest column level of 1.31 V, ``psrr`` at ff_hot 32.3 dB, and
+``cds_leakage`` at ff_hot 29.7 pA off sn (gain 4), 7.2 pA off the column and 39 pA off vo. No
+run fell back to a transient operating point.
+
 Benches
 -------
 
