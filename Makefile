@@ -6,7 +6,8 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(HD)/spice/sky130_fd_sc_hd.spice
 CELL_MODELS := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := opamp trim_dac column_load sample_hold
+LAYOUTS := opamp trim_dac column_load sample_hold cds enna_column
+BLOCKS := opamp trim_dac column_load sample_hold cds
 
 BUILD := build
 
@@ -50,6 +51,9 @@ $(BUILD)/trim_logic_cosim.vvp: $(BUILD)/trim_logic.json benches/trim_logic_cosim
 
 # Each script writes build/layout/NAME.gds; Magic exits 0 on a script error, so the GDS is checked.
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+# the strip reads every block's GDS
+$(BUILD)/layout/enna_column.gds: $(BLOCKS:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	rm -f $@
