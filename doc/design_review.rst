@@ -105,8 +105,9 @@ Cases from a second reading of the plan
        column configuration gives both their layout keys. Every bench of the column, noise and
        settle among them, then runs the netlists that Magic extracted from ``build/layout/``, and
        signoff fails a run whose layout is missing.
-     - rows ``noise`` and ``settling`` on the extracted core, ``signoff/opamp.toml`` and
-       ``signoff/trim_dac.toml``; each run's ``cells.spice`` names both blocks as extracted
+     - rows ``noise`` and ``settling`` on the extracted core, and the same rows on the extracted
+       strip (``signoff/enna_column_strip.toml``); every block's own configuration of kind
+       analog; each run's ``cells.spice`` names the blocks as extracted
    * - R2-2
      - A loop broken at the op-amp output with a series source alone drives the load from the
        test source, so the load pole drops out and the margin reads high by 4 to 8 deg.
@@ -271,10 +272,15 @@ Cases from the review of the plan for the gain modes
      - Listing one extracted strip in place of its five children breaks the loop probe, the block
        decks and the circuit faults.
      - serious
-     - Not built yet: the strip is later work. The column configuration lists the leaf blocks,
-       and the column netlist now keeps the analog blocks in ``enna_column_analog`` apart from
-       the register.
-     - nothing yet
+     - The column configuration lists the five leaf blocks, each with its layout key, so the
+       loop, block and model decks and the faults run as before. The strip
+       (``layout/enna_column.tcl``, cell ``enna_column_analog``) brings the op-amp output, vo and
+       sn out as separate pins that the column netlist joins, and has a configuration of its own
+       with noise and settling on its extracted netlist. The circuit faults of cds are patches
+       of ``layout/cds.tcl``.
+     - ``signoff/enna_column_strip.toml`` (rows ``noise``, ``settling``, ``settling_gain8``,
+       ``settle_step`` on the extracted strip, and its lvs), the three cds faults with
+       ``build = "make layout"``
    * - DR22
      - The modes take CI to about 50 minutes, set by the trim bench's serial loads through the
        register's transistors.
@@ -285,3 +291,88 @@ Cases from the review of the plan for the gain modes
        search is proved on the model in CI and on transistors by ``make trim-modes``, and the
        budget is kept in core-seconds per bench.
      - the CI budget in the design notes, ``doc/trim_modes.rst`` and the run times in the README
+
+Cases from the review of the landed gain modes
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - At gains 1 and 4 the gain-8 group's PMOS column switch (lvt, L = 0.35) is off with the
+       column line at 1.80 V on one side and vss on the other. Its threshold falls to 0.14 V,
+       it carries 180 nA with 3.8 uS of gm from its gate, and PSRR at ff_hot falls to 21.9 dB.
+     - serious
+     - The column switch is one standard-Vt ``pfet_01v8`` 20/0.25 (1.0 kohm at 1.3 V at
+       ss_cold, over gain 8's column range of 1.31 to 1.46 V there), and the NMOS beside it,
+       which never conducted over that range, is gone. The feedback group's switch on vo is
+       standard-Vt too. The current off the column line at ff_hot fell from 192 nA to 7.2 pA,
+       and PSRR at ff_hot rose to 32.3 dB.
+     - own row ``cds_column_leakage`` (ff_hot, gains 1, 4 and 8), ``psrr_stretch``
+   * - DR24
+     - The largest step at gain 8 is 1.224 mV on 4 of the 8 samples, and a second draw of
+       samples gives a mean step of 1.202 mV, while CI held only the mean at gains 1 and 8.
+     - serious
+     - The unit is centred in each mode by the number of local diode sinks (21 at gain 1, 13 at
+       gain 4, and 11.5 at gain 8 through a half-size diode), and the trim bench walks every
+       code at gains 1 and 8 as it does at gain 4.
+     - own rows ``mode_dac_step_max`` and ``mode_dac_step_min`` (8 samples, tt), ``mode_dac_step``,
+       ``doc/trim_modes.rst``
+
+Cases from the review of the fourth DAC temperature attempt
+-----------------------------------------------------------
+
+The replica bias of ``doc/dac_temperature/attempt_4_vcm_ratio_replica.rst`` was read against
+the specification before it was built, with scratch runs on the schematic. Every DAC row and
+both DR12 rows held there. The attempt was not built, because of A4-1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A4-1
+     - The block rows ``fullscale``, ``fullscale_gain1`` and ``fullscale_gain8`` hold the DAC's
+       current to windows derived for a fixed gm1 of 155 uS. A unit current that tracks gm1
+       leaves them at 5 of 9 corner and mode cases (1815 nA at ff_hot at gain 4, against
+       1905 nA at least).
+     - serious
+     - Not built. The rows would first have to be restated on the step against the corner's
+       own gm1, under the same review.
+     - ``signoff/trim_dac.toml`` as it stands; ``dac_step_hot`` pending
+   * - A4-2
+     - The buffer's standard-Vt PMOS pair with its gate at vcm puts its tail node 1.68 V up, so
+       at sf, -20 C, 1.7 V the tail runs in triode (21 mV across it) and passes 0.72 uA of its
+       2.45 uA.
+     - minor
+     - A native NMOS pair in the buffer, as in the op-amp.
+     - not built
+   * - A4-3
+     - That pair's well at vdd couples vdd onto the shared vcm. With 100 columns on the bench's
+       1 kohm, vcm carries -40.9 dB of vdd at sf, -20 C.
+     - minor
+     - The same native pair, whose gates see no well.
+     - not built
+   * - A4-4
+     - The replica's devices (w = 40) carry the junction areas of a w = 4 device.
+     - minor
+     - Areas from the width.
+     - not built
+   * - A4-5
+     - The new vcm port is missing from every bench and block that instantiates the DAC, and
+       the bias is not drawn, so no extracted figure would move. Drawn, it adds about
+       12,400 um² to the DAC, and the buffer is a loop whose stability needs a row.
+     - minor
+     - Part of building it.
+     - not built
+
