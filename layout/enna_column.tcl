@@ -11,7 +11,8 @@
 #   opamp       mirrored, so that inn sits near cds's sn
 #   C2          d1, d2 and vbn to the DAC, vo and vo_amp to the gap beside it, supplies
 #   row         sample_hold at the top left, trim_dac on the right
-#   T           code and mode lines, out, vo, vo_amp, the bias and control ports on the top edge
+#   T           code lines (metal 4), mode lines, out, vo, vo_amp, the bias and control ports on
+#               the top edge
 # Metal 5 carries the supplies along the right margin and the control lines across the op-amp
 # and the DAC. Nothing crosses cds on metal 5, because its top plates are the summing node.
 # Layers in the channels: metal 2 across, metal 3 and 4 along.
@@ -307,11 +308,11 @@ V m3 1.3 [expr {$yT-0.6}] $TOP 0.6
 pin out m3 1.0 [expr {$TOP-0.6}] 1.6 $TOP
 
 # ================================================================ T
-# code lines straight up from the DAC's pins
+# code lines straight up from the DAC's pins (metal 4)
 for {set k 0} {$k < 32} {incr k} {
     set x [dacx [expr {9.6 + 0.7 * $k}]]
-    V m3 $x [expr {$yT-0.6}] $TOP $W3
-    pin u$k m3 [expr {$x-0.2}] [expr {$TOP-0.6}] [expr {$x+0.2}] $TOP
+    V m4 $x [expr {$yT-0.6}] $TOP $W3
+    pin u$k m4 [expr {$x-0.2}] [expr {$TOP-0.6}] [expr {$x+0.2}] $TOP
 }
 # mode lines: up from the DAC's pins to the top edge, and across T on metal 2 to their metal 5 tracks
 set y [expr {$yT + 1.0}]
@@ -324,14 +325,12 @@ foreach net {g8 g1 g8_n g1_n} xd {1.6 2.5 3.4 4.3} m [list $mG8 $mG1 $mG8N $mG1N
     up5 $m $y
     set y [expr {$y + 1.0}]
 }
-# the DAC's second vdd pin, at its top left, on metal 4 above the mode lines to the rail
+# the DAC's second vdd pin, at its top left, on metal 2 above the mode lines to the rail
 set x [dacx 1.0]
 set y [expr {$yT + 5.9}]
 V m2 $x [expr {$yT-0.4}] $y 0.32
-H m2 40.0 $x $y $W2
-up4 40.0 $y
-H m4 40.0 $xVDDd $y 0.6
-via4 $xVDDd $y
+H m2 $x $xVDDd $y $W2
+up5 $xVDDd $y
 
 foreach net {ibias vcm rst} m [list $mIBIAS $mVCM $mRST] {
     pin $net m5 [expr {$m-0.8}] [expr {$TOP-1.0}] [expr {$m+0.8}] $TOP
