@@ -1,6 +1,6 @@
 enna-column mode noise: .noise in the reset, amplify and hold states at gain 1 or 8
 .include column_bench.spice
-.include ../cells/enna_column.spice
+.include ../cells/enna_column_analog.spice
 
 * analog column with the register's lines held by the bench at code 16 and the mode
 Xcol vdd vss ibias vcm col rst hold out vo vo sn reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_hi reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo reg_lo amp g1 g1_n g8 g8_n enna_column_analog
