@@ -1,4 +1,4 @@
-enna-column mode noise: .noise in the reset, amplify and hold states at gain 1 or 8
+enna-column mode noise: .noise in the reset, amplify and hold states in a gain mode, register lines held by the bench
 .include column_bench.spice
 .include ../cells/enna_column_analog.spice
 
