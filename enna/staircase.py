@@ -113,8 +113,11 @@ def span_figures(reset_mv, read_mv, levels_mv):
 
 
 def step_figures(levels_mv):
+    """Largest and smallest step, and the lower code of each, so the record shows where they lie."""
     steps = dac_steps(full_levels(levels_mv))
-    return {"dac_step_max_mv": max(steps), "dac_step_min_mv": min(steps)}
+    largest, smallest = max(steps), min(steps)
+    return {"dac_step_max_mv": largest, "dac_step_min_mv": smallest,
+            "dac_step_max_from": steps.index(largest), "dac_step_min_from": steps.index(smallest)}
 
 
 def trimmed_offset_mv(levels_mv, code):

@@ -21,8 +21,8 @@ LOCAL_IMAGE = "register.vvp"
 RESET_END_US = 1.0
 AMP_RISE_US = 1.5
 READ_WINDOW_US = 2.25
-FIRST_CODE_US = 1.0
-CODE_US = 0.5
+FIRST_CODE_US = 2.0
+CODE_US = 0.8
 READ_BEFORE_US = 0.01
 HOLD_CLOSE_AFTER_US = 0.02
 HOLD_OPEN_BEFORE_US = 0.1
@@ -40,10 +40,8 @@ MODE_SETTLE_US = 20.0
 REGISTER_RESET_END_US = 0.1
 FIRST_LOAD_RISE_US = 0.2
 
-# the whole staircase at gain 4, the reset code's neighbours and the two end codes elsewhere
+# every code in every mode, from code 0 up
 FULL_WALK = tuple(range(staircase.CODES))
-END_WALK = (0, staircase.CODES - 1)
-WALK_VARIABLE = "ENNA_TRIM_WALK"
 
 DECK_NAME = "trim.sp"
 LOG_NAME = "trim.log"
@@ -84,13 +82,15 @@ def read16_time_us(gain=4):
     return first_walk_us(gain) - READ_BEFORE_US
 
 
-# The first code gets a longer window because it moves the output by a whole span, where the
-# codes after it in a full walk move it by one step. In an end walk every code is a long jump.
+# Every level must be settled alike, or the step into the first code reads short. At gain 8 the
+# amplify loop's time constant is about 110 ns, so a 0.5 us window left 3% of each step when hold
+# opened, and the first code, after its jump of half the span, has a tail of about 1% of a step
+# left after 1 us. Hence 0.8 us a code and 2 us for the first.
 def code_windows(gain=4, codes=FULL_WALK):
     windows = {}
     time_us = first_walk_us(gain)
     for index, code in enumerate(codes):
-        length = FIRST_CODE_US if index == 0 or len(codes) < staircase.CODES else CODE_US
+        length = FIRST_CODE_US if index == 0 else CODE_US
         windows[code] = (time_us, time_us + length)
         time_us += length
     return windows
@@ -260,15 +260,6 @@ def deck_gain():
     return gain
 
 
-# In CI the whole staircase is walked at gain 4 only; the other modes read the two end codes.
-# A recorded run outside CI asks for the whole walk in every mode.
-def walk_codes(gain):
-    walk = os.environ.get(WALK_VARIABLE, "")
-    if walk not in ("", "full"):
-        raise BenchError(f"{WALK_VARIABLE}={walk!r}; it is empty or 'full'")
-    return FULL_WALK if gain == 4 or walk == "full" else END_WALK
-
-
 # Now and then ngspice and the Icarus thread of d_cosim deadlock right after the operating point,
 # and ngspice then sleeps for good. A run whose CPU time stops growing is stopped and run again,
 # up to ATTEMPTS runs, and the bench fails if none completes.
@@ -354,7 +345,7 @@ def run():
     # frame noise takes a fixed seed instead.
     seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_SEED)
     gain = deck_gain()
-    codes = walk_codes(gain)
+    codes = FULL_WALK
     column = existing_file(COLUMN)
     bench = existing_file(BENCH)
     image = existing_file(REGISTER_IMAGE)
@@ -367,26 +358,24 @@ def run():
     measures = staircase.parse_measures(text, staircase.measure_names(codes))
     reset_mv, read_mv, walked_mv = staircase.staircase(measures, gain, codes)
     figures = staircase.span_figures(reset_mv, read_mv, walked_mv)
+    levels_mv = staircase.full_levels(walked_mv)
+    figures.update(staircase.step_figures(walked_mv))
 
-    if codes == FULL_WALK:
-        levels_mv = staircase.full_levels(walked_mv)
-        figures.update(staircase.step_figures(walked_mv))
+    # Each frame is the code's level plus the specification's 500 uV rms of
+    # input-referred noise, because devices are silent in transient.
+    generator = np.random.default_rng(seed)
 
-        # Each frame is the code's level plus the specification's 500 uV rms of
-        # input-referred noise, because devices are silent in transient.
-        generator = np.random.default_rng(seed)
+    def read_frame(code):
+        return levels_mv[code] + generator.normal(0.0, FRAME_NOISE_MV)
 
-        def read_frame(code):
-            return levels_mv[code] + generator.normal(0.0, FRAME_NOISE_MV)
-
-        result = search(read_frame)
-        figures["offset_mv"] = staircase.trimmed_offset_mv(levels_mv, result.code)
-        (run_dir / SEARCH_NAME).write_text(search_report(result, seed, reset_mv, levels_mv))
-        figures["walk_drift_mv"] = levels_mv[RESET_CODE] - read_mv
-        figures["code"] = result.code
+    result = search(read_frame)
+    figures["offset_mv"] = staircase.trimmed_offset_mv(levels_mv, result.code)
+    (run_dir / SEARCH_NAME).write_text(search_report(result, seed, reset_mv, levels_mv))
+    figures["walk_drift_mv"] = levels_mv[RESET_CODE] - read_mv
+    figures["code"] = result.code
 
     for name, value in figures.items():
-        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 
 def main():

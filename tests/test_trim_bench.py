@@ -112,6 +112,7 @@ def test_largest_and_smallest_step_wherever_they_are(large_at, small_at):
 
     assert figures["dac_step_max_mv"] == pytest.approx(1.19)
     assert figures["dac_step_min_mv"] == pytest.approx(0.97)
+    assert (figures["dac_step_max_from"], figures["dac_step_min_from"]) == (large_at, small_at)
 
 
 def test_negative_step_is_kept_signed():
@@ -284,24 +285,38 @@ def held_code(loads, time_us):
     return earlier[-1] if earlier else 16
 
 
-@pytest.mark.parametrize("gain, codes", [(4, trim_bench.FULL_WALK), (8, trim_bench.END_WALK)])
-def test_each_read_sees_its_own_code_settled(gain, codes):
-    lines = deck_lines(gain, codes)
+@pytest.mark.parametrize("gain", [1, 4, 8])
+def test_each_read_sees_its_own_code_settled(gain):
+    lines = deck_lines(gain)
     loads = register_loads(lines)
-    for code in codes:
-        read_us = trim_bench.read_time_us(code, gain, codes)
+    for code in trim_bench.FULL_WALK:
+        read_us = trim_bench.read_time_us(code, gain)
         assert held_code(loads, read_us) == code
         assert level_at(lines, "Vamp", read_us) == 1.0
-        moved_us = trim_bench.load_us(code, gain, codes)
-        assert read_us - moved_us >= 0.45
+        moved_us = trim_bench.load_us(code, gain)
+        assert read_us - moved_us >= 0.75
+
+
+# Gain 8's amplify loop has a time constant near 110 ns: 0.65 us of tracking leaves 0.3% of a step.
+@pytest.mark.parametrize("gain", [1, 8])
+def test_hold_tracks_each_code_long_enough_for_gain_8(gain):
+    lines = deck_lines(gain)
+    for code in trim_bench.FULL_WALK:
+        start_us = trim_bench.code_start_us(code, gain)
+        read_us = trim_bench.read_time_us(code, gain)
+        closed = [time_us for time_us in np.arange(start_us, read_us, 0.005)
+                  if level_at(lines, "Vhold", time_us) == 1.0]
+        assert len(closed) * 0.005 >= 0.65
+        # the jump from code 16 into code 0 is half the span and gets more
+        if code == 0:
+            assert len(closed) * 0.005 >= 1.8
 
 
 @pytest.mark.parametrize("gain", [1, 4, 8])
 def test_every_load_keeps_the_mode(gain):
-    codes = trim_bench.FULL_WALK if gain == 4 else trim_bench.END_WALK
-    loads = register_loads(deck_lines(gain, codes))
+    loads = register_loads(deck_lines(gain))
     assert {gain_code for _, gain_code, _ in loads} == {GAIN_CODES[gain]}
-    assert [code for _, _, code in loads] == [16, *codes]
+    assert [code for _, _, code in loads] == [16, *trim_bench.FULL_WALK]
 
 
 def test_dac_moves_at_the_load_edge():
@@ -345,8 +360,9 @@ def test_register_model_reads_msb_first():
     assert bits == [0, 1, 0, 0, 0, 0, 1]
 
 
-@pytest.mark.parametrize("gain, codes", [(4, trim_bench.FULL_WALK), (1, trim_bench.END_WALK)])
-def test_every_read_is_a_held_level(gain, codes):
+@pytest.mark.parametrize("gain", [4, 1])
+def test_every_read_is_a_held_level(gain):
+    codes = trim_bench.FULL_WALK
     lines = deck_lines(gain, codes)
     reads = [(trim_bench.reset_end_us(gain), trim_bench.reset_read_time_us(gain)),
              (trim_bench.amp_rise_us(gain), trim_bench.read16_time_us(gain))]
@@ -382,7 +398,7 @@ def test_reset_code_read_as_a_read_takes_it():
 
 @pytest.mark.parametrize("gain", [1, 4, 8])
 def test_a_new_mode_settles_before_the_first_judged_level(gain):
-    lines = deck_lines(gain, trim_bench.FULL_WALK if gain == 4 else trim_bench.END_WALK)
+    lines = deck_lines(gain)
     mode_load_us = register_loads(lines)[0][0]
     assert level_at(lines, "Vrst", trim_bench.MODE_SETTLE_US) == 1.0
     assert trim_bench.reset_read_time_us(gain) - mode_load_us >= trim_bench.MODE_SETTLE_US
@@ -487,7 +503,6 @@ def bench_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
     monkeypatch.setenv("SIGNOFF_SEED", "5")
     monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
-    monkeypatch.delenv(trim_bench.WALK_VARIABLE, raising=False)
     return run_dir
 
 
@@ -509,6 +524,7 @@ def test_command_prints_figures(monkeypatch, tmp_path, capsys):
     assert float(printed["dac_up_mv"]) == pytest.approx(17.28)
     assert float(printed["dac_step_max_mv"]) == pytest.approx(1.15)
     assert float(printed["dac_step_min_mv"]) == pytest.approx(1.01)
+    assert (printed["dac_step_max_from"], printed["dac_step_min_from"]) == ("5", "22")
     # 125 uV of averaged noise against 0.11 and 0.97 mV keeps code 18
     assert printed["code"] == "18"
     assert float(printed["offset_mv"]) == pytest.approx(0.11)
@@ -569,7 +585,7 @@ def test_command_fails_when_ngspice_fails(monkeypatch, tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_other_mode_reads_the_end_codes_at_its_gain(monkeypatch, tmp_path, capsys):
+def test_other_mode_walks_every_code_at_its_gain(monkeypatch, tmp_path, capsys):
     bench_environment(monkeypatch, tmp_path)
     monkeypatch.setenv("SIGNOFF_GAIN", "8")
     decks = []
@@ -587,8 +603,9 @@ def test_other_mode_reads_the_end_codes_at_its_gain(monkeypatch, tmp_path, capsy
     assert float(printed["dac_up_mv"]) == pytest.approx(8.64)
     assert float(printed["dac_step_mean_mv"]) == pytest.approx(0.54)
     assert float(printed["offset_before_mv"]) == pytest.approx(1.325)
-    assert "dac_step_max_mv" not in printed and "offset_mv" not in printed
-    assert "level_17" not in decks[0] and "level_31" in decks[0]
+    assert float(printed["dac_step_max_mv"]) == pytest.approx(0.575)
+    assert float(printed["dac_step_min_mv"]) == pytest.approx(0.505)
+    assert all(staircase.level_name(code) in decks[0] for code in range(32))
 
 
 def test_other_mode_with_the_gain_4_mode_lines_fails(monkeypatch, tmp_path, capsys):
@@ -600,11 +617,10 @@ def test_other_mode_with_the_gain_4_mode_lines_fails(monkeypatch, tmp_path, caps
     assert capsys.readouterr().out == ""
 
 
-@pytest.mark.parametrize("name, value", [("SIGNOFF_GAIN", "2"), ("SIGNOFF_GAIN", "four"),
-                                         ("SIGNOFF_GAIN", "4.5"), ("ENNA_TRIM_WALK", "half")])
-def test_garbled_mode_or_walk_fails(monkeypatch, tmp_path, capsys, name, value):
+@pytest.mark.parametrize("value", ["2", "four", "4.5"])
+def test_garbled_mode_fails(monkeypatch, tmp_path, capsys, value):
     bench_environment(monkeypatch, tmp_path)
-    monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_GAIN", value)
     monkeypatch.setattr(trim_bench, "run_ngspice", lambda directory, deck: case_text("trim_levels.log"))
 
     assert trim_bench.main() != 0
