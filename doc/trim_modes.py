@@ -8,10 +8,12 @@ from pathlib import Path
 
 SCRIPT = "doc/trim_modes.py"
 FIGURES = ("offset_before_mv", "code", "offset_mv", "dac_down_mv", "dac_up_mv", "dac_step_mean_mv",
-           "dac_step_max_mv", "dac_step_min_mv")
+           "dac_step_max_mv", "dac_step_min_mv", "dac_step_max_from", "dac_step_min_from")
+COUNTS = ("code", "dac_step_max_from", "dac_step_min_from")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 LIMIT_MV = 1.0
 STEP_LIMIT_MV = 1.2
+STEP_FLOOR_MV = 1.032
 
 
 class RecordError(Exception):
@@ -29,7 +31,7 @@ def run_figures(text):
         if name in figures:
             raise RecordError(f"{name} printed twice")
         try:
-            figures[name] = int(value) if name == "code" else float(value)
+            figures[name] = int(value) if name in COUNTS else float(value)
         except ValueError:
             raise RecordError(f"unreadable {name}: {value}") from None
     missing = [name for name in FIGURES if name not in figures]
@@ -64,14 +66,15 @@ def gain_runs(out):
 
 def table(gain, runs):
     header = ("Sample", "Before (mV)", "Code", "After (mV)", "Down (mV)", "Up (mV)", "Mean step (mV)",
-              "Largest step (mV)", "Smallest step (mV)")
+              "Largest step (mV)", "From code", "Smallest step (mV)", "From code")
     rows = [header]
     for sample in sorted(runs):
         figures = runs[sample]
         rows.append((str(sample), f"{figures['offset_before_mv']:.3f}", str(figures["code"]),
                      f"{figures['offset_mv']:.3f}", f"{figures['dac_down_mv']:.2f}", f"{figures['dac_up_mv']:.2f}",
                      f"{figures['dac_step_mean_mv']:.3f}", f"{figures['dac_step_max_mv']:.3f}",
-                     f"{figures['dac_step_min_mv']:.3f}"))
+                     str(figures["dac_step_max_from"]), f"{figures['dac_step_min_mv']:.3f}",
+                     str(figures["dac_step_min_from"])))
     widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [f"Gain {gain}", "-" * len(f"Gain {gain}"), "", rule,
@@ -88,14 +91,15 @@ def table(gain, runs):
         verdict = f"samples {', '.join(map(str, sorted(missed)))} are outside"
     lines.append(f"The worst offset after trim is {worst:.3f} mV, and {verdict} the 1 mV after-trim limit.")
     largest = max(figures["dac_step_max_mv"] for figures in runs.values())
-    over = sum(figures["dac_step_max_mv"] > STEP_LIMIT_MV for figures in runs.values())
-    if over:
-        lines.append(f"The largest step is {largest:.3f} mV, over the {STEP_LIMIT_MV} mV that the specification "
-                     f"sets for the step at gain 4 on {over} of {len(runs)} samples; the modes' own row "
-                     "holds the mean step.")
+    smallest = min(figures["dac_step_min_mv"] for figures in runs.values())
+    outside = sum(figures["dac_step_max_mv"] > STEP_LIMIT_MV or figures["dac_step_min_mv"] < STEP_FLOOR_MV
+                  for figures in runs.values())
+    window = f"the step window of {STEP_FLOOR_MV} to {STEP_LIMIT_MV} mV"
+    if outside:
+        lines.append(f"Steps run from {smallest:.3f} to {largest:.3f} mV, outside {window} on {outside} of "
+                     f"{len(runs)} samples.")
     else:
-        lines.append(f"The largest step is {largest:.3f} mV, within the {STEP_LIMIT_MV} mV that the specification "
-                     "sets for the step at gain 4.")
+        lines.append(f"Steps run from {smallest:.3f} to {largest:.3f} mV, within {window} on every sample.")
     lines.append("")
     return lines
 
@@ -109,9 +113,10 @@ def document(results, command, commit):
         "",
         "The trim search of the specification runs here on the column's transistors at gains 1 and 8,",
         "on the eight fixed-seed mismatch samples at tt, with the whole staircase walked through the",
-        "code register after the mode-change latency. CI walks the two end codes in these modes and",
-        "proves the search on the model. Offsets are input-referred at the mode's gain; the offset",
-        "before trim is a read at code 16.",
+        "code register after the mode-change latency. CI runs the same walk, whose rows judge the",
+        "spans and the largest and smallest step in these modes. Offsets are input-referred at the",
+        "mode's gain, and the offset before trim is a read at code 16. A step from code k runs from",
+        "code k to code k + 1.",
         "",
         f"Made by ``{command}`` at commit {commit}.",
         "",

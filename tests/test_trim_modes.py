@@ -16,7 +16,9 @@ dac_down_mv = 16.4000
 dac_up_mv = 17.1000
 dac_step_mean_mv = 1.0900
 dac_step_max_mv = 1.1500
-dac_step_min_mv = 1.0100
+dac_step_min_mv = 1.0600
+dac_step_max_from = 29
+dac_step_min_from = 7
 offset_mv = 0.1100
 walk_drift_mv = 0.0100
 code = 18
@@ -71,9 +73,24 @@ def test_missing_runs_fail(tmp_path):
         trim_modes.gain_runs(tmp_path)
 
 
-def test_largest_step_over_the_limit_is_counted(tmp_path):
-    write_run(tmp_path, 1, LOG.replace("dac_step_max_mv = 1.1500", "dac_step_max_mv = 1.2240"))
+@pytest.mark.parametrize("old, new", [("dac_step_max_mv = 1.1500", "dac_step_max_mv = 1.2240"),
+                                      ("dac_step_min_mv = 1.0600", "dac_step_min_mv = 1.0300")])
+def test_step_outside_the_window_is_counted(tmp_path, old, new):
+    write_run(tmp_path, 1, LOG.replace(old, new))
     write_run(tmp_path, 2, LOG)
     text = trim_modes.document([(8, trim_modes.gain_runs(tmp_path))], "make trim-modes", "abc1234")
-    assert "The largest step is 1.224 mV, over the 1.2 mV" in text
-    assert "on 1 of 2 samples" in text
+    assert "outside the step window of 1.032 to 1.2 mV on 1 of 2 samples" in text
+
+
+def test_steps_within_the_window(tmp_path):
+    write_run(tmp_path, 1, LOG.replace("dac_step_max_mv = 1.1500", "dac_step_max_mv = 1.1800"))
+    write_run(tmp_path, 2, LOG.replace("dac_step_min_mv = 1.0600", "dac_step_min_mv = 1.0700"))
+    text = trim_modes.document([(8, trim_modes.gain_runs(tmp_path))], "make trim-modes", "abc1234")
+    assert "Steps run from 1.060 to 1.180 mV, within the step window" in text
+
+
+def test_where_the_steps_lie(tmp_path):
+    write_run(tmp_path, 1, LOG)
+    text = trim_modes.document([(8, trim_modes.gain_runs(tmp_path))], "make trim-modes", "abc1234")
+    row = next(line for line in text.splitlines() if line.startswith("1 "))
+    assert row.split()[-4:] == ["1.150", "29", "1.060", "7"]
