@@ -36,6 +36,13 @@ Xsink top vbu vss vss trim_dac_sink
 XMs vbu on top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 .ends trim_dac_mode_diode
 
+* half-size local diode that a mode switches in, two sinks in series as in the half unit
+.subckt trim_dac_half_diode vbu on vss
+Xsink1 top vbu mid vss trim_dac_sink
+Xsink2 mid vbu vss vss trim_dac_sink
+XMs vbu on top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as in the full mode diode
+.ends trim_dac_half_diode
+
 .subckt trim_dac d1 d2 vbn u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 g1 g1_n g8 g8_n vdd vss
 
 * bias copy from vbn
@@ -56,8 +63,9 @@ XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=20 ad=1.13 as=1.13 
 
 * local bias diode
 * Thirteen sinks at gain 4. The unit current is the copy over the number of diode sinks, so
-* gain 1 switches in seven more (20) and gain 8 switches two out (11), which keeps the step
-* at the column's input within 3% of gain 4's in each mode. g1_n and g8 are not needed here.
+* gain 1 switches in eight more (21) and gain 8 switches two out and a half-size diode in (11.5).
+* Each count centres that mode's largest and smallest step over the eight samples in the
+* 1.032 to 1.2 mV window. g1_n is not needed here.
 * Each change moves vbu, which takes up to 16 us to settle within 0.1% (trim_dac_mode).
 * vbu needs no filter capacitor. The long sink gates hold about 15 pF, which puts the
 * bias noise pole near 80 kHz and keeps switching kicks on vbu to some 10 uV.
@@ -81,6 +89,8 @@ Xdiode17 vbu g1 vss trim_dac_mode_diode
 Xdiode18 vbu g1 vss trim_dac_mode_diode
 Xdiode19 vbu g1 vss trim_dac_mode_diode
 Xdiode20 vbu g1 vss trim_dac_mode_diode
+Xdiode21 vbu g1 vss trim_dac_mode_diode
+Xdiode_half vbu g8 vss trim_dac_half_diode
 
 * steered units
 Xu0 d1 d2 vbu u0 vdd vss trim_dac_unit
