@@ -22,6 +22,12 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # Place a kit device with its diffusion's lower-left corner at x y. The kit
 # puts the poly (nfet) or n-well (pfet) corner at the box, hence the offsets.
 proc device {model name x y w l gate} {
@@ -82,9 +88,15 @@ set sink_x {9.0 30.2 51.4}
 set x_sink_right 71.835
 set x_vbu 45.0
 
-# Thermometer lines on metal 3 over the first sinks, u0 on the left. Each
+# Thermometer lines on metal 4 over the first sinks, u0 on the left. Each
 # leaves its row for the top edge, where the code register sits.
+# A metal 3 sheet on vss lies between the lines and the sinks. Without it each
+# u edge kicked vbu through the sink gates under its line, and vbu took some
+# 2 us to recover, so steps read up to 10% off in the trim bench's walk.
 proc x_u {bit} { return [expr {9.6 + 0.7 * $bit}] }
+set shield_x1 9.1
+set shield_x2 33.5
+set risers {}
 
 # Row order, bottom to top. X is a dummy sink, D a local diode sink, G a diode
 # sink that gain 1 switches in, E one that gain 8 switches out, H1 and H2 the
@@ -145,14 +157,15 @@ proc switch_pair {row bit} {
     device sky130_fd_pr__nfet_01v8 XMs1_u$bit $::x_switch1 [expr {$y - 0.21}] 0.42 0.15 bottom
     device sky130_fd_pr__nfet_01v8 XMs2_u$bit $::x_switch2 [expr {$y - 0.21}] 0.42 0.15 top
 
-    # u from its track to the three gates
+    # u from its line to the three gates, on metal 2 over the tap strip above
+    # the row, which keeps it off the sink gates
     set x_track [x_u $bit]
-    set y_line [expr {$y + 1.085}]
+    set y_line [expr {$y + 1.655}]
     rect m1 1.54 [expr {$y + 0.97}] 8.56 [expr {$y + 1.2}]
+    rect m1 8.24 [expr {$y + 0.97}] 8.56 [expr {$y + 1.815}]
     via1 8.4 $y_line
-    rect m2 8.24 [expr {$y + 0.925}] [expr {$x_track + 0.2}] [expr {$y + 1.245}]
-    via2 $x_track $y_line
-    rect m3 [expr {$x_track - 0.15}] $y_line [expr {$x_track + 0.15}] $::y_edge
+    rect m2 8.24 [expr {$y + 1.495}] [expr {$x_track + 0.2}] [expr {$y + 1.815}]
+    lappend ::risers $x_track $y_line
     rect m1 2.255 [expr {$y + 0.625}] 2.545 [expr {$y + 1.2}]
     rect m1 4.255 [expr {$y + 0.37}] 4.545 [expr {$y + 1.2}]
     rect m1 7.455 [expr {$y + 0.37}] 7.745 [expr {$y + 1.2}]
@@ -211,16 +224,38 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# Substrate taps between rows, all on vss
+# Substrate taps between rows, all on vss. Above a unit row the strip leaves
+# a gap where its u line climbs onto metal 2.
 for {set row -1} {$row < $rows} {incr row} {
+    set kind [lindex $order $row]
     set y [expr {[row_y $row] + 1.45}]
-    if {[lindex $order $row] in {h1 H1}} {
-        tap psubdiff psc 3.7 $y 71.5 [expr {$y + 0.41}]
+    set x_right [expr {$kind in {h1 H1} ? 71.5 : 72.1}]
+    if {[string match u* $kind] || $kind eq "h1"} {
+        tap psubdiff psc 3.7 $y 8.0 [expr {$y + 0.41}]
+        tap psubdiff psc 8.8 $y $x_right [expr {$y + 0.41}]
+        via1 33.0 [expr {$y + 0.205}]
+        via2 33.0 [expr {$y + 0.205}]
     } else {
-        tap psubdiff psc 3.7 $y 72.1 [expr {$y + 0.41}]
-        via1 $x_sink_right [expr {$y + 0.205}]
+        tap psubdiff psc 3.7 $y $x_right [expr {$y + 0.41}]
+        if {$row >= 0} {
+            via1 20.45 [expr {$y + 0.205}]
+            via2 20.45 [expr {$y + 0.205}]
+        }
     }
+    if {$x_right > 72} { via1 $x_sink_right [expr {$y + 0.205}] }
     via1 $x_vss_left [expr {$y + 0.205}]
+}
+
+# Shield sheet over the first sinks, with a hole where each u line rises to
+# metal 4. A sheet this wide needs 0.4 um to its holes' pads.
+rect m3 $shield_x1 [expr {[row_y 0] - 1.55}] $shield_x2 $y_top
+foreach {x y} $risers {
+    box [um [expr {$x - 0.65}]] [um [expr {$y - 0.65}]] [um [expr {$x + 0.65}]] [um [expr {$y + 1.15}]]
+    erase m3
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.75}]
+    via2 $x $y
+    via3 $x [expr {$y + 0.5}]
+    rect m4 [expr {$x - 0.15}] [expr {$y + 0.5}] [expr {$x + 0.15}] $y_edge
 }
 
 # Inverter n-well and its vdd tap along the switch side, down through the band
@@ -309,7 +344,7 @@ proc edge_label {name layer x1 y1 x2 y2} {
 }
 for {set bit 0} {$bit < 32} {incr bit} {
     set x [x_u $bit]
-    edge_label u$bit metal3 [expr {$x - 0.15}] [expr {$y_edge - 0.3}] [expr {$x + 0.15}] $y_edge
+    edge_label u$bit metal4 [expr {$x - 0.15}] [expr {$y_edge - 0.3}] [expr {$x + 0.15}] $y_edge
 }
 edge_label g1 metal3 [expr {$x_g1 - 0.2}] [expr {$y_edge - 0.3}] [expr {$x_g1 + 0.2}] $y_edge
 edge_label g8 metal3 [expr {$x_g8 - 0.2}] [expr {$y_edge - 0.3}] [expr {$x_g8 + 0.2}] $y_edge
