@@ -63,10 +63,10 @@ XMpo2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=20 ad=1.13 as=1.13 
 
 * local bias diode
 * Thirteen sinks at gain 4. The unit current is the copy over the number of diode sinks, so
-* gain 1 switches in eight more (21) and gain 8 switches two out and a half-size diode in (11.5).
-* Each count centres that mode's largest and smallest step over the eight samples in the
-* 1.032 to 1.2 mV window. g1_n is not needed here.
-* Each change moves vbu, which takes up to 16 us to settle within 0.1% (trim_dac_mode).
+* gain 1 switches in eight more (21), and gain 8 switches two out and a half-size diode in
+* (11.5). Each count centres that mode's largest and smallest step over the eight samples in
+* the 1.032 to 1.2 mV window. g1_n is not needed here.
+* Each change moves vbu, which takes up to 18 us to settle within 0.1% (trim_dac_mode).
 * vbu needs no filter capacitor. The long sink gates hold about 15 pF, which puts the
 * bias noise pole near 80 kHz and keeps switching kicks on vbu to some 10 uV.
 Xdiode1 vbu vbu vss vss trim_dac_sink
