@@ -174,25 +174,47 @@ Read-back bench slower with 7-bit registers
 Trim DAC layout
 ---------------
 
-The DAC is drawn by ``layout/trim_dac.tcl`` as one column of 55 sink rows at a 3 um pitch,
-each row three W=1, L=20 devices in series with a substrate tap strip between rows. The 31
-units, the half unit's two sinks and the 20 local diodes share the array, with a dummy row at
-each end. Eleven diodes are always on, two more are on except at gain 8 and seven more only at
-gain 1, and the diodes of each mode have their centroid within a quarter row of the array's
-centre. A diode's mode switch sits where a unit's d2 switch would, and the two mode lines run
-up the switch side on metal 3. The switch pairs and local inverters sit on the left of their
-unit's row, the inverter pfets in one n-well strip with its own vdd tap, and the vbn stack and
-the PMOS mirror sit above the array. ``signoff run -j 2 signoff/trim_dac.toml`` passes with a
-unique LVS match and an area of 15,700 um² (commit 85960bc). The full-scale current on the
-extracted netlist is:
+The DAC is drawn by ``layout/trim_dac.tcl`` as one column of 58 sink rows at a 3 um pitch
+above a band that holds its bias copy. Each row is three W=1, L=20 devices in series, with a
+substrate tap strip between rows. The 31 units, the half unit's two sinks, the 21 local diodes
+and the two sinks of the half-size diode share the array, with a dummy row at each end. Eleven
+diodes are always on, two more are on except at gain 8, eight more only at gain 1, and the
+half-size diode only at gain 8. The diodes of each mode have their centroid within a tenth of a
+row of the array's centre. A diode's mode switch sits where a unit's d2 switch would, and the
+three mode lines run up the switch side on metal 3. The switch pairs and local inverters sit on
+the left of their unit's row, with the inverter pfets in one n-well strip and its vdd tap.
 
-========  ==============  ==============  ==============
-Corner    Gain 1 (nA)     Gain 4 (nA)     Gain 8 (nA)
-========  ==============  ==============  ==============
-tt        1292.0          1983.4          2342.3
-ss_cold   1291.5          1983.8          2343.0
-ff_hot    1294.1          1985.8          2344.7
-========  ==============  ==============  ==============
+The bias copy fills an 11.5 um band under the array and as wide as it. The PMOS mirror is a
+2 x 2 common centroid, with the diode's two segments on one diagonal and the output's on the
+other, and the five vbn units sit in a row beside it. The d1, d2, vbn and supply ports are on
+the bottom edge next to the band, facing the sample-and-hold. Each thermometer line leaves its
+row on metal 2 over the tap strip above it and climbs to the top edge on its own metal 4 track
+over the first sinks, where the code register will sit. A metal 3 sheet on vss lies between the
+tracks and the sinks. The mode lines end on the top edge too, and vdd and vss reach both edges.
+Metal 5 is not used.
+
+The block is 71.8 x 186.5 um (13,394 um²), against 88.6 x 177.2 um (15,700 um²) with the
+mirror above the array. About 200 um² of the band holds no device: left of the mirror, where the
+switch column's buses pass, and beside the vbn stack, which is one row of five. ``signoff run -j
+2 signoff/trim_dac.toml`` passes with zero DRC errors and a unique LVS match (commit ffd634b).
+The full-scale current and the mode latency on the extracted netlist are:
+
+========  ============  ============  ============  ====================
+Corner    Gain 1 (nA)   Gain 4 (nA)   Gain 8 (nA)   Mode latency (us)
+========  ============  ============  ============  ====================
+tt        1261.7        2033.3        2299.7        16.9
+ss_cold   1263.4        2037.2        2303.9        15.8
+ff_hot    1262.3        2033.3        2299.9        18.2
+========  ============  ============  ============  ====================
+
+At gain 4 that is 31.5 units of the schematic's 64.6 nA (the table of commit 85960bc came before
+the unit was raised), and the other modes scale it by 13/21 and 13/11.5.
+
+The three sinks added on vbu (the eighth gain-1 diode and the half-size diode) slow the change
+from gain 1 to gain 8, the slowest of the six, from 17.8 to 18.2 us at ff_hot. Extraction
+puts 33.9 fF on d1 and 37.8 fF on d2, against 27.6 and 27.1 fF before the fold, because both
+buses now also cross the band and d2 runs beside the u lines' climb to metal 2, and 1.33 pF of
+wiring on vbu.
 
 Estimated wire loads refused by LVS
    The first LVS run stopped before matching, because the schematic held ideal capacitors
@@ -206,6 +228,32 @@ Block bench lost its first state
    operating points deleted the vectors of the all-low state, which live in the plot of the
    analysis that made them. The deck now keeps both plots and reads the first state as
    ``op1.d1_low`` after the second ``op``.
+
+Code lines over the sink gates
+   The first fold ran the thermometer lines on metal 3 straight over the first sinks, with
+   their metal 2 stubs beside the sinks' gate strap. ``make trim-modes`` at commit 114c2bf then
+   gave a smallest step of 0.976 to 1.018 mV at gain 1, under 1.032 mV on all 8 samples, and the
+   same pattern without mismatch: the steps from codes 0 to 3 at 0.90 to 0.98 of the mean, and
+   the odd steps near the top 4 to 6% large. Each u edge coupled into vbu through the sink gates
+   under its line (up to 55 rows for the units in the lower half), and vbu, which takes about
+   2 us to recover, moved every unit alike, which shifts a level by the share of units on one
+   side over the other. The lines now run on metal 4 over a metal 3 sheet on vss, and the stubs
+   over the tap strips. On samples 1 and 2 at tt the steps then lay within 0.986 to 1.015 of the
+   mean at gain 1 and 0.987 to 1.028 at gain 8 (scratch runs of the trim bench at commit
+   ffd634b). Extraction still finds 0.1 to 1.6 fF from each u line to vbu, most of it along the
+   longest stubs, and without mismatch the gain-1 staircase at 85 C now tilts by about 1.5% from
+   its first step to its last (``make trim-modes`` at ffd634b).
+
+via3 too small to be written
+   LVS found every u line open at its rise to metal 4. A via3 painted at its 0.2 um cut size
+   wrote no cut into the GDS, because Magic sizes a contact with its metal surround. It is now
+   painted 0.4 um square.
+
+Tap strip cut off from vss
+   With the tap strips split for the u stubs, the strip over the half unit, which leaves the
+   vss bus on the right for the join of the two half sinks, kept no metal path to vss, and LVS
+   refused the upper half sink's source. Every split strip now has a via up to the metal 3
+   sheet, which is on vss.
 
 Op-amp layout
 -------------
@@ -372,6 +420,66 @@ Noise at tt with the wider loops
    reset loop's crossover rose from about 9 MHz to 13 to 19 MHz and the sampled white noise
    rises with the square root of the bandwidth. The 500 uV row keeps its margin, and the
    300 uV stretch row is close at tt.
+
+Trim DAC in the gain modes
+--------------------------
+
+The unit current is the mirror's copy over the number of diode sinks on vbu: 21 at gain 1, 13 at
+gain 4 and 11.5 at gain 8, where a half-size diode (two sinks in series, as in the half unit) is
+switched in by g8. The trim bench walks every code in every mode, so the largest and smallest
+step have rows at gains 1 and 8 (``mode_dac_step_max`` at most 1.2 mV and ``mode_dac_step_min``
+at least 1.032 mV, 8 samples at tt), next to the locked step rows at gain 4. ``make trim-modes``
+at commit ffd634b (``doc/trim_modes.rst``) gave:
+
+======  =======================  ========================  =======================
+Gain    Largest step (mV)        Smallest step (mV)        Before (commit 7053d36)
+======  =======================  ========================  =======================
+1       1.142 (sample 2)         1.069 (sample 1)          1.124 to 1.196
+8       1.173 (sample 2)         1.093 (sample 5)          1.088 to 1.224
+======  =======================  ========================  =======================
+
+The spans are 16.36 mV or more at gain 1 and 16.86 mV or more at gain 8, and every sample
+trims to within 0.54 mV.
+
+In a whole walk the steps form a shallow bowl. At gain 8 the DAC moves the input pair by about
+1 mV a step, so the end codes put about 15 mV on it, and the pair's current, which saturates
+like a tanh, needs more input per step there. On sample 1 at tt (a scratch run with 0.8 us
+windows) the steps near both ends ran 1.011 to 1.016 of the mean and those in the middle 0.987
+to 0.998. At gain 1 the pair moves half
+as far and the bowl is a third as deep. Unit mismatch (about 1% of a step) lies on top, so the
+largest step sits near one end and the smallest anywhere in the middle.
+
+First step at gain 8 read short
+   In the record of commit 7053d36 the smallest gain-8 step, 1.088 to 1.115 mV, was the step
+   from code 0 on every sample, 6 to 7% under the sample's mean. At gain 8 the amplify loop's
+   time constant is about 110 ns, and the hold switch tracked each 0.5 us window for 0.38 us,
+   which leaves 3% of the step, so every level lagged its code by the same 3% of a step except
+   code 0, which followed a 1 us window. Its own jump of half the span from code 16 also leaves a
+   tail of about 1% of a step after 1 us. Each code now gets 0.8 us and the first code 2 us. On
+   sample 1 the step from code 0 went from 0.936 of the mean to 1.007 (scratch runs of the trim
+   bench at tt with 1 and 2 us first windows and 0.5 and 0.8 us windows).
+
+Gain-8 step at the top of its window
+   With the unit raised 2.6% so that both spans hold 16 mV at ff, -20 C and 1.9 V at gain 4,
+   the gain-8 mean step reached 1.195 mV on one sample (row ``mode_dac_step``, sign-off of
+   commit 853567c) and the largest step 1.224 mV, over 1.2 mV on 4 of the 8 samples (``make
+   trim-modes`` at commit 7053d36). Eleven diode sinks at gain 8 put its step about 5% above
+   gain 4's, because the summing node's parasitic makes the factor from the op-amp's input to
+   the column's 1.154 rather than 9/8 of gain 4's, and the bowl and mismatch add 2 to 3% at the
+   top. Twelve sinks would put the smallest step near 1.04 mV, 1% over 1.032 mV. The half-size
+   diode gives 11.5 sinks and scales the gain-8 step by 0.957. Gain 1 had its largest step at
+   1.196 mV, and an eighth switched diode (21 in all) scales it by 0.952. With these counts the
+   steps of both modes sit 2 to 6% inside the window (table above).
+
+The walk's cost
+   The end-code walk took 19 to 20 s a run at tt and the whole walk 116 to 142 s, with 0.5 or
+   0.8 us a code alike (scratch runs of the trim bench at commits 1ae8e45 and ffd634b, two at a
+   time), and 118 to 162 s in ``make trim-modes`` at ffd634b, three at a time. Every code costs
+   one serial load through the register, seven bits and a load edge through the kit buffers,
+   about 3 s whatever its window, and every step needs both its codes, so one ascending walk
+   over the 32 codes is the cheapest that yields every step. The 16 runs at gains 1 and 8 add
+   about 1,800 core-seconds to CI (16 runs of about 115 s more each), and the longer windows add
+   a few seconds to each gain-4 run.
 
 CDS stage in the gain modes
 ---------------------------
@@ -677,16 +785,6 @@ Out-of-reach entries written as text
    the CI run of a59803f both rows stopped with an error and printed no figure. Each attempt now
    has its own record in ``doc/dac_temperature/``, the rows name those files, and the CI run of
    c656ef4 printed both figures (1.2559 mV and 15.87 mV).
-
-Gain-8 step at the top of its window
-   With the unit raised 2.6% so that both spans hold 16 mV at ff, -20 C and 1.9 V at gain 4,
-   the gain-8 mean step reached 1.195 mV on one sample (row ``mode_dac_step``, sign-off of
-   commit 853567c) and the largest step 1.224 mV, over 1.2 mV on 4 of the 8 samples (``make
-   trim-modes`` at commit 7053d36). Eleven diode sinks at gain 8 put its step about 5% above
-   gain 4's, because the summing node's parasitic makes the factor from the op-amp's input to
-   the column's 1.154 rather than 9/8 of gain 4's. Twelve sinks would put it about 4% below.
-   That was not tried, because it moves the DAC's drawn mode diodes, and no row gates the
-   largest step outside gain 4.
 
 CI budget
 ---------
