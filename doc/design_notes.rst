@@ -439,7 +439,11 @@ Gain    Largest step (mV)        Smallest step (mV)        Before (commit 7053d3
 ======  =======================  ========================  =======================
 
 The spans are 16.36 mV or more at gain 1 and 16.86 mV or more at gain 8, and every sample
-trims to within 0.54 mV.
+trims to within 0.54 mV. At gain 4, where the unit did not change, the same walk gave steps of
+1.104 to 1.180 mV on the 8 samples, spans of 16.13 and 16.33 mV at ff, -20 C and 1.9 V, and a
+hot step (the pending row ``dac_step_hot``) of 1.289 mV at ff and 1.270 mV at ss, 85 C and
+1.7 V, against 1.273 and 1.261 mV in the sign-off of 853567c (``signoff sim -j 2
+signoff/enna_column.toml trim --at gain=4`` at commit 2f989cf).
 
 In a whole walk the steps form a shallow bowl. At gain 8 the DAC moves the input pair by about
 1 mV a step, so the end codes put about 15 mV on it, and the pair's current, which saturates
