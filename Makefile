@@ -140,7 +140,7 @@ TRIM_MODES := 1 8
 trim-modes: logic layout
 	status=0; \
 	for gain in $(TRIM_MODES); do \
-	  ENNA_TRIM_WALK=full signoff sim -j 3 --out $(BUILD)/signoff/trim.gain$$gain $(COLUMN) trim \
+	  signoff sim -j 3 --out $(BUILD)/signoff/trim.gain$$gain $(COLUMN) trim \
 	    --corner tt --samples 8 --at gain=$$gain || status=1; \
 	done; \
 	$(PYTHON) doc/trim_modes.py $(foreach gain,$(TRIM_MODES),$(gain)=$(BUILD)/signoff/trim.gain$(gain)) \
