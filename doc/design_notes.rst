@@ -480,7 +480,8 @@ current at tt 125.2 uA with a read error of 0.83 mV (``read``). The DAC unit mov
 with the number of local diode sinks (20 at gain 1, 13 at gain 4, 11 at gain 8), and vbu then
 needs up to 13.5 us to come within 0.5% of its final value and 17.8 us within 0.1%
 (``trim_dac_mode`` at ff_hot, commit 85960bc), so a mode must be loaded five rows (20 us)
-before a trimmed read. At tt without mismatch the trim bench gave spans of 16.90 mV down and
+before a trimmed read. The counts were later moved to 21 and 11.5 diodes at gains 1 and 8, which
+takes the 0.1% latency at ff_hot to 18.2 us (section "Trim DAC in the gain modes", design review DR24). At tt without mismatch the trim bench gave spans of 16.90 mV down and
 17.04 mV up at gain 4, with steps of 1.067 to 1.107 mV (``trim --samples 0``, commit 94451ec).
 
 Gain-1 loop barely narrowed through XRZ
@@ -631,7 +632,10 @@ CDS stage in the gain modes
 
 The gain 8 group (four Cs units) and the gain 1 group (three Cf units) each sit behind an NMOS
 switch at sn and a transmission gate at col or vo, and both free plates of a group out of use
-are tied to vss. The capacitor deck gives Cs/Cf of 0.99982, 3.9975 and 7.9939 at gains 1, 4
+are tied to vss. The entries below describe the stage as it was first built. The column switch
+later became one standard-Vt PMOS and the vo gate standard-Vt devices, because the lvt switch
+leaked off the column line at ff_hot (design review DR23); the section "CDS stage" below has
+that repair and the drawn stage. The capacitor deck gives Cs/Cf of 0.99982, 3.9975 and 7.9939 at gains 1, 4
 and 8 and feedback factors of 0.471, 0.185 and 0.105 (``signoff sim ... model --corner tt
 --at gain=1,4,8``, commit 192d259). The two off switches add 6.6 fF to sn at gain 4 (84.4 fF
 against 77.8 fF before the groups, scratch run of ``model_capacitors.spice`` at tt on the
@@ -899,20 +903,29 @@ The rows ``dac_step_hot`` and ``dac_span_down_cold`` hold the two ends without m
 ``cells/trim_dac.spice`` with the trim bench (``signoff sim signoff/enna_column.toml trim
 --samples 0`` and the same at the native corners), and none was kept.
 
-The three attempts are recorded in ``doc/dac_temperature/`` (``attempt_1_recentring.rst``,
-``attempt_2_resistor_replica.rst`` and ``attempt_3_divider_replica.rst``), which the two rows
-name as ``out_of_reach``. In short, re-centring trades one end for the other, a replica pair
-driven from a poly resistor follows the res corner, and the same replica driven from a supply
-divider meets every temperature case but fails the mismatch rows at tt through its own offset.
+The attempts are recorded in ``doc/dac_temperature/`` (``attempt_1_recentring.rst``,
+``attempt_2_resistor_replica.rst``, ``attempt_3_divider_replica.rst`` and
+``attempt_4_vcm_ratio_replica.rst``), which ``dac_step_hot`` names as ``out_of_reach``. In
+short, re-centring trades one end for the other, a replica pair driven from a poly resistor
+follows the res corner, and the same replica driven from a supply divider meets every
+temperature case but fails the mismatch rows at tt through its own offset.
+
+The fourth attempt takes the drive from vcm, the one voltage here that holds over temperature,
+process and supply. A buffer puts vcm on top of a chain of equal poly units and a standard-Vt
+PMOS replica takes two of its taps, 40 mV apart, so the drive is a ratio of resistances of one
+kind. The replica's difference current is formed at vbu against a bank of the DAC's own sinks.
+On the schematic the step held within 0.985 to 1.058 of tt over every corner and crossing tried
+(0.914 to 1.110 as built), and on the trim bench both DR12 rows and every DAC row at tt were met
+(1.100 mV at ff, 85 C, 1.7 V). The review before building found that the block rows
+``fullscale``, ``fullscale_gain1`` and ``fullscale_gain8``, which hold the full-scale current to
+windows worked out for a fixed gm1, would then fail at five of nine corner and mode cases, and
+that the buffer's PMOS pair has no tail headroom at the cold, low-supply corners (design review
+A4-1 to A4-5). It was not built, and the row stays pending.
 
 Extraction made the hot end worse. The largest step at ss, 85 C and 1.7 V was 1.239 mV with
 the op-amp and DAC schematics (``signoff sim ... trim --samples 0`` before either was drawn)
 and 1.256 mV with both extracted (CI). The extracted DAC puts 27 to 28 fF on d1 and d2 against
 the 20 fF estimated, and the extracted op-amp adds its own wiring. No run separated the two.
-
-The DAC keeps its mirror bias, and the two rows stay pending with their figures. A step that
-holds over temperature and process needs a voltage that is stable over both, which this macro
-does not have.
 
 Real-number model
 -----------------
