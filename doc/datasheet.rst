@@ -401,28 +401,32 @@ found at tt shifts the output by about 9% more at ff_hot.
 Area
 ----
 
-The op-amp and the trim DAC are drawn, and their areas are the bounding boxes of the GDS that
-``make layout`` writes, as reported by ``signoff run signoff/opamp.toml`` and ``signoff run
-signoff/trim_dac.toml``. The column load, CDS stage and sample-and-hold are not drawn, so their
-areas are estimates. Each 10 x 10 um MIM unit is counted at an 11.5 um pitch (its plate, the
-0.14 um of metal 3 around it and the 1.2 um between bottom plates that the kit's rules ask for).
-Each transistor is counted as (W + 0.3 um)(L + 1.0 um) for its end caps and contacts, and the
-transistor total is doubled for taps, wells and wiring. The same count gave 3,400 um2 for the
-earlier op-amp against its drawn 4,761 um2, so the estimates are likely low by about a third.
+Every analog block is drawn, and its area is the bounding box of the GDS that ``make layout``
+writes, as its own configuration reports it (``signoff run signoff/NAME.toml``). The strip is
+``layout/enna_column.tcl``, which places the five blocks in one column 122.5 um wide, the
+op-amp's width, with the wiring between them (``signoff/enna_column_strip.toml``).
 
-=========================================  ================================================  =======================
-Block                                      Area (um2)                                        Source
-=========================================  ================================================  =======================
-opamp                                      7,424 (122.5 x 60.6 um)                           drawn, GDS bounding box
-trim_dac                                   15,700                                            drawn, GDS bounding box
-cds                                        about 1,690 (12 MIM units, 16 small transistors)  estimate
-sample_hold                                about 690 (5 MIM units, 6 transistors)            estimate
-column_load                                about 100 (6 transistors)                         estimate
-code register and decoder                  3,067 (55.38 x 55.38 um die)                      OpenROAD flow
-column, without the wiring between blocks  about 28,700                                      sum of the above
-=========================================  ================================================  =======================
+=========================  =========================  ==========  =======================
+Block                      Width x height (um)        Area (um2)  Source
+=========================  =========================  ==========  =======================
+column_load                22.2 x 16.8                373         drawn
+cds                        109.2 x 77.2               8,430       drawn
+opamp                      122.5 x 60.6               7,424       drawn
+sample_hold                44.7 x 45.0                2,010       drawn
+trim_dac                   71.8 x 186.5               13,394      drawn
+analog strip, all five     122.5 x 388.3              47,565      drawn
+code register and decoder  55.38 x 55.38              3,067       OpenROAD flow die
+=========================  =========================  ==========  =======================
 
-The trim DAC takes about half of the column, most of it in its rows of 60 um long sink devices.
+The blocks themselves take 31,631 um2. The rest of the strip is the channels between rows, where
+the nets between blocks run, and the space beside the narrower blocks. From the pixel end the
+strip holds the column load, cds, the op-amp (mirrored left to right, so that its inverting input
+sits near cds's summing node) and a row with the sample-and-hold beside the DAC. The DAC takes
+about two fifths of the blocks' area, most of it in its rows of 60 um long sink devices.
+
+.. figure:: enna_column_layout.png
+
+   The analog strip, from ``layout/enna_column.tcl``. The pixel end is at the bottom.
 
 Plots
 -----

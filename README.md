@@ -117,17 +117,28 @@ model's gain to 2 and fails `model_gain`, the gain-8 group's summing-node switch
 gain-1 line fails `model_gain_8`, the code register shifting LSB first fails `logic_bench`, and
 a mirror gate wired to d2 in `layout/opamp.tcl` fails LVS in `signoff/opamp.toml`.
 
-The drawn blocks are signed off alone by their own configurations:
+Every analog block is drawn, and each is signed off alone by its own configuration. The five
+are also placed in one strip, whose own configuration runs the specification's noise and settling
+rows on the netlist extracted from the whole strip, wiring between blocks included:
 
-| Block | Configuration | Area | Rows on the block alone |
-|---|---|---|---|
-| opamp | `signoff/opamp.toml` | 7,423.5 um2 (122.5 x 60.6 um) | least DC gain over 0.5 to 1.3 V, 78.4 dB worst (ff_hot), at least 66 dB |
-| trim_dac | `signoff/trim_dac.toml` | 15,700 um2 | full-scale current in each mode within its step window; unit current within 0.1% within 20 us of a mode change |
+| Block | Configuration | Size (um) | Area (um2) | Row on the block alone |
+|---|---|---|---|---|
+| column_load | `signoff/column_load.toml` | 22.2 x 16.8 | 373 | sink current at 0.45 V and 1.5 V on col within 2% |
+| cds | `signoff/cds.toml` | 109.2 x 77.2 | 8,430 | capacitor ratio of each mode within 0.5% of 1, 4 and 8 |
+| opamp | `signoff/opamp.toml` | 122.5 x 60.6 | 7,424 | least DC gain over 0.5 to 1.3 V, at least 66 dB |
+| sample_hold | `signoff/sample_hold.toml` | 44.7 x 45.0 | 2,010 | hold-switch pedestal at 0.5, 0.9 and 1.3 V, at most 2 mV |
+| trim_dac | `signoff/trim_dac.toml` | 71.8 x 186.5 | 13,394 | full-scale current in each mode within its step window; mode latency |
+| strip (`enna_column_analog`) | `signoff/enna_column_strip.toml` | 122.5 x 388.3 | 47,565 | noise and settling (gains 4 and 8) at every corner |
 
-Both end in `SIGNOFF PASS`, with zero DRC errors in the kit's KLayout deck and Magic's full rules,
-an LVS match and capacitance-only extraction. The code register, routed by the stock OpenROAD
-flow, takes a 55.38 x 55.38 um die. The datasheet gives the column's area with estimates for the
-blocks that are not drawn.
+Each of these ends in `SIGNOFF PASS`, with zero DRC errors in the kit's KLayout deck and Magic's
+full rules, an LVS match and capacitance-only extraction. The strip is as wide as its widest
+block, the op-amp, and its ports sit on its two ends so that columns abut: col, sn and the
+supplies at the pixel end, and the code and mode lines, vcm, ibias, rst, hold, out, vo, vo_amp
+and the supplies at the other. The op-amp output (vo_amp), vo and sn are separate pins, which the
+column netlist joins, so the loop benches can break the loop there. The code register, routed by
+the stock OpenROAD flow, takes a 55.38 x 55.38 um die and is not part of the strip.
+
+![The analog strip, pixel end at the bottom](doc/enna_column_layout.png)
 
 ## Getting started
 
@@ -147,14 +158,14 @@ make test
 `make test` synthesises the register and decoder, runs their Icarus testbench on the RTL and on
 the mapped netlist, and runs the Python unit tests, among them the trim search on the model in
 each mode. `bash .ci/run` does what CI does: it installs
-the Python packages and `make`, builds the logic netlist and the two layouts from source, runs
+the Python packages and `make`, builds the logic netlist and every layout from source, runs
 `make test`, prints `signoff/pending` and runs `signoff run` on each configuration.
 
 | Target | What it does |
 |---|---|
 | `make read` | draws the core and reads six rows at tt |
 | `make signoff` | the column's sign-off alone |
-| `make layout`, `make layout-plots` | the op-amp and DAC GDS in `build/layout/`, and their pictures in `doc/` |
+| `make layout`, `make layout-plots` | every block's GDS and the strip's in `build/layout/`, and their pictures in `doc/`, each naming the commit it was drawn from |
 | `make flow` | the stock OpenROAD flow on the register, in `build/flow/` |
 | `make model-ramp`, `model-noise`, `model-trim` | the model's records, written up in `doc/model.rst` |
 | `make trim-modes` | the whole trim search at gains 1 and 8 on transistors, 8 samples, into `doc/trim_modes.rst` (not run in CI) |
@@ -165,15 +176,15 @@ the Python packages and `make`, builds the logic netlist and the two layouts fro
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block, and the column `enna_column.spice` |
-| `layout/` | the Magic Tcl scripts that draw the op-amp and the trim DAC |
+| `cells/` | one hand-written SPICE subcircuit a block, the analog strip `enna_column_analog.spice` and the column `enna_column.spice` |
+| `layout/` | one Magic Tcl script a drawn block, and `enna_column.tcl`, which places them in the strip |
 | `rtl/` | `trim_logic.sv` (code register and decoder), its Icarus testbench and the netlist writer `spice_netlist.py` |
 | `model/` | the real-number model `enna_column.sv` and its testbenches |
 | `flow/` | the OpenROAD flow set-up of the register and `run_flow.py`, the `flow` bench |
 | `benches/` | the ngspice decks and their shared includes: pixel, clocks, register loads and mode states, swing calibration, loop probe, the mode benches, the model's block decks and the figure arithmetic |
 | `enna/` | the trim search, the trim, model and logic command benches, the noise bench's post step, the model's records, the register-state and stimulus writers |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the configurations (column, op-amp, trim DAC), the locked limits and the pending list |
+| `signoff/` | the configurations (column, each drawn block, the strip), the locked limits and the pending list |
 | `crossings/` | the crossing configuration, kept out of `signoff/` because CI runs every configuration there |
 | `sizing/` | the operating-point deck and its configuration behind the datasheet's hand sizing, outside `signoff/` for the same reason |
 | `doc/` | datasheet, model, design review, design notes, the DAC temperature attempts, crossing table and plots (with their generators) |
