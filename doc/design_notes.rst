@@ -698,6 +698,14 @@ Mode lost in the loop decks' operating point
    at once in every mode and corner. The check after each op covers the mode lines and the
    DAC lines at code 16, and a deck whose register is not in its mode prints no margin.
 
+   With cds drawn the first Newton solve failed again at tt, at gain 8 in reset and gain 1 in
+   amplify, and gmin stepping lost the register's state, so those loop rows printed no margin
+   (``signoff sim ... loop_reset loop_amplify``). The loop decks now run ``enna_column_analog``
+   with the register's lines held at code 16 and the mode by kit buffers, as the mode noise and
+   strip decks do, so no latch state has to survive the operating point. The margins at gain 4
+   are the same to the last digit (75.213 and 88.336 deg at ff_hot), and the nodeset files, the
+   mode check and their generator are gone.
+
 Loop decks' nodesets on the old hierarchy
    In the sign-off of commit 853567c every loop row was "not measured": ngspice stopped on a
    ``.nodeset`` syntax error. The column netlist had just moved its analog blocks into
