@@ -189,74 +189,72 @@ commit 4c72293). The path from the register to the mode lines takes 2.93 ns at t
 Results
 -------
 
-The figures below come from ``signoff run signoff/enna_column.toml`` as run by ``bash .ci/run``
-on a clean clone of commit 1a649cd, at tt, ss_cold and ff_hot, with 8 fixed-seed mismatch
-samples at tt for the trim rows. The sign-off of commit 853567c gave the same figure for every
-row it measured. The op-amp and trim DAC
-are drawn, and every bench runs their netlists as extracted by Magic (capacitance only). The
-column load, CDS stage, sample-and-hold and the synthesised register stay schematic, the analog
-blocks with estimated wire loads. Noise is an estimate from ``.noise``, because ngspice has no
-periodic noise analysis. Gain 4 is judged by the specification's rows, and gains 1 and 8 by our
-own rows with the same limits (``mode_read``, ``mode_noise``, the loop decks and ``trim`` at
-``gain`` 1 and 8). "Extracted core" in every row means the drawn op-amp and trim DAC as
-extracted, with the other blocks as schematics.
+The figures below come from ``bash .ci/run`` on a clean clone of commit 2c9bced, at tt, ss_cold
+and ff_hot, with 8 fixed-seed mismatch samples at tt for the trim rows. Every analog block is
+drawn, and the column's benches run each block's netlist as Magic extracted it (capacitance only).
+The strip's own configuration runs the noise and settling rows again on the netlist extracted
+from the whole strip. The synthesised register and the bench's kit buffers stay netlists, which
+is why signoff labels the column's rows "met on the schematic". Noise is an estimate from
+``.noise``, because ngspice has no periodic noise analysis. Gain 4 is judged by the
+specification's rows, and gains 1 and 8 by our own rows with the same limits (``mode_read``,
+``mode_noise``, the loop decks and ``trim`` at ``gain`` 1 and 8).
 
 ===============================================  ==============  ==================  ==================  ==================
 Row                                              Limit           Gain 1              Gain 4              Gain 8
 ===============================================  ==============  ==================  ==================  ==================
-Read error, input-referred, typical              2 mV max        1.00 mV             0.85 mV             0.73 mV
-Read error, input-referred, every corner         4 mV max        1.48 mV, ff_hot     1.04 mV, ff_hot     0.82 mV, ff_hot
-Input-referred noise (estimate)                  500 uV max      335 uV, ff_hot      321 uV, ff_hot      221 uV, ff_hot
-Reset / amplify / hold terms at ff_hot           (printed)       171 / 249 / 143 uV  265 / 155 / 92 uV   189 / 92 / 69 uV
-Settling, 1.0 us after a full-scale step         0.1% max        0.008%, ff_hot      0.018%, ff_hot      0.030%, ss_cold
-Phase margin, reset loop                         55 deg min      73.0 deg, ff_hot    76.6 deg, ff_hot    71.6 deg, ff_hot
-Phase margin, amplify loop                       55 deg min      81.3 deg, ff_hot    87.7 deg, ff_hot    93.5 deg, ff_hot
-Integral nonlinearity, share of the mode's span  0.2% max        0.015%, ss_cold     0.020%, ss_cold     0.021%, ss_cold
-DAC span down / up, 8 samples at tt              16 mV min       17.34 / 17.94 mV    17.21 / 17.41 mV    17.69 / 18.13 mV
-Mean DAC step, 8 samples at tt                   1.2 mV max      1.176 mV            1.155 mV            1.195 mV
-Offset before trim, a read at code 16            16 mV max       3.22 mV             0.80 mV             0.70 mV
-Gain of the model                                within 1%       1.0003 to 1.0016    4.0004 to 4.0026    7.9968 to 8.0001
+Read error, input-referred, typical              2 mV max        0.97 mV             0.63 mV             0.61 mV
+Read error, input-referred, every corner         4 mV max        1.45 mV, ff_hot     0.80 mV, ff_hot     0.67 mV, ff_hot
+Input-referred noise (estimate)                  500 uV max      325 uV, ff_hot      311 uV, ff_hot      215 uV, ff_hot
+Reset / amplify / hold terms at ff_hot           (printed)       171 / 236 / 144 uV  257 / 148 / 93 uV   184 / 88 / 68 uV
+Noise on the extracted strip                     500 uV max                          305 uV, ff_hot
+Settling, 1.0 us after a full-scale step         0.1% max        0.009%, ff_hot      0.019%, ff_hot      0.033%, ss_cold
+Settling on the extracted strip                  0.1% max                            0.020%, ff_hot      0.033%, ss_cold
+Phase margin, reset loop                         55 deg min      72.5 deg, ff_hot    75.2 deg, ff_hot    70.0 deg, ff_hot
+Phase margin, amplify loop                       55 deg min      81.5 deg, ff_hot    88.3 deg, ff_hot    94.2 deg, ff_hot
+Integral nonlinearity, share of the mode's span  0.2% max        0.015%, ss_cold     0.020%, ss_cold     0.022%, ss_cold
+DAC span down / up, 8 samples at tt              16 mV min       16.56 / 17.42 mV    17.23 / 17.60 mV    16.97 / 17.56 mV
+Largest / smallest DAC step, 8 samples at tt     1.032 to 1.2    1.142 / 1.082 mV    1.172 / 1.109 mV    1.167 / 1.099 mV
+Gain of the model                                within 1%       1.0006 to 1.0021    3.9994 to 4.0015    7.9944 to 7.9989
 Lowest column level                              0.45 V min      1.01 V, ss_cold     1.00 V, ss_cold     1.31 V, ss_cold
-Largest column swing of the read                 full scale min  407.7 mV            202.0 mV            101.5 mV
+Largest column swing of the read                 full scale min  407.7 mV            202.0 mV            101.6 mV
 ===============================================  ==============  ==================  ==================  ==================
 
-The rows that the specification judges at gain 4 alone, and our own rows:
+At gain 4 the specification holds the largest step to 1.2 mV; the floor of 1.032 mV is our own
+row at gains 1 and 8. The rows that the specification judges at gain 4 alone, and our own rows:
 
 ================================================  ==================  ==================  =================  ================
 Row                                               Limit               Worst               Where              Run
 ================================================  ==================  ==================  =================  ================
 Op-amp DC gain over 0.5 to 1.3 V                  66 dB min           76.9 dB             ff_hot             ``opamp_gain``
-Offset after trim, 8 samples                      1 mV max            0.54 mV             tt                 ``trim``
-Largest / smallest DAC step, 8 samples            1.2 mV max / 0 min  1.178 / 1.103 mV    tt                 ``trim``
+Offset after trim, 8 samples                      1 mV max            0.49 mV             tt                 ``trim``
+Offset before trim, a read at code 16             16 mV max           1.13 mV             tt                 ``trim``
 Supply current                                    250 uA max          125.3 uA            tt                 ``read``
-Noise, stretch                                    300 uV max          321 uV (missed)     ff_hot             ``noise``
-PSRR at 100 kHz, stretch                          40 dB min           21.9 dB (missed)    ff_hot             ``psrr``
-Hold pedestal, input-referred (own)               0.5 mV max          0.23 mV             ff_hot             ``read``
+Noise, stretch (blocks / strip)                   300 uV max          311 / 305 uV        ff_hot             ``noise``
+PSRR at 100 kHz, stretch                          40 dB min           32.0 dB (missed)    ff_hot             ``psrr``
+Hold pedestal, input-referred (own)               0.5 mV max          0.22 mV             ff_hot             ``read``
 Noise on a transient operating point (own)        0                   0                   every corner       ``noise``
-First read 20 us after a mode change (own)        1 mV max            0.3 uV              tt                 ``mode_change``
-Summing-node leakage, CDS alone (own)             50 pA max           24.9 pA             ff_hot, gain 4     ``cds_leakage``
-Largest DAC step, no mismatch, 85 C, 1.7 V (own)  1.2 mV max          1.273 mV (missed)   ff                 ``trim``
-DAC span down / up, no mismatch, -20 C (own)      16 mV min           16.16 / 16.27 mV    ff, 1.9 V          ``trim``
+First read 20 us after a mode change (own)        1 mV max            0.9 uV              tt                 ``mode_change``
+Summing-node leakage, CDS alone (own)             50 pA max           29.7 pA             ff_hot, gain 4     ``cds_leakage``
+Column-line leakage, CDS alone (own)              1 nA max            7.2 pA              ff_hot, gain 1     ``cds_leakage``
+Largest DAC step, no mismatch, 85 C, 1.7 V (own)  1.2 mV max          1.307 mV (missed)   ff                 ``trim``
+DAC span down / up, no mismatch, -20 C (own)      16 mV min           16.31 / 16.52 mV    ff, 1.9 V          ``trim``
 ================================================  ==================  ==================  =================  ================
 
-The missed DAC row is listed in ``signoff/pending`` with its figure, and its three attempts are
-in ``doc/dac_temperature/``. The unit is now centred so that both spans at ff, -20 C and 1.9 V
-hold 16 mV, which the step's growth over temperature pays for at 85 C. The stretch rows gate
-nothing. The noise rose from 253 to 293 uV at tt when the op-amp's tail went from 10 to 15 uA
-for the gain-8 bandwidth, because the reset loop is wider. PSRR at ff_hot fell from 31.5 dB to
-21.9 dB with the same change, and no run here has traced it further. The offset before trim at
-gain 1 is larger, because the op-amp's offset reaches the input there through a noise gain of
-2.1 over a gain of 1. The trim search at gains 1 and 8 on transistors is recorded in
-``doc/trim_modes.rst`` (``make trim-modes``). It leaves every sample within 0.40 mV at gain 1
-and 0.66 mV at gain 8, and its staircases show a largest step of 1.196 mV at gain 1 and
-1.224 mV at gain 8, over 1.2 mV on 4 of the 8 samples at gain 8, where no row gates it.
+The missed DAC row is listed in ``signoff/pending`` with its figure, and its four attempts are
+in ``doc/dac_temperature/``. The unit is centred so that both spans at ff, -20 C and 1.9 V hold
+16 mV, which the step's growth over temperature pays for at 85 C. The stretch rows gate nothing.
+PSRR at ff_hot rose from 21.9 to 32.0 dB when the unused CDS group's column switch stopped
+leaking (design review DR23), and the rest of the way to 40 dB lies in the op-amp's own supply
+path. The offset before trim at gain 1 is larger than at gain 4, because the op-amp's offset
+reaches the input there through a noise gain of 2.1 over a gain of 1. The trim search at gains
+1 and 8 on transistors is recorded in ``doc/trim_modes.rst`` (``make trim-modes``).
 
 The model and the logic are judged in the same run:
 
 ===============================================  ============  ================  =================  =====================  =====================
 Row                                              Limit         Worst             Where              Run                    Source
 ===============================================  ============  ================  =================  =====================  =====================
-Model against transistors, full-scale hold node  3 mV max      0.87 mV           ff_hot             ``model``              model, extracted core
+Model against transistors, full-scale hold node  3 mV max      0.86 mV           ff_hot             ``model``              model, extracted core
 Register read-back at sdo, wrong bits (own)      0             0                 every corner       ``register_readback``  register netlist
 Logic bench around the model, failed checks      0             0                 Icarus             ``logic``              RTL, mapped netlist
 Unknown outputs after reset                      0             0                 Icarus             ``logic``              RTL, mapped netlist

@@ -1137,3 +1137,33 @@ transient a corner (linearity, read and settling rows together, after the 20 us 
 noise and loop decks at those gains run in seconds, and the DAC's reach in the other modes comes
 from code 16 and the two end codes rather than the whole walk.
 
+With every block drawn, the DAC's whole walk in every mode (for the step rows of DR24) and the
+block and strip configurations added, the clean-clone CI run of commit 2c9bced used about
+10,500 core-seconds of bench runs in the column's configuration and 355 s of faults:
+
+=====================  ===============  ================
+Bench                  Core-s (runs)    Longest run (s)
+=====================  ===============  ================
+trim                   3,992 (27)       175
+mode_read              2,708 (6)        466
+model                  975 (9)          125
+read                   744 (3)          254
+inl                    578 (2)          290
+settle                 461 (3)          159
+register_readback      420 (3)          143
+mode_change            255 (1)          255
+noise                  96 (3)           33
+flow                   73 (1)           73
+loop, psrr, mode_noise  about 230 (36)  21
+=====================  ===============  ================
+
+The run times are the spans of each run folder's files. The trim runs grew from about 70 s to
+about 150 s each with the whole walk, and 16 of them are new. The faults take longer because
+the three cds faults rebuild the layouts and the read fault's bench alone takes 254 s. The other
+configurations are small: the strip's rows took 122 s on two cores (its settle decks hold the
+register's lines with kit buffers, so no flip-flop sets the time step), the DAC's 76 s, and each
+of the other blocks under 15 s. With the column on six cores and the others beside it on two,
+the column's sign-off took 36 min and ``.ci/run`` 37 min 1 s, over the 30 minutes. The column
+now takes all eight cores and the other configurations run beside it at a low priority, where
+they fill the cores that the column leaves idle in its last minutes and its faults.
+

@@ -43,28 +43,31 @@ between frames, and each mode has its own trim code.
 
 ## Results
 
-Figures from `signoff run signoff/enna_column.toml` as run by `bash .ci/run` on a clean clone of
-commit 1a649cd (22 min 11 s in all, `SIGNOFF OPEN` on the column, `SIGNOFF PASS` on the op-amp
-and the DAC), with corners tt, ss_cold and ff_hot and 8 fixed-seed mismatch samples at tt for
-the trim rows. The sign-off of commit 853567c gave the same figure for every row it measured. The op-amp and the trim DAC are drawn, and
-every bench runs their netlists as Magic extracted them from `build/layout/`. The column load,
-CDS stage, sample-and-hold and the synthesised register stay schematic, so signoff labels most
-rows "met on the schematic". Noise is an estimate from `.noise`, because ngspice has no periodic
-noise analysis. Gain 4 is judged by the specification's rows and gains 1 and 8 by our own rows
-with the same limits.
+Figures from `bash .ci/run` on a clean clone of commit 2c9bced, with corners tt, ss_cold and
+ff_hot and 8 fixed-seed mismatch samples at tt for the trim rows. `signoff run` ended in
+`SIGNOFF OPEN` on the column and `SIGNOFF PASS` on every other configuration. Every analog block
+is drawn. The column's configuration runs each block's extracted netlist (so the loop, block and
+model decks keep their nodes), and the strip's configuration runs the noise and settling rows a
+second time on the netlist extracted from the whole strip, with the wiring between the blocks.
+signoff still labels the column's rows "met on the schematic", because the synthesised register
+and the bench's kit buffers are simulated from their netlists. Noise is an estimate from
+`.noise`, because ngspice has no periodic noise analysis. Gain 4 is judged by the specification's
+rows and gains 1 and 8 by our own rows with the same limits.
 
 | Row | Limit | Gain 1 | Gain 4 | Gain 8 |
 |---|---|---|---|---|
-| Read error, input-referred, typical | at most 2 mV | 1.00 mV | 0.85 mV | 0.73 mV |
-| Read error, input-referred, every corner | at most 4 mV | 1.48 mV (ff_hot) | 1.04 mV (ff_hot) | 0.82 mV (ff_hot) |
-| Input-referred noise (estimate) | at most 500 uV | 335 uV (ff_hot) | 321 uV (ff_hot) | 221 uV (ff_hot) |
-| Settling, 1.0 us after a full-scale step | at most 0.1% | 0.008% (ff_hot) | 0.018% (ff_hot) | 0.030% (ss_cold) |
-| Phase margin, reset loop | at least 55 deg | 73.0 deg (ff_hot) | 76.6 deg (ff_hot) | 71.6 deg (ff_hot) |
-| Phase margin, amplify loop | at least 55 deg | 81.3 deg (ff_hot) | 87.7 deg (ff_hot) | 93.5 deg (ff_hot) |
-| Integral nonlinearity, share of the mode's span | at most 0.2% | 0.015% (ss_cold) | 0.020% (ss_cold) | 0.021% (ss_cold) |
-| DAC span down / up, 8 samples, tt | at least 16 mV | 17.34 / 17.94 mV | 17.21 / 17.41 mV | 17.69 / 18.13 mV |
-| Mean DAC step, 8 samples, tt | at most 1.2 mV | 1.176 mV | 1.155 mV | 1.195 mV |
-| Model gain against the mode's gain | within 1% | 1.0003 to 1.0016 | 4.0004 to 4.0026 | 7.9968 to 8.0001 |
+| Read error, input-referred, typical | at most 2 mV | 0.97 mV | 0.63 mV | 0.61 mV |
+| Read error, input-referred, every corner | at most 4 mV | 1.45 mV (ff_hot) | 0.80 mV (ff_hot) | 0.67 mV (ff_hot) |
+| Input-referred noise (estimate), blocks extracted | at most 500 uV | 325 uV (ff_hot) | 311 uV (ff_hot) | 215 uV (ff_hot) |
+| Input-referred noise (estimate), extracted strip | at most 500 uV | | 305 uV (ff_hot) | |
+| Settling, 1.0 us after a full-scale step, blocks extracted | at most 0.1% | 0.009% (ff_hot) | 0.019% (ff_hot) | 0.033% (ss_cold) |
+| Settling, extracted strip | at most 0.1% | | 0.020% (ff_hot) | 0.033% (ss_cold) |
+| Phase margin, reset loop | at least 55 deg | 72.5 deg (ff_hot) | 75.2 deg (ff_hot) | 70.0 deg (ff_hot) |
+| Phase margin, amplify loop | at least 55 deg | 81.5 deg (ff_hot) | 88.3 deg (ff_hot) | 94.2 deg (ff_hot) |
+| Integral nonlinearity, share of the mode's span | at most 0.2% | 0.015% (ss_cold) | 0.020% (ss_cold) | 0.022% (ss_cold) |
+| DAC span down / up, 8 samples, tt | at least 16 mV | 16.56 / 17.42 mV | 17.23 / 17.60 mV | 16.97 / 17.56 mV |
+| Largest / smallest DAC step, 8 samples, tt | 1.032 to 1.2 mV (at gain 4, at most 1.2 mV) | 1.142 / 1.082 mV | 1.172 / 1.109 mV | 1.167 / 1.099 mV |
+| Model gain against the mode's gain | within 1% | 1.0006 to 1.0021 | 3.9994 to 4.0015 | 7.9944 to 7.9989 |
 | Lowest column level | at least 0.45 V | 1.01 V (ss_cold) | 1.00 V (ss_cold) | 1.31 V (ss_cold) |
 
 The rows that the specification judges at gain 4 alone:
@@ -72,50 +75,52 @@ The rows that the specification judges at gain 4 alone:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Op-amp DC gain over 0.5 to 1.3 V | at least 66 dB | 76.9 dB | ff_hot |
-| Offset after trim | at most 1 mV | 0.54 mV | tt sample 4 |
-| Offset before trim, a read at code 16 (reported) | at most 16 mV | 0.80 mV | tt sample 5 |
-| Largest / smallest DAC step | at most 1.2 mV / at least 0 | 1.178 / 1.103 mV | tt |
+| Offset after trim | at most 1 mV | 0.49 mV | tt sample 6 |
+| Offset before trim, a read at code 16 (reported) | at most 16 mV | 1.13 mV | tt sample 5 |
 | Supply current | at most 250 uA | 125.3 uA | tt |
-| Model against transistors, full-scale hold node | at most 3 mV | 0.87 mV | ff_hot |
+| Model against transistors, full-scale hold node | at most 3 mV | 0.86 mV | ff_hot |
 | Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
 | Routing violations | 0 | 0 | OpenROAD flow |
 | Setup / hold slack, slow corner, 5% derate | at least 0 ns | 6.61 / 0.53 ns | ss, 100 C, 1.6 V |
 | Setup / hold slack, fast corner, 5% derate | at least 0 ns | 8.86 / 0.14 ns | ff, -40 C, 1.95 V |
-| Noise, stretch | at most 300 uV | 321 uV (missed) | ff_hot |
-| PSRR at 100 kHz, stretch | at least 40 dB | 21.9 dB (missed) | ff_hot |
+| Noise, stretch, blocks extracted / strip | at most 300 uV | 311 / 305 uV (missed) | ff_hot |
+| PSRR at 100 kHz, stretch | at least 40 dB | 32.0 dB (missed) | ff_hot |
 
 Own rows, which hold cases found in review:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Noise analyses on a transient operating point | 0 | 0 | every corner and mode |
+| Noise analyses on a transient operating point | 0 | 0 | every corner and mode, column and strip |
 | Register read-back at sdo, wrong bits / gain lines off the reset mode | 0 / 0 | 0 / 0 | every corner |
 | Largest column swing of the read / linearity ramp | at least 200 mV | 202.0 / 201.4 mV | ss_cold |
-| Largest column swing at gain 1 / gain 8 | at least 400 / 100 mV | 407.7 / 101.5 mV | tt / ss_cold |
-| Smaller settling step at gain 4 / 1 / 8 | at least 0.8 / 0.4 / 0.8 V | 0.805 / 0.407 / 0.812 V | ss_cold |
-| Hold-switch pedestal, input-referred | at most 0.5 mV | 0.23 mV | ff_hot |
+| Largest column swing at gain 1 / gain 8 | at least 400 / 100 mV | 407.7 / 101.6 mV | tt / ss_cold |
+| Smaller settling step at gain 4 / 1 / 8 | at least 0.8 / 0.4 / 0.8 V | 0.805 / 0.408 / 0.812 V | ss_cold |
+| Smaller settling step on the strip, gain 4 / 8 | at least 0.8 V | 0.804 / 0.808 V | ss_cold |
+| Hold-switch pedestal, input-referred | at most 0.5 mV | 0.22 mV | ff_hot |
 | Loop probe against a known margin | at most 0.5 deg | 0.0001 deg | ideal loop |
-| First read 20 us after a change from gain 1 to gain 4, at code 0 | within 1 mV of settled | 0.3 uV | tt |
-| Leakage off the summing node, CDS stage alone | at most 50 pA | 24.9 pA | ff_hot, gain 4 |
-| Largest DAC step, no mismatch, 85 C, 1.7 V | at most 1.2 mV | 1.273 mV (missed) | ff |
-| DAC span down / up, no mismatch, -20 C | at least 16 mV | 16.16 / 16.27 mV | ff, 1.9 V |
+| First read 20 us after a change from gain 1 to gain 4, at code 0 | within 1 mV of settled | 0.9 uV | tt |
+| Leakage off the summing node, CDS stage alone | at most 50 pA | 29.7 pA | ff_hot, gain 4 |
+| Current off the column line, CDS stage alone | at most 1 nA | 7.2 pA | ff_hot, gain 1 |
+| Largest DAC step, no mismatch, 85 C, 1.7 V | at most 1.2 mV | 1.307 mV (missed) | ff |
+| DAC span down / up, no mismatch, -20 C | at least 16 mV | 16.31 / 16.52 mV | ff, 1.9 V |
 
 The one missed row, `dac_step_hot`, is the only entry of `signoff/pending`, which CI prints, so
 `signoff run` on the column ends in `SIGNOFF OPEN`. The step follows absolute temperature,
 because the unit current is a fixed share of the reference while the input pair's gm falls as
 1/T (design review DR12). The unit is centred so that both spans hold 16 mV at ff, -20 C and
-1.9 V, which puts the hot step over 1.2 mV. The three recorded attempts in
-`doc/dac_temperature/` are named by the row as out of reach. The specification's DAC rows, at
-typical, are met. The mean step at gain 8 sits at 1.195 mV on one sample, close to its limit, and
-the whole staircase at gain 8 (`make trim-modes`, `doc/trim_modes.rst`) has a largest step of
-1.224 mV, over 1.2 mV on 4 of the 8 samples. No row gates the largest step outside gain 4, and
-the trim still leaves every sample within 0.66 mV at gain 8 and 0.40 mV at gain 1.
+1.9 V, which puts the hot step over 1.2 mV. The four recorded attempts in
+`doc/dac_temperature/` are named by the row as out of reach. The fourth, a replica driven from a
+buffered resistor ratio of vcm, met the row on the schematic but was not built after its review
+(design review A4-1 to A4-5). The specification's DAC rows, at typical, are met, and every step
+in every mode now has a row of its own on the 8 samples.
 
-The five planted faults are caught in the same run and in the op-amp's: one sampling unit left
-out of the CDS stage fails `read_typical`, the feedback capacitor drawn as two units moves the
-model's gain to 2 and fails `model_gain`, the gain-8 group's summing-node switch wired to the
-gain-1 line fails `model_gain_8`, the code register shifting LSB first fails `logic_bench`, and
-a mirror gate wired to d2 in `layout/opamp.tcl` fails LVS in `signoff/opamp.toml`.
+The six planted faults are caught in the same runs. In the column's configuration a sampling unit
+marked as a dummy in `layout/cds.tcl` fails `read_typical`, the dummy below Cf drawn as a second
+feedback unit moves the model's gain to 2 and fails `model_gain`, the gain-8 group's summing-node
+switch drawn on the g1 trunk fails `model_gain_8`, and the code register shifting LSB first fails
+`logic_bench`. A mirror gate wired to d2 in `layout/opamp.tcl` fails LVS in `signoff/opamp.toml`,
+and d1 and d2 swapped at the DAC in `layout/enna_column.tcl` fail LVS in
+`signoff/enna_column_strip.toml`.
 
 Every analog block is drawn, and each is signed off alone by its own configuration. The five
 are also placed in one strip, whose own configuration runs the specification's noise and settling
