@@ -1141,21 +1141,21 @@ With every block drawn, the DAC's whole walk in every mode (for the step rows of
 block and strip configurations added, the clean-clone CI run of commit 2c9bced used about
 10,500 core-seconds of bench runs in the column's configuration and 355 s of faults:
 
-=====================  ===============  ================
-Bench                  Core-s (runs)    Longest run (s)
-=====================  ===============  ================
-trim                   3,992 (27)       175
-mode_read              2,708 (6)        466
-model                  975 (9)          125
-read                   744 (3)          254
-inl                    578 (2)          290
-settle                 461 (3)          159
-register_readback      420 (3)          143
-mode_change            255 (1)          255
-noise                  96 (3)           33
-flow                   73 (1)           73
-loop, psrr, mode_noise  about 230 (36)  21
-=====================  ===============  ================
+==============================  ================  ================
+Bench                           Core-s (runs)     Longest run (s)
+==============================  ================  ================
+trim                            3,992 (27)        175
+mode_read                       2,708 (6)         466
+model                           975 (9)           125
+read                            744 (3)           254
+inl                             578 (2)           290
+settle                          461 (3)           159
+register_readback               420 (3)           143
+mode_change                     255 (1)           255
+noise                           96 (3)            33
+flow                            73 (1)            73
+loop decks, psrr, mode_noise    about 230 (36)    21
+==============================  ================  ================
 
 The run times are the spans of each run folder's files. The trim runs grew from about 70 s to
 about 150 s each with the whole walk, and 16 of them are new. The faults take longer because
