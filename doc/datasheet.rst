@@ -96,23 +96,26 @@ use.
 ====  ==========  ==========  ==================  ==================  ============
 Gain  Cs (units)  Cf (units)  Input, Vrst - Vsig  Output at ``out``   Noise gain
 ====  ==========  ==========  ==================  ==================  ============
-1     4           4           0 to 400 mV         vcm to vcm + 0.4 V  2.08 to 2.09
-4     4           1           0 to 200 mV         vcm to vcm + 0.8 V  5.24 to 5.29
-8     8           1           0 to 100 mV         vcm to vcm + 0.8 V  9.34 to 9.37
+1     4           4           0 to 400 mV         vcm to vcm + 0.4 V  2.12 to 2.13
+4     4           1           0 to 200 mV         vcm to vcm + 0.8 V  5.33 to 5.36
+8     8           1           0 to 100 mV         vcm to vcm + 0.8 V  9.45 to 9.50
 ====  ==========  ==========  ==================  ==================  ============
 
 The noise gain is the amplify state's gain from ``vcm`` to ``vo`` at tt and ff_hot (``noise`` and
-``mode_noise``), with the summing node's parasitic, and at gain 1 the reset level is vdd - 0.1 V.
+``mode_noise`` with every block extracted, CI run of 2c9bced), with the summing node's parasitic,
+and at gain 1 the reset level is vdd - 0.1 V. On the extracted strip the gain-4 noise gain is
+5.37 to 5.45, because the summing node's wiring to its pin adds about 17 fF.
 
 At gain 1 a transmission gate switches 3.4 pF, with its own nulling resistor, beside the
 op-amp's Miller capacitor, which narrows the wide unity-gain-like loop about threefold and keeps
 its white noise in bounds. The DAC's unit current follows the mode through the number of its
-local bias diodes (20 at gain 1, 13 at gain 4, 11 at gain 8), so the input-referred step stays
-near 1.1 mV in every mode.
+local bias diodes (21 at gain 1, 13 at gain 4, 11.5 at gain 8, the half one being two sinks in
+series), so the input-referred step stays near 1.1 mV in every mode, and every step of the eight
+samples at tt lies between 1.082 and 1.172 mV.
 
 A mode change moves the DAC's local bias node, which holds some 15 pF of sink gates. A mode
 therefore takes effect for the trim 20 us after the load edge that sets it (within 0.1% in
-17.5 us at ff_hot, ``trim_dac_mode`` on the extracted DAC in the CI run of 1a649cd). Modes are changed between frames,
+18.2 us at ff_hot, ``trim_dac_mode`` on the extracted DAC in the CI run of 2c9bced). Modes are changed between frames,
 and every mode bench loads its mode at least 20 us before its first judged level. Each mode has
 its own trim code, found by the same search, and the user loads the code found for the gain in
 use together with the gain.
