@@ -107,7 +107,7 @@ tt, 85 C, 1.8 V                       0.996       1.093
 ====================================  ==========  ==========
 
 On 30 fixed-seed mismatch samples at tt the step sigma was 2.13% of the mean (775 to 847 uV),
-against 1.40% for the DAC as built. The independent review below ran the trim bench itself
+against 1.40% for the DAC as built. The review below ran the trim bench itself
 (``python3 -m enna.trim_bench`` on a scratch copy of the column with this bias, schematic):
 the largest step at 85 C and 1.7 V was 1.093 mV at ss and 1.100 mV at ff (as built 1.251 mV on
 the schematic and 1.273 mV extracted), the spans at ff, -20 C, 1.9 V were 17.42 mV down and
@@ -118,7 +118,7 @@ the schematic every DAC row of the specification and both DR12 rows were met.
 Review and outcome
 ------------------
 
-The bias was read against the specification by a reviewer who had no part in it, before it was
+The bias was read against the specification, apart from its design, before it was
 built. The findings are rows A4-1 to A4-5 of ``doc/design_review.rst``. The serious one is that
 the block rows ``fullscale``, ``fullscale_gain1`` and ``fullscale_gain8`` of
 ``signoff/trim_dac.toml`` hold the DAC's full-scale current to windows derived for a fixed gm1
