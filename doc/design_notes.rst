@@ -1165,5 +1165,7 @@ register's lines with kit buffers, so no flip-flop sets the time step), the DAC'
 of the other blocks under 15 s. With the column on six cores and the others beside it on two,
 the column's sign-off took 36 min and ``.ci/run`` 37 min 1 s, over the 30 minutes. The column
 now takes all eight cores and the other configurations run beside it at a low priority, where
-they fill the cores that the column leaves idle in its last minutes and its faults.
+they fill the cores that the column leaves idle in its last minutes and its faults. In the
+clean-clone CI run of commit 80cc827 the column's rows took 1,421 s and its faults 237 s, and
+``.ci/run`` took 28 min 36 s in all, with the same figure for every row as the run of 2c9bced.
 

@@ -204,10 +204,12 @@ register in Icarus through ngspice's d_cosim (`build/trim_logic_cosim.vvp`, buil
 
 ## Bench run times
 
-The column's sign-off took 20 min 44 s of the 22 min 11 s of `bash .ci/run` on the clean clone
-of 1a649cd, on 8 cores, with 8,104 core-seconds of bench runs and 200 s of faults. The budget,
-bench by bench in core-seconds, is in `doc/design_notes.rst` ("CI budget"). The longest runs
-are the mode reads (up to 455 s, one transient a corner and mode with read, linearity and
-settling rows), the linearity and read benches (up to 280 s) and the mode-change bench (235 s).
-The trim bench takes about 60 to 135 s a run, because the register runs in Icarus through
-d_cosim, where its transistors took 481 to 846 s a run in the CI run of a59803f.
+`bash .ci/run` took 28 min 36 s on a clean clone of commit 80cc827 on 8 cores: 57 s to install,
+build and test, then 1,421 s for the column's rows and 237 s for its faults, with the block and
+strip configurations running beside it at a low priority. The column's configuration uses about
+10,500 core-seconds of bench runs. The budget, bench by bench in core-seconds, is in
+`doc/design_notes.rst` ("CI budget"). The longest runs are the mode reads (up to 466 s, one
+transient a corner and mode with read, linearity and settling rows), the linearity and read
+benches (up to 290 s) and the mode-change bench (255 s). The trim bench takes about 110 to 175 s a
+run, because it walks every code of every mode through the register, which runs in Icarus
+through d_cosim. The strip's rows take about two minutes on two cores.
