@@ -193,8 +193,8 @@ Results
 -------
 
 The figures below come from ``bash .ci/run`` on a clean clone of commit 2c9bced, at tt, ss_cold
-and ff_hot, with 8 fixed-seed mismatch samples at tt for the trim rows. Every analog block is
-drawn, and the column's benches run each block's netlist as Magic extracted it (capacitance only).
+and ff_hot, with 8 fixed-seed mismatch samples at tt for the trim rows, and the run of commit
+80cc827 gave the same figure for every row. Every analog block is drawn, and the column's benches run each block's netlist as Magic extracted it (capacitance only).
 The strip's own configuration runs the noise and settling rows again on the netlist extracted
 from the whole strip. The synthesised register and the bench's kit buffers stay netlists, which
 is why signoff labels the column's rows "met on the schematic". Noise is an estimate from

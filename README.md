@@ -44,7 +44,8 @@ between frames, and each mode has its own trim code.
 ## Results
 
 Figures from `bash .ci/run` on a clean clone of commit 2c9bced, with corners tt, ss_cold and
-ff_hot and 8 fixed-seed mismatch samples at tt for the trim rows. `signoff run` ended in
+ff_hot and 8 fixed-seed mismatch samples at tt for the trim rows. The run of commit 80cc827 gave
+the same figure for every row. `signoff run` ended in
 `SIGNOFF OPEN` on the column and `SIGNOFF PASS` on every other configuration. Every analog block
 is drawn. The column's configuration runs each block's extracted netlist (so the loop, block and
 model decks keep their nodes), and the strip's configuration runs the noise and settling rows a
