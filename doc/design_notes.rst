@@ -930,6 +930,27 @@ windows worked out for a fixed gm1, would then fail at five of nine corner and m
 that the buffer's PMOS pair has no tail headroom at the cold, low-supply corners (design review
 A4-1 to A4-5). It was not built, and the row stays pending.
 
+The fourth attempt met these failures on its way, all in scratch copies of the servo deck:
+
+Buffer short of drive
+   The first buffer held its node 90 mV under vcm at tt and 145 mV under at ff_hot, because
+   its NMOS driver with body effect needed more gate than the PMOS pair's tail left it. A
+   native driver, whose gate sits near its source, gave the buffer room at every case.
+
+Replica in triode at ff_hot
+   With lvt NMOS loads at L = 20 the replica's drains sat 60 mV under its source at ff_hot,
+   and the step there fell to 0.30 of tt. Loads in a low-voltage cascode put the drains at one
+   gate-source voltage of the load, and the ratio came back to 0.98.
+
+Mirror ratio through device width
+   A 1.64:1 output mirror drawn as 6.55/20 against 4/20 copied 1.75:1, since the kit's
+   threshold depends on the width. Every ratio in the bias now comes from equal devices.
+
+Reference geometry against the tail's
+   A reference of one 8/4 device in place of the vbn unit's 4/2 moved the ratio to tt from
+   0.98 to 1.06 range to 0.91 to 1.13, because a device of another length follows temperature
+   differently from the op-amp's tail. The reference is now two vbn units in parallel.
+
 Extraction made the hot end worse. The largest step at ss, 85 C and 1.7 V was 1.239 mV with
 the op-amp and DAC schematics (``signoff sim ... trim --samples 0`` before either was drawn)
 and 1.256 mV with both extracted (CI). The extracted DAC puts 27 to 28 fF on d1 and d2 against

@@ -157,13 +157,14 @@ The landed column was read as at a design review, with crossing runs of every be
        1.7 V, and the spans fall under 16 mV at ff, -20 C, 1.9 V and fs, -20 C, 1.7 V.
      - serious
      - Not fixed. The step moves by about 1.2 between -20 and 85 C where the window allows
-       1.163, so re-centring cannot hold both ends, and a temperature-stable step needs a
-       voltage that is stable over temperature and process. The attempts are in
-       ``doc/dac_temperature/``. The unit is now centred for the cold spans at ff, -20 C, 1.9 V,
-       and the specification's DAC rows at typical are met.
-     - own rows ``dac_span_down_cold`` and ``dac_span_up_cold`` (met, 16.16 and 16.27 mV) and
-       ``dac_step_hot`` (1.273 mV, pending and out of reach), CI run of 1a649cd; the fs case is
-       in ``doc/crossings.rst``, run on the earlier DAC
+       1.163, so re-centring cannot hold both ends. The fourth attempt drives a replica from a
+       buffered resistor ratio of vcm, the one voltage here that is stable over temperature and
+       process, and met both rows on the schematic, but was not built after its review (A4-1 to
+       A4-5). The attempts are in ``doc/dac_temperature/``. The unit is centred for the cold
+       spans at ff, -20 C, 1.9 V, and the specification's DAC rows at typical are met.
+     - own rows ``dac_span_down_cold`` and ``dac_span_up_cold`` (met, 16.31 and 16.52 mV) and
+       ``dac_step_hot`` (1.307 mV, pending and out of reach), clean-clone CI runs of 2c9bced and
+       80cc827; the fs case is in ``doc/crossings.rst``
 
 Cases from the review of the plan for the drawn core
 ----------------------------------------------------
@@ -203,11 +204,14 @@ Cases from the review of the plan for the drawn core
        the replica's own offset, about 5.7% for a replica the size of the pair at 10 mV.
      - serious
      - No replica bias was adopted, so the DAC keeps its mirror bias and the case does not
-       arise in the circuit. A scratch attempt with a replica of 4.5 times the pair's area and
-       26.9 mV of drive met every temperature case, but its step sigma was 5.0% over 30
-       samples, because the native pair's offset sigma is 1.49 mV rather than 0.6 mV, and it
-       failed the step and span rows at tt.
-     - the DR12 rows, and attempt 3 in the design notes
+       arise in the circuit. Attempt 3 (a native replica of 4.5 times the pair's area, 26.9 mV
+       of drive) gave a step sigma of 5.0% over 30 samples, because the native pair's offset
+       sigma is 1.49 mV rather than 0.6 mV. Attempt 4 took a standard-Vt PMOS replica of 1,600
+       um2 a side on 40 mV, whose offset is about 0.7% of the drive, and subtracted its currents
+       through the DAC's own sinks. Its step sigma over 30 samples was 2.13% against 1.40% as
+       built, and the tt rows held on the trim bench, but it was not built (A4-1).
+     - the DR12 rows, ``doc/dac_temperature/attempt_3_divider_replica.rst`` and
+       ``attempt_4_vcm_ratio_replica.rst``
    * - DR16
      - A linear model gives a linearity ramp that cannot fail.
      - minor
@@ -287,10 +291,13 @@ Cases from the review of the plan for the gain modes
      - serious
      - The trim bench runs the register's mapped netlist in Icarus through ngspice's d_cosim,
        which cut a staircase run from 453 s to 90 s with the levels within 11 uV of the
-       transistor register's. Each other mode walks code 16 and the two end codes, the per-mode
-       search is proved on the model in CI and on transistors by ``make trim-modes``, and the
-       budget is kept in core-seconds per bench.
-     - the CI budget in the design notes, ``doc/trim_modes.rst`` and the run times in the README
+       transistor register's. The per-mode search is proved on the model in CI and on
+       transistors by ``make trim-modes``, and the budget is kept in core-seconds per bench.
+       Every mode now walks every code for the step rows of DR24, which brought the column's
+       benches to about 10,500 core-seconds. With the column on all eight cores and the block
+       and strip configurations beside it at a low priority, CI takes 28 min 36 s.
+     - the CI budget in the design notes, ``doc/trim_modes.rst`` and the run times in the
+       README, clean-clone CI run of 80cc827
 
 Cases from the review of the landed gain modes
 ----------------------------------------------
@@ -324,6 +331,31 @@ Cases from the review of the landed gain modes
        code at gains 1 and 8 as it does at gain 4.
      - own rows ``mode_dac_step_max`` and ``mode_dac_step_min`` (8 samples, tt), ``mode_dac_step``,
        ``doc/trim_modes.rst``
+
+Cases from the review of the plan for the shared column ADC
+-----------------------------------------------------------
+
+The ADC is not built yet. The one case that the drawn column already bears on:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ADC-6
+     - The ADC's gain is the hold node's capacitance over its DAC's unit, and MIM squares of two
+       sizes lose their ratio by 2 to 3% across the cap corners, because the kit's area and
+       perimeter terms move apart.
+     - serious
+     - The hold capacitor is drawn as nineteen 5 x 5 um MIM cells (1.012 pF at tt) in an array
+       with a ring of dummy cells, the cell that the next stage's input and the ADC's DAC are
+       to use. The rest of the fix belongs to the ADC, which is not built yet.
+     - ``signoff/sample_hold.toml`` (pedestal row, LVS of the nineteen cells); the ADC's gain
+       row is not built yet
 
 Cases from the review of the fourth DAC temperature attempt
 -----------------------------------------------------------
