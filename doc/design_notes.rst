@@ -938,9 +938,9 @@ Buffer short of drive
    native driver, whose gate sits near its source, gave the buffer room at every case.
 
 Replica in triode at ff_hot
-   With lvt NMOS loads at L = 20 the replica's drains sat 60 mV under its source at ff_hot,
-   and the step there fell to 0.30 of tt. Loads in a low-voltage cascode put the drains at one
-   gate-source voltage of the load, and the ratio came back to 0.98.
+   With diode loads of ``nfet_01v8`` 4/20 the replica's drains sat at 0.73 V, 70 mV under its
+   source at ff, 85 C, and the step there fell to 0.28 of tt. Wide lvt loads (20/20) in a
+   low-voltage cascode put the drains near 0.5 V, and the ratio came back to 0.99.
 
 Mirror ratio through device width
    A 1.64:1 output mirror drawn as 6.55/20 against 4/20 copied 1.75:1, since the kit's
