@@ -55,7 +55,7 @@ layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 # the strip reads every block's GDS
 $(BUILD)/layout/enna_column.gds: $(BLOCKS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+$(BUILD)/layout/%.gds: layout/%.tcl layout/primitives.tcl layout/one_finger.tcl | $(BUILD)/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1
 	test -s $@

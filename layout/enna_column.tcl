@@ -27,28 +27,15 @@ load enna_column_analog
 box 0 0 0 0
 
 # ---------------------------------------------------------------- helpers
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc R {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1,$x2)}]] [g [expr {min($y1,$y2)}]] \
-               [g [expr {max($x1,$x2)}]] [g [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc H {layer x1 x2 y w} { R $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
-proc V {layer x y1 y2 w} { R $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
-proc sq {layer x y h} { R $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc via2 {x y} { sq via2 $x $y 0.14; sq m2 $x $y 0.185; sq m3 $x $y 0.185 }
-# the metal 3 pad is grown to the layer's minimum area, since a stack has no other metal 3
-proc via3 {x y} { sq via3 $x $y 0.16; sq m3 $x $y 0.25; sq m4 $x $y 0.19 }
+source layout/primitives.tcl
+
+# via3m with its metal 3 pad grown to the layer's minimum area, since a stack has no other metal 3
+proc via3m {x y} { via3 $x $y; sq m3 $x $y 0.25 }
 proc via4 {x y} { sq via4 $x $y 0.59; sq m4 $x $y 0.65; sq m5 $x $y 0.8 }
 # stacks between metal 2 and the layer named
 proc up3 {x y} { via2 $x $y }
-proc up4 {x y} { via2 $x $y; via3 $x $y }
-proc up5 {x y} { via2 $x $y; via3 $x $y; via4 $x $y }
-proc pin {name layer x1 y1 x2 y2} {
-    R $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+proc up4 {x y} { via2 $x $y; via3m $x $y }
+proc up5 {x y} { via2 $x $y; via3m $x $y; via4 $x $y }
 # A block with its bounding box's lower-left corner at (x, y); orient h mirrors it left to right.
 proc place {block x y {orient ""}} {
     box values [g $x] [g $y] [g $x] [g $y]
@@ -115,10 +102,10 @@ up5 $xVDDd 24.6
 # cds: bottom pins on metal 4 dropped to the same tracks
 set x [cdsx 108.0]
 V m4 $x 22.2 [expr {$yC+0.6}] $W3
-via3 $x 22.2; via2 $x 22.2
+via3m $x 22.2; via2 $x 22.2
 set x [cdsx 106.8]
 V m4 $x 24.6 [expr {$yC+0.6}] $W3
-via3 $x 24.6; via2 $x 24.6
+via3m $x 24.6; via2 $x 24.6
 
 # opamp: vss on metal 2 at its lower right, vdd on metal 3 at its upper right
 V m2 [opx 0.5] [expr {$yO-1.0}] [expr {$yO+0.4}] 0.8
@@ -126,7 +113,7 @@ H m2 $xVSSd [opx 0.1] [expr {$yO-1.0}] 0.6
 up5 $xVSSd [expr {$yO-1.0}]
 set x [opx 0.7]
 V m3 $x [expr {$Yo2-0.4}] [expr {$Yo2+1.0}] 0.6
-via3 $x [expr {$Yo2+1.0}]
+via3m $x [expr {$Yo2+1.0}]
 via4 $xVDDd [expr {$Yo2+1.0}]
 H m4 $x $xVDDd [expr {$Yo2+1.0}] 0.6
 
@@ -144,9 +131,9 @@ up4 $x $yC2vss
 V m2 11.0 [expr {$ySH-2.2}] [expr {$ySH+0.4}] 0.6
 via2 11.0 [expr {$ySH-2.2}]
 V m3 11.0 $yC2vdd [expr {$ySH-2.2}] $W3
-via3 11.0 $yC2vdd
+via3m 11.0 $yC2vdd
 V m3 20.5 $yC2vss [expr {$ySH+0.4}] 1.0
-via3 20.5 $yC2vss
+via3m 20.5 $yC2vss
 H m4 11.0 $xVDDd $yC2vdd 0.6
 H m4 20.5 [dacx 71.84] $yC2vss 0.6
 via4 $xVDDd $yC2vdd
@@ -186,7 +173,7 @@ foreach net {sn vbn rst g8n g8 g1n g1 vcm vo} {
 # a cds pin on metal 4 up to its track, and down onto metal 2 there
 proc rise {xc y} {
     V m4 $xc [expr {$::Yc-0.6}] $y $::W3
-    via3 $xc $y; via2 $xc $y
+    via3m $xc $y; via2 $xc $y
 }
 # an op-amp pin on metal 3 down to its track
 proc drop {xo y} {
@@ -247,7 +234,7 @@ drop [opx 3.2] $yt(vcm)
 # ibias straight down from its track onto the pin
 set x [opx 44.5]
 V m3 $x [expr {$yO-1.5}] [expr {$yO+0.6}] $W3
-via2 $x [expr {$yO-1.5}]; via3 $x [expr {$yO-1.5}]; via4 $x [expr {$yO-1.5}]
+via2 $x [expr {$yO-1.5}]; via3m $x [expr {$yO-1.5}]; via4 $x [expr {$yO-1.5}]
 H m5 $x $mIBIAS [expr {$yO-1.5}] $W5
 
 # ================================================================ metal 5 across the op-amp
@@ -280,18 +267,18 @@ V m2 [dacx 58.0] $yB [expr {$yR+0.4}] $W2
 set yA [expr {$Yo2 + 3.8}]
 set x [opx 58.6]
 V m3 $x [expr {$Yo2-0.6}] $yA $W3
-via3 $x $yA
+via3m $x $yA
 H m4 $xVA $x $yA 0.6
-via3 $xVA $yA
+via3m $xVA $yA
 V m3 $xVA $yA $TOP $W3
 pin vo_amp m3 [expr {$xVA-0.2}] [expr {$TOP-0.6}] [expr {$xVA+0.2}] $TOP
 # vo: from metal 5 on a metal 4 track to the left margin, then up to the sample-and-hold's in
 set yV [expr {$Yo2 + 6.0}]
 via4 $mVO $yV
 H m4 0.3 $mVO $yV 0.6
-via3 0.3 $yV
+via3m 0.3 $yV
 V m3 0.3 $yV [expr {$ySH+0.6}] 0.6
-via3 $xVO $yV
+via3m $xVO $yV
 V m3 $xVO $yV $TOP $W3
 pin vo m3 [expr {$xVO-0.2}] [expr {$TOP-0.6}] [expr {$xVO+0.2}] $TOP
 

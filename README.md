@@ -183,7 +183,7 @@ the Python packages and `make`, builds the logic netlist and every layout from s
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, the analog strip `enna_column_analog.spice` and the column `enna_column.spice` |
-| `layout/` | one Magic Tcl script a drawn block, and `enna_column.tcl`, which places them in the strip |
+| `layout/` | one Magic Tcl script a drawn block, `enna_column.tcl`, which places them in the strip, and the drawing primitives they share (`primitives.tcl`, `one_finger.tcl`) |
 | `rtl/` | `trim_logic.sv` (code register and decoder), its Icarus testbench and the netlist writer `spice_netlist.py` |
 | `model/` | the real-number model `enna_column.sv` and its testbenches |
 | `flow/` | the OpenROAD flow set-up of the register and `run_flow.py`, the `flow` bench |
