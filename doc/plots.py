@@ -233,6 +233,11 @@ NOISE_BANDS_HZ = (100e3, 100e6)
 
 def plot_noise(scratch):
     work, deck = bench_deck("noise", scratch)
+    # The deck's summary count keeps each device's term for its post step but leaves one point of
+    # the spectrum in the plot, so the copy runs without it.
+    deck, summaries = re.subn(r"^(noise .* 1G) 1000$", r"\1", deck, flags=re.M)
+    if summaries != 3:
+        fail(f"noise deck has {summaries} noise lines with a summary count, expected 3")
     deck, count = re.subn(r"^\.endc\b", "set wr_singlescale\nset wr_vecnames\n" + NOISE_WRITE + ".endc", deck, flags=re.M)
     if count != 1:
         fail("noise deck has no single .endc")
