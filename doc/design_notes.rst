@@ -867,6 +867,18 @@ run fell back to a transient operating point.
 Benches
 -------
 
+Noise plot with one point
+   ``make plots`` stopped with "noise_reset.txt holds no usable data". The noise deck's
+   ``noise`` lines carry a summary count of 1000 so that the post step can list each device's
+   term, and with it ngspice keeps a single point of the spectrum in the plot. ``doc/plots.py``
+   now runs its copy of the deck without the count, and checks that it found all three lines.
+
+Gain-1 span at -20 C
+   The trim runs of ``make trim-modes`` also run the DAC's temperature rows at tt. Without
+   mismatch at -20 C the gain-1 down span is 15.83 mV and the gain-8 one 16.20 mV (commit
+   3456aee). The step follows absolute temperature in every mode, as DR12 found at gain 4, and
+   no mode row is judged at -20 C, so the case is listed in ``signoff/pending``.
+
 Read, linearity and settling short of the full range
    With a fixed 1.25 V at ``ptx`` per volt on the column, the largest column swing was 168 to
    202 mV over the corners, the ``inl`` ramp ended at 168 mV at ff_hot (output 1.17 V) and the
