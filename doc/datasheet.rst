@@ -389,13 +389,15 @@ ff, 1.7 V, 85 C               1.243           1.256              19.32 / 19.21  
 ff, 1.9 V, -20 C              1.035           1.046              15.87 / 16.20        ``trim --samples 0``, at -20 C
 ============================  ==============  =================  ===================  ==============================
 
-The table is of the earlier DAC. With the unit raised to 64.6 nA for the cold spans, the run of
-commit 853567c gives 1.261 and 1.273 mV as the largest step at ss and ff, 85 C and 1.7 V, and
-spans of 16.16 and 16.27 mV at ff, -20 C and 1.9 V. The rows marked "at 85 C" and "at -20 C" come from ``signoff sim -j 2 signoff/enna_column.toml
+The table is of the earlier DAC. With the unit raised to 64.6 nA for the cold spans and every
+block drawn, the clean-clone CI runs of commits 2c9bced and 80cc827 give 1.287 and 1.307 mV as
+the largest step at ss and ff, 85 C and 1.7 V, and spans of 16.31 and 16.52 mV at ff, -20 C and
+1.9 V. The rows marked "at 85 C" and "at -20 C" come from ``signoff sim -j 2 signoff/enna_column.toml
 trim --samples 0 --corner tt,ss_cold,ff_hot``, which runs the own rows ``dac_step_hot`` and
 ``dac_span_down_cold`` at each corner's process. The other crossings (sf and fs at -20 C, and the
-passives crossed against the process) are in ``doc/crossings.rst``, from its own run, and give
-largest steps of 1.068 to 1.213 mV. The specification sets the DAC rows at typical, where they
+passives crossed against the process) are in ``doc/crossings.rst``, from its own run on the
+drawn column (``make crossings``, finished 2026-12-26 07:35 UTC), and give largest steps of
+1.073 to 1.307 mV. The specification sets the DAC rows at typical, where they
 are met. Note that at ff_hot itself the largest step without mismatch is 1.235 mV, so a code
 found at tt shifts the output by about 9% more at ff_hot.
 
@@ -469,8 +471,8 @@ The extraction is capacitance only, with no wire resistance. The kit's standard-
 carry no junction areas, so every output of the synthesised logic carries an estimated load
 instead (design review DR9).
 
-Not run for this datasheet: the crossing runs with the register in the column
-(``doc/crossings.rst`` keeps its own run, on the column with code pins), and the hand sizing runs
-with the register (``make sizing`` ran at commit ef276af, whose analog blocks are those of today).
+Not run for this datasheet: the hand sizing runs on the present circuits. ``make sizing`` ran at
+commit ef276af, before the gain modes moved the op-amp's tail, second stage and Miller capacitor
+and the DAC's unit, so its table is of that op-amp and DAC.
 The hand figures of the noise, the DAC step and the amplify-loop margin differ from simulation by
 more than rounding, and the reasons given above are the ones the runs support.

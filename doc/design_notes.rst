@@ -912,6 +912,11 @@ Trim DAC at the crossings
    temperature. The fix is a unit current that tracks gm1, which is not in the DAC yet. Every
    other figure of the crossing run meets its limit.
 
+   On the drawn column (``make crossings`` at commit 24b416b, doc/crossings.rst) the largest step
+   is 1.307 mV at ff, 85 C, 1.7 V, 1.287 mV at ss, 85 C, 1.7 V and 1.256 mV at ff, 85 C, 1.9 V with
+   res and cap high, and every other figure of the
+   crossing run, the down spans among them, meets its limit.
+
 Trim DAC step over temperature
 ------------------------------
 
