@@ -77,6 +77,11 @@ Time (us)    Event
 Our read figures take ``out`` at 3.65 us, after ``hold`` has fallen, so they include the hold
 switch's pedestal.
 
+``rst`` must be held high whenever no row is read, from power-up on. With ``rst`` left low while
+the column is idle, the summing node floats and ``vo`` drifts to a rail. The first row read after
+that is off by more than the trimmed offset allows, and the next ``rst`` edge lifts the free plate
+of the gain-1 Miller capacitor above vdd.
+
 The DAC's staircase has its zero at the reset state: code 16 with the half unit low, as the
 column is while ``amp`` is low. The spans of the DAC rows (``dac_down_mv`` and ``dac_up_mv``) are
 taken from that state, held 0.4 us after ``rst`` falls in the trim bench. A read at the reset
@@ -194,33 +199,34 @@ Results
 
 The figures below come from ``bash .ci/run`` on a clean clone of commit 2c9bced, at tt, ss_cold
 and ff_hot, with 8 fixed-seed mismatch samples at tt for the trim rows, and the run of commit
-80cc827 gave the same figure for every row. Every analog block is drawn, and the column's benches run each block's netlist as Magic extracted it (capacitance only).
-The strip's own configuration runs the noise and settling rows again on the netlist extracted
-from the whole strip. The synthesised register and the bench's kit buffers stay netlists, which
-is why signoff labels the column's rows "met on the schematic". Noise is an estimate from
-``.noise``, because ngspice has no periodic noise analysis. Gain 4 is judged by the
-specification's rows, and gains 1 and 8 by our own rows with the same limits (``mode_read``,
+80cc827 gave the same figure for every row. Every analog block is drawn, and the column's
+benches run each block's netlist as Magic extracted it (capacitance only). The strip's own
+configuration runs the noise and settling rows again on the netlist extracted from the whole
+strip, and the read rows are not run on it. The synthesised register and the bench's kit buffers
+stay netlists, which is why signoff labels the column's rows "met on the schematic". Noise is an
+estimate from ``.noise``, because ngspice has no periodic noise analysis. Gain 4 is judged by
+the specification's rows, and gains 1 and 8 by our own rows with the same limits (``mode_read``,
 ``mode_noise``, the loop decks and ``trim`` at ``gain`` 1 and 8).
 
-===============================================  ==============  ==================  ==================  ==================
-Row                                              Limit           Gain 1              Gain 4              Gain 8
-===============================================  ==============  ==================  ==================  ==================
-Read error, input-referred, typical              2 mV max        0.97 mV             0.63 mV             0.61 mV
-Read error, input-referred, every corner         4 mV max        1.45 mV, ff_hot     0.80 mV, ff_hot     0.67 mV, ff_hot
-Input-referred noise (estimate)                  500 uV max      325 uV, ff_hot      311 uV, ff_hot      215 uV, ff_hot
-Reset / amplify / hold terms at ff_hot           (printed)       171 / 236 / 144 uV  257 / 148 / 93 uV   184 / 88 / 68 uV
-Noise on the extracted strip                     500 uV max                          305 uV, ff_hot
-Settling, 1.0 us after a full-scale step         0.1% max        0.009%, ff_hot      0.019%, ff_hot      0.033%, ss_cold
-Settling on the extracted strip                  0.1% max                            0.020%, ff_hot      0.033%, ss_cold
-Phase margin, reset loop                         55 deg min      72.5 deg, ff_hot    75.2 deg, ff_hot    70.0 deg, ff_hot
-Phase margin, amplify loop                       55 deg min      81.5 deg, ff_hot    88.3 deg, ff_hot    94.2 deg, ff_hot
-Integral nonlinearity, share of the mode's span  0.2% max        0.015%, ss_cold     0.020%, ss_cold     0.022%, ss_cold
-DAC span down / up, 8 samples at tt              16 mV min       16.56 / 17.42 mV    17.23 / 17.60 mV    16.97 / 17.56 mV
-Largest / smallest DAC step, 8 samples at tt     1.032 to 1.2    1.142 / 1.082 mV    1.172 / 1.109 mV    1.167 / 1.099 mV
-Gain of the model                                within 1%       1.0006 to 1.0021    3.9994 to 4.0015    7.9944 to 7.9989
-Lowest column level                              0.45 V min      1.01 V, ss_cold     1.00 V, ss_cold     1.31 V, ss_cold
-Largest column swing of the read                 full scale min  407.7 mV            202.0 mV            101.6 mV
-===============================================  ==============  ==================  ==================  ==================
+====================================================================  ==============  ==================  ==================  ==================
+Row                                                                   Limit           Gain 1              Gain 4              Gain 8
+====================================================================  ==============  ==================  ==================  ==================
+Read error, input-referred, typical, each block extracted alone       2 mV max        0.97 mV             0.63 mV             0.61 mV
+Read error, input-referred, every corner, each block extracted alone  4 mV max        1.45 mV, ff_hot     0.80 mV, ff_hot     0.67 mV, ff_hot
+Input-referred noise (estimate)                                       500 uV max      325 uV, ff_hot      311 uV, ff_hot      215 uV, ff_hot
+Reset / amplify / hold terms at ff_hot                                (printed)       171 / 236 / 144 uV  257 / 148 / 93 uV   184 / 88 / 68 uV
+Noise on the extracted strip                                          500 uV max                          305 uV, ff_hot
+Settling, 1.0 us after a full-scale step                              0.1% max        0.009%, ff_hot      0.019%, ff_hot      0.033%, ss_cold
+Settling on the extracted strip                                       0.1% max                            0.020%, ff_hot      0.033%, ss_cold
+Phase margin, reset loop                                              55 deg min      72.5 deg, ff_hot    75.2 deg, ff_hot    70.0 deg, ff_hot
+Phase margin, amplify loop                                            55 deg min      81.5 deg, ff_hot    88.3 deg, ff_hot    94.2 deg, ff_hot
+Integral nonlinearity, share of the mode's span                       0.2% max        0.015%, ss_cold     0.020%, ss_cold     0.022%, ss_cold
+DAC span down / up, 8 samples at tt                                   16 mV min       16.56 / 17.42 mV    17.23 / 17.60 mV    16.97 / 17.56 mV
+Largest / smallest DAC step, 8 samples at tt                          1.032 to 1.2    1.142 / 1.082 mV    1.172 / 1.109 mV    1.167 / 1.099 mV
+Gain of the model                                                     within 1%       1.0006 to 1.0021    3.9994 to 4.0015    7.9944 to 7.9989
+Lowest column level                                                   0.45 V min      1.01 V, ss_cold     1.00 V, ss_cold     1.31 V, ss_cold
+Largest column swing of the read                                      full scale min  407.7 mV            202.0 mV            101.6 mV
+====================================================================  ==============  ==================  ==================  ==================
 
 At gain 4 the specification holds the largest step to 1.2 mV; the floor of 1.032 mV is our own
 row at gains 1 and 8. The rows that the specification judges at gain 4 alone, and our own rows:

@@ -33,6 +33,14 @@ First .noise run aborted
    first ``noise`` command fixed it. Control vectors are lost when ngspice changes plots, so
    the deck keeps the integrated terms in ``set`` variables.
 
+First row after an idle with rst low
+   A transient of the extracted strip started from its operating point with ``rst`` low, as a
+   user who idles the clocks low would run it. The summing node floated and ``vo`` went to a
+   rail, so the first row read after the idle missed the trimmed offset, and the first ``rst``
+   edge lifted the free plate of the gain-1 Miller capacitor above vdd. Every bench that reads a
+   row starts with ``rst`` high, so none of them showed it. The datasheet's read sequence now
+   requires ``rst`` high whenever no row is read, from power-up on.
+
 Op-amp
 ------
 

@@ -408,3 +408,22 @@ both DR12 rows held there. The attempt was not built, because of A4-1.
      - Part of building it.
      - not built
 
+
+Cases from the review of the drawn column's operation
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - With rst low while idle, sn floats and vo rails. The next row misses the trimmed
+       offset, and the rst edge lifts the gain-1 Miller plate above vdd.
+     - serious
+     - rst held high whenever no row is read
+     - datasheet read sequence

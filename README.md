@@ -45,20 +45,20 @@ between frames, and each mode has its own trim code.
 
 Figures from `bash .ci/run` on a clean clone of commit 2c9bced, with corners tt, ss_cold and
 ff_hot and 8 fixed-seed mismatch samples at tt for the trim rows. The run of commit 80cc827 gave
-the same figure for every row. `signoff run` ended in
-`SIGNOFF OPEN` on the column and `SIGNOFF PASS` on every other configuration. Every analog block
-is drawn. The column's configuration runs each block's extracted netlist (so the loop, block and
-model decks keep their nodes), and the strip's configuration runs the noise and settling rows a
-second time on the netlist extracted from the whole strip, with the wiring between the blocks.
-signoff still labels the column's rows "met on the schematic", because the synthesised register
-and the bench's kit buffers are simulated from their netlists. Noise is an estimate from
-`.noise`, because ngspice has no periodic noise analysis. Gain 4 is judged by the specification's
-rows and gains 1 and 8 by our own rows with the same limits.
+the same figure for every row. `signoff run` ended in `SIGNOFF OPEN` on the column and
+`SIGNOFF PASS` on every other configuration. Every analog block is drawn. The column's
+configuration runs each block's extracted netlist (so the loop, block and model decks keep their
+nodes), and the strip's configuration runs the noise and settling rows a second time on the
+netlist extracted from the whole strip, with the wiring between the blocks, but not the read
+rows. signoff still labels the column's rows "met on the schematic", because the synthesised
+register and the bench's kit buffers are simulated from their netlists. Noise is an estimate
+from `.noise`, because ngspice has no periodic noise analysis. Gain 4 is judged by the
+specification's rows and gains 1 and 8 by our own rows with the same limits.
 
 | Row | Limit | Gain 1 | Gain 4 | Gain 8 |
 |---|---|---|---|---|
-| Read error, input-referred, typical | at most 2 mV | 0.97 mV | 0.63 mV | 0.61 mV |
-| Read error, input-referred, every corner | at most 4 mV | 1.45 mV (ff_hot) | 0.80 mV (ff_hot) | 0.67 mV (ff_hot) |
+| Read error, input-referred, typical, each block extracted alone | at most 2 mV | 0.97 mV | 0.63 mV | 0.61 mV |
+| Read error, input-referred, every corner, each block extracted alone | at most 4 mV | 1.45 mV (ff_hot) | 0.80 mV (ff_hot) | 0.67 mV (ff_hot) |
 | Input-referred noise (estimate), blocks extracted | at most 500 uV | 325 uV (ff_hot) | 311 uV (ff_hot) | 215 uV (ff_hot) |
 | Input-referred noise (estimate), extracted strip | at most 500 uV | | 305 uV (ff_hot) | |
 | Settling, 1.0 us after a full-scale step, blocks extracted | at most 0.1% | 0.009% (ff_hot) | 0.019% (ff_hot) | 0.033% (ss_cold) |
