@@ -408,7 +408,6 @@ both DR12 rows held there. The attempt was not built, because of A4-1.
      - Part of building it.
      - not built
 
-
 Cases from the review of the drawn column's operation
 -----------------------------------------------------
 
@@ -422,8 +421,8 @@ Cases from the review of the drawn column's operation
      - Fix
      - Covered by
    * - DR25
-     - With rst low while idle, sn floats and vo rails. The next row misses the trimmed
-       offset, and the rst edge lifts the gain-1 Miller plate above vdd.
+     - Left idle with rst low, sn floats and vo rails. The next row misses the trimmed offset,
+       and its rst edge lifts the gain-1 Miller plate above vdd.
      - serious
-     - rst held high whenever no row is read
-     - datasheet read sequence
+     - rst held high while idle
+     - datasheet read sequence, no bench
